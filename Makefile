@@ -1,0 +1,46 @@
+PYTHON ?= .venv/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
+
+.PHONY: all venv check-circuits test lane ffe demux signoff pending ci plots clean
+
+all: venv check-circuits
+
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# circuits hold kit devices, wire estimates (cw) and subcircuit calls only
+check-circuits:
+	@bad=$$(grep -n -v -i -E '^[[:space:]]*($$|\*|\+|\.subckt|\.ends|x|cw)' circuits/*.sp || true); \
+	if [ -n "$$bad" ]; then echo "$$bad"; echo "circuits: element that is not a kit device"; exit 1; fi; \
+	echo "circuits: $$(ls circuits/*.sp | wc -l) files, kit devices only"
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+lane: venv
+	signoff sim signoff/rx.toml lane --corner tt
+
+ffe: venv
+	signoff sim signoff/rx.toml ffe --corner tt
+
+demux: venv
+	signoff sim signoff/rx.toml demux --corner tt
+
+signoff: venv
+	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit $$?; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+ci: all test signoff pending
+
+plots: venv
+	$(PYTHON) benches/channel_check.py --plot doc/img/channel_loss.png
+
+clean:
+	rm -rf build

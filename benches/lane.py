@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lanemeas  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
+CLOCK = 1e-9
+WORD = 4e-9
+EMF_ZERO, EMF_ONE = 0.1, 0.5
+EDGE = 30e-12
+DATA_START = 2e-9
+SETTLE = 24e-9
+WORDS = 33
+PARENTS = ["frontend", "ffe", "clocking", "demux", "rx_slice"]
+PARTS = ["optical", "package"]
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"lane: not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def codes(corner):
+    path = ROOT / "tests" / "cases" / f"lane_codes_{corner}.toml"
+    if not path.exists():
+        path = ROOT / "tests" / "cases" / "lane_codes_tt.toml"
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def bus(name, value, width):
+    return {f"{name}{bit}": (value >> bit) & 1 for bit in range(width)}
+
+
+def interpolator(prefix, code):
+    quadrant, step = divmod(code % 64, 16)
+    levels = {f"{prefix}_th{unit}": int(unit < step) for unit in range(16)}
+    levels.update(bus(f"{prefix}_quad", quadrant, 2))
+    return levels
+
+
+def slice_codes(chosen):
+    levels = {}
+    levels.update(bus("tap", chosen["tap"], 4))
+    levels.update(bus("dly", chosen["dly"], 3))
+    for slicer in ["de", "do", "ee", "eo"]:
+        levels.update(bus(f"off_{slicer}", chosen["offset"][slicer] & 0x7F, 7))
+    levels.update(interpolator("pid", chosen["pi_data"]))
+    levels.update(interpolator("pie", chosen["pi_data"] + 16))
+    return levels
+
+
+def emf_pwl(bits, delay):
+    # starts at the mean level so the operating point holds the mean photocurrent
+    points = [(0.0, (EMF_ZERO + EMF_ONE) / 2)]
+    level = points[0][1]
+    for index, bit in enumerate(bits):
+        edge = DATA_START + delay + index * UI
+        target = EMF_ONE if bit else EMF_ZERO
+        if target != level:
+            points.append((edge, level))
+            points.append((edge + EDGE, target))
+            level = target
+    return " ".join(f"{time * 1e12:.1f}p {value:.3f}" for time, value in points)
+
+
+def clock_source(name, node, phase, inverted):
+    low, high = 1.1, 1.7
+    if inverted:
+        low, high = high, low
+    delay = phase / 360 * CLOCK
+    return (f"v{name} {name}_src 0 pulse({low} {high} {delay * 1e12:.1f}p 50p 50p 450p 1n)\n"
+            f"r{name} {name}_src {node} 50\n")
+
+
+def deck(env, chosen, tstop, probes):
+    vdd = float(env["SIGNOFF_VDD"])
+    levels = slice_codes(chosen)
+    ports = (["pad_vic", "ibias_vic", "cki_p", "cki_n", "ckq_p", "ckq_n"]
+             + [f"tap{bit}" for bit in range(4)] + [f"dly{bit}" for bit in range(3)]
+             + [f"off_{slicer}{bit}" for slicer in ["de", "do", "ee", "eo"] for bit in range(7)]
+             + [f"pid_th{unit}" for unit in range(16)] + ["pid_quad0", "pid_quad1"]
+             + [f"pie_th{unit}" for unit in range(16)] + ["pie_quad0", "pie_quad1"]
+             + [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(8)] + ["clk_div4"])
+    nets = [("vdd_vic" if levels[port] else "vss") if port in levels else port for port in ports]
+
+    total = int(np.ceil((tstop - DATA_START) / UI)) + 1
+    victim = lanemeas.prbs7(total + 127)[:total]
+    neighbour1 = np.roll(lanemeas.prbs7(127), -43)
+    neighbour2 = np.roll(lanemeas.prbs7(127), -86)
+    neighbour1 = np.resize(neighbour1, total)
+    neighbour2 = np.resize(neighbour2, total)
+    skew = chosen["neighbour_skew_ps"]
+
+    text = [f"lane {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}"]
+    if os.environ.get("LANE_STANDIN"):
+        text += [f".include {path}" for path in sorted((ROOT / "benches" / "standin").glob("*.sp"))]
+        text += [f".include {ROOT / 'circuits' / name}" for name in ["rx_slice.sp", "decap.sp"]]
+    else:
+        text.append(f".include {env['SIGNOFF_NETLIST']}")
+        text += [f".include {ROOT / 'circuits' / (parent + '.sp')}" for parent in PARENTS]
+    text += [f".include {ROOT / 'benches' / 'parts' / (part + '.sp')}" for part in PARTS]
+
+    text.append("* light through the channels")
+    text.append(f"vemf_vic emf_vic 0 pwl({emf_pwl(victim, 0.0)})")
+    text.append(f"vemf_ag1 emf_ag1 0 pwl({emf_pwl(neighbour1, skew[0] * 1e-12)})")
+    text.append(f"vemf_ag2 emf_ag2 0 pwl({emf_pwl(neighbour2, skew[1] * 1e-12)})")
+    text.append("vkbias kbias 0 3.3")
+    for channel in ["vic", "ag1", "ag2"]:
+        text.append(f"xlink_{channel} emf_{channel} anode_{channel} kbias optical_link")
+    text.append("xpackage anode_vic anode_ag1 anode_ag2 pad_vic pad_ag1 pad_ag2 vss "
+                "vdd_vic vdd_ag vdd_vic_board vdd_ag_board package")
+
+    text.append("* supplies and reference")
+    text.append(f"vsup_vic vdd_vic_board 0 {vdd}")
+    text.append(f"vsup_ag vdd_ag_board 0 {vdd}")
+    for channel in ["vic", "ag1", "ag2"]:
+        text.append(f"iref_{channel} 0 ibias_{channel} 20u")
+
+    text.append("* quadrature clocks")
+    text.append(clock_source("cki_p", "cki_p", 0, False))
+    text.append(clock_source("cki_n", "cki_n", 0, True))
+    text.append(clock_source("ckq_p", "ckq_p", 90, False))
+    text.append(clock_source("ckq_n", "ckq_n", 90, True))
+
+    text.append("* victim slice")
+    text.append("xvic " + " ".join(nets) + " vdd_vic vss rx_slice")
+
+    text.append("* neighbours")
+    neighbour_codes = [levels[f"tap{bit}"] for bit in range(4)] + [levels[f"dly{bit}"] for bit in range(3)]
+    rails = " ".join("vdd_ag" if level else "vss" for level in neighbour_codes)
+    for channel in ["ag1", "ag2"]:
+        text.append(f"x{channel}_bias ibias_{channel} {channel}_vbn {channel}_vbnffe {channel}_vcm vdd_ag vss bias")
+        text.append(f"x{channel}_fe pad_{channel} {channel}_tp {channel}_tn vdd_ag vss frontend")
+        text.append(f"x{channel}_ffe {channel}_tp {channel}_tn {channel}_op {channel}_on {rails} "
+                    f"{channel}_vbnffe {channel}_vcm vdd_ag vss ffe")
+        text.append(f"* four slicer inputs and wire on each side")
+        text.append(f"c{channel}_lp {channel}_op vss 40f")
+        text.append(f"c{channel}_ln {channel}_on vss 40f")
+        text.append(f"x{channel}_decap vdd_ag vss decap")
+
+    text.append(".control")
+    text.append("set num_threads=1")
+    text.append("option method=gear")
+    text.append(f"save {' '.join(probes)}")
+    text.append(f"tran 2p {tstop * 1e9:.3f}n 0 10p")
+    text.append("set wr_singlescale")
+    text.append("set wr_vecnames")
+    text.append("option numdgt=7")
+    text.append(f"wrdata lane.txt {' '.join(probes)}")
+    text.append(".endc")
+    text.append(".end")
+    return "\n".join(text) + "\n", victim
+
+
+def main():
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    chosen = codes(env["SIGNOFF_CORNER"])
+    tstop = SETTLE + (WORDS + 0.5) * WORD
+    data = [f"v(d{bit})" for bit in range(8)]
+    edge = [f"v(e{bit})" for bit in range(8)]
+    probes = (["v(clk_div4)", "v(xvic.ffe_p)", "v(xvic.ffe_n)", "v(xvic.ckd)", "v(xvic.ckdb)",
+               "i(vsup_vic)"] + data + edge)
+    text, victim = deck(env, chosen, tstop, probes)
+
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / "lane.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "lane.log").write_text(run.stdout + run.stderr)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if run.returncode != 0:
+        print(run.stdout[-3000:] + run.stderr[-3000:])
+        raise SystemExit("lane: ngspice failed, see lane.log")
+
+    time, wave = lanemeas.read_wrdata(folder / "lane.txt", probes)
+    if time[-1] < 0.999 * tstop:
+        raise SystemExit(f"lane: the transient stopped at {time[-1] * 1e9:.2f} ns of {tstop * 1e9:.2f} ns")
+    divider_edges = lanemeas.crossings(time, wave["v(clk_div4)"], vdd / 2)
+    words = divider_edges[divider_edges > SETTLE][:WORDS]
+    if len(words) < WORDS:
+        raise SystemExit(f"lane: only {len(words)} clk_div4 edges after the settling time")
+    received = np.column_stack([lanemeas.logic_at(time, wave[name], words, vdd) for name in data]).ravel()
+    edges = np.column_stack([lanemeas.logic_at(time, wave[name], words, vdd) for name in edge]).ravel()
+    shift, errors = lanemeas.align(received, lanemeas.prbs7(127))
+    pair_errors, pair_checked = lanemeas.edge_pairing(received, edges)
+
+    window = (words[0] - WORD, words[-1])
+    diff = wave["v(xvic.ffe_p)"] - wave["v(xvic.ffe_n)"]
+    instants = np.sort(np.concatenate([lanemeas.crossings(time, wave[name], vdd / 2)
+                                       for name in ["v(xvic.ckd)", "v(xvic.ckdb)"]]))
+    instants = instants[(instants > window[0]) & (instants < window[1])]
+    values = np.interp(instants, time, diff)
+    bits = lanemeas.label_samples(values, lanemeas.prbs7(127))
+    height = lanemeas.eye_height(values, bits)
+    width, _ = lanemeas.eye_width(time, diff, instants, bits, UI, 5e-12)
+    power = lanemeas.mean_power(time, -wave["i(vsup_vic)"], vdd, *window)
+
+    print(f"bits = {len(received)}")
+    print(f"errors = {errors}")
+    print(f"pattern_shift = {shift}")
+    print(f"edge_pair_errors = {pair_errors}")
+    print(f"edge_pair_checked = {pair_checked}")
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.3f}")
+    print(f"eye_samples = {len(instants)}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"energy_pj_bit = {power * UI * 1e12:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_bit = {cpu / len(received):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,117 @@
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def prbs7(count, state=0x7F):
+    # x^7 + x^6 + 1, Fibonacci form, first bit is the register's top bit
+    if not 0 < state < 128:
+        raise MeasurementError("a PRBS7 register never starts at zero")
+    bits = np.empty(count, dtype=int)
+    for n in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits[n] = (state >> 6) & 1
+        state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def read_wrdata(path, names):
+    # ngspice wrdata with wr_singlescale and wr_vecnames: one time column, then one column a vector
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if len(header) != len(names) + 1 or rows.shape[1] != len(names) + 1:
+        raise MeasurementError(f"{path}: expected time and {len(names)} columns, got header {header}")
+    if rows.shape[0] < 10 or not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: too few rows or values that are not numbers")
+    time = rows[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name: rows[:, column + 1] for column, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def logic_at(time, value, instants, vdd):
+    levels = np.interp(instants, time, value)
+    undecided = np.abs(levels - vdd / 2) < 0.2 * vdd
+    if np.any(undecided):
+        raise MeasurementError(f"{int(undecided.sum())} samples lie between logic levels")
+    return (levels > vdd / 2).astype(int)
+
+
+def align(received, pattern):
+    # the sent pattern repeats, so the received stream is one of its rotations
+    period = len(pattern)
+    if len(received) < period:
+        raise MeasurementError("fewer received bits than one pattern period")
+    index = np.arange(len(received))
+    best = None
+    for shift in range(period):
+        errors = int(np.sum(received != pattern[(index + shift) % period]))
+        if best is None or errors < best[1]:
+            best = (shift, errors)
+    return best
+
+
+def label_samples(values, pattern):
+    # sent bit for each sampling instant, from the rotation that agrees best with the sample signs
+    shift, _ = align((np.asarray(values) > 0).astype(int), pattern)
+    index = np.arange(len(values))
+    return pattern[(index + shift) % len(pattern)]
+
+
+def eye_height(values, bits):
+    ones = values[bits == 1]
+    zeros = values[bits == 0]
+    if len(ones) == 0 or len(zeros) == 0:
+        raise MeasurementError("the eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+def eye_width(time, diff, instants, bits, ui, step):
+    # horizontal opening around the sampling instants at the zero-differential threshold
+    offsets = np.arange(-ui / 2, ui / 2 + step / 2, step)
+    centre = int(np.argmin(np.abs(offsets)))
+    heights = np.array([eye_height(np.interp(instants + offset, time, diff), bits) for offset in offsets])
+    if heights[centre] <= 0:
+        return 0.0, heights
+    low = centre
+    while low > 0 and heights[low - 1] > 0:
+        low -= 1
+    high = centre
+    while high < len(offsets) - 1 and heights[high + 1] > 0:
+        high += 1
+    return float((offsets[high] - offsets[low] + step) / ui), heights
+
+
+def edge_pairing(data, edge):
+    # e[n] is sampled between d[n-1] and d[n], so it must equal them where they agree
+    data = np.asarray(data)
+    edge = np.asarray(edge)
+    if data.shape != edge.shape:
+        raise MeasurementError("data and edge streams differ in length")
+    steady = np.nonzero(data[1:] == data[:-1])[0] + 1
+    return int(np.sum(edge[steady] != data[steady])), len(steady)
+
+
+def mean_power(time, current, vdd, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise MeasurementError("too few supply samples in the window")
+    charge = np.trapezoid(current[inside], time[inside])
+    return vdd * charge / (time[inside][-1] - time[inside][0])

@@ -1,0 +1,7 @@
+.subckt frontend pad outp outn vdd vss
+xesd pad vdd vss pad_esd
+xcouple in pad accap
+xmain in outp vdd vss tia
+xreplica inr outn vdd vss tia
+xdummy inr vdd vss tia_dummy
+.ends

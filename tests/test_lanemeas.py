@@ -1,0 +1,139 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lanemeas  # noqa: E402
+from lanemeas import MeasurementError  # noqa: E402
+
+UI = 500e-12
+
+
+def test_prbs7_period_and_balance():
+    bits = lanemeas.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    runs = np.diff(np.flatnonzero(np.diff(np.r_[2, bits[:127], 2]) != 0))
+    assert runs.max() == 7
+    with pytest.raises(MeasurementError):
+        lanemeas.prbs7(10, state=0)
+
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * (time - 0.2e-9))
+    rising = lanemeas.crossings(time, wave, 0.9, rising=True)
+    falling = lanemeas.crossings(time, wave, 0.9, rising=False)
+    assert np.allclose(rising, [0.2e-9, 1.2e-9, 2.2e-9, 3.2e-9], atol=1e-13)
+    assert np.allclose(falling, [0.7e-9, 1.7e-9, 2.7e-9, 3.7e-9], atol=1e-13)
+
+
+def test_align_finds_rotation_and_counts_errors():
+    pattern = lanemeas.prbs7(127)
+    received = np.resize(np.roll(pattern, -40), 256)
+    assert lanemeas.align(received, pattern) == (40, 0)
+    received[[5, 100, 200]] ^= 1
+    assert lanemeas.align(received, pattern) == (40, 3)
+    inverted = 1 - np.resize(pattern, 256)
+    assert lanemeas.align(inverted, pattern)[1] > 100
+    with pytest.raises(MeasurementError):
+        lanemeas.align(received[:100], pattern)
+
+
+def test_logic_at_refuses_midrail():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = np.array([0.0, 1.8, 0.9])
+    assert list(lanemeas.logic_at(time, wave, np.array([0.0, 1.0]), 1.8)) == [0, 1]
+    with pytest.raises(MeasurementError):
+        lanemeas.logic_at(time, wave, np.array([2.0]), 1.8)
+
+
+def synthetic_eye(amplitude, offset, skew=0.0):
+    # raised-cosine bits, so the eye is fully open at the bit centre and closes at the edges
+    pattern = lanemeas.prbs7(127)
+    bits = np.resize(pattern, 300)
+    time = np.arange(0, 300 * UI, 2e-12)
+    index = np.minimum((time / UI).astype(int), 299)
+    phase = (time % UI) / UI
+    level = np.where(bits == 1, 1.0, -1.0)
+    previous = np.r_[level[0], level[:-1]]
+    blend = 0.5 - 0.5 * np.cos(np.pi * np.clip(phase / 0.5, 0, 1))
+    wave = amplitude * (previous[index] + (level[index] - previous[index]) * blend) + offset
+    instants = (np.arange(20, 280) + 0.75) * UI + skew
+    return time, wave, instants, pattern
+
+
+def test_eye_height_and_width_known_answer():
+    time, wave, instants, pattern = synthetic_eye(0.05, 0.0)
+    values = np.interp(instants, time, wave)
+    bits = lanemeas.label_samples(values, pattern)
+    height = lanemeas.eye_height(values, bits)
+    assert height == pytest.approx(0.1, rel=0.01)
+    width, _ = lanemeas.eye_width(time, wave, instants, bits, UI, 5e-12)
+    # a raised-cosine transition of half a UI crosses zero at a quarter UI, so the open part is about 0.75 UI
+    assert 0.6 < width < 0.9
+
+    larger = lanemeas.eye_height(2 * values, bits)
+    assert larger == pytest.approx(2 * height, rel=0.01)
+
+
+def test_eye_height_offset_lowers_one_side():
+    time, wave, instants, pattern = synthetic_eye(0.05, 0.02)
+    values = np.interp(instants, time, wave)
+    bits = lanemeas.label_samples(values, pattern)
+    assert lanemeas.eye_height(values, bits) == pytest.approx(0.1, rel=0.01)
+    assert values[bits == 0].max() == pytest.approx(-0.03, abs=1e-3)
+
+
+def test_eye_width_closed_at_the_crossing():
+    time, wave, instants, pattern = synthetic_eye(0.05, 0.0, skew=-0.5 * UI)
+    values = np.interp(instants, time, wave)
+    bits = lanemeas.label_samples(np.interp(instants + 0.5 * UI, time, wave), pattern)
+    width, heights = lanemeas.eye_width(time, wave, instants, bits, UI, 5e-12)
+    assert width == 0.0
+    assert heights.max() > 0.09
+
+
+def test_eye_height_needs_both_levels():
+    with pytest.raises(MeasurementError):
+        lanemeas.eye_height(np.array([0.1, 0.2]), np.array([1, 1]))
+
+
+def test_edge_pairing_counts_only_steady_bits():
+    data = np.array([0, 0, 1, 1, 1, 0, 0])
+    edge = np.array([0, 0, 1, 1, 1, 0, 0])
+    assert lanemeas.edge_pairing(data, edge) == (0, 4)
+    # edges taken as the sample after d[n] instead of before it disagree where a run ends
+    late = np.array([0, 1, 1, 1, 0, 0, 0])
+    assert lanemeas.edge_pairing(data, late)[0] == 2
+    with pytest.raises(MeasurementError):
+        lanemeas.edge_pairing(data, edge[:-1])
+
+
+def test_mean_power_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 0.01, 0.03)
+    assert lanemeas.mean_power(time, current, 1.8, 0, 10e-9) == pytest.approx(0.036, rel=0.01)
+    assert lanemeas.mean_power(time, current, 1.8, 5.5e-9, 10e-9) == pytest.approx(0.054, rel=0.01)
+    with pytest.raises(MeasurementError):
+        lanemeas.mean_power(time, current, 1.8, 20e-9, 30e-9)
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    rows = "\n".join(f"{n * 1e-12:.6e} {n * 0.1:.6e} {-n:.6e}" for n in range(20))
+    good.write_text(" time v(a) v(b)\n" + rows + "\n")
+    time, wave = lanemeas.read_wrdata(good, ["v(a)", "v(b)"])
+    assert wave["v(b)"][3] == -3
+    assert time[19] == pytest.approx(19e-12)
+
+    with pytest.raises(MeasurementError):
+        lanemeas.read_wrdata(good, ["v(a)"])
+    with pytest.raises(MeasurementError):
+        lanemeas.read_wrdata(tmp_path / "missing.txt", ["v(a)", "v(b)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v(a) v(b)\n" + rows.replace("e-11", "x-11") + "\n")
+    with pytest.raises(MeasurementError):
+        lanemeas.read_wrdata(garbled, ["v(a)", "v(b)"])

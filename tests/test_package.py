@@ -1,0 +1,73 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import channel_check  # noqa: E402
+
+# one copy of the package for each measurement, 1 A or 1 V ac at 1 GHz 100 MHz and 10 MHz
+DECK = """package
+.include {package}
+iwire 0 a_vic ac 1
+xwire a_vic w_ag1 w_ag2 0 0 0 0 0 0 0 0 package
+
+ifeed 0 f_ag1 ac 1
+xfeed f_vic f_ag1 f_ag2 0 0 0 0 0 0 0 0 package
+
+ignd 0 g_vss ac 1
+xgnd 0 0 0 0 0 0 g_vss 0 0 0 0 package
+
+isupply 0 s_vdd ac 1
+xsupply 0 0 0 0 0 0 0 s_vdd 0 s_board 0 package
+
+vpad p_ag1 0 dc 0 ac 1
+vvic p_vic 0 0
+vag2 p_ag2 0 0
+xpad q_vic q_ag1 q_ag2 p_vic p_ag1 p_ag2 0 0 0 0 0 package
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 1 10e6 1e9
+wrdata package.txt v(a_vic) v(w_ag1) v(w_ag2) v(f_ag2) v(g_vss) v(s_vdd) i(vvic) i(vag2)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def package(tmp_path_factory):
+    deck = DECK.format(package=ROOT / "benches" / "parts" / "package.sp")
+    folder = tmp_path_factory.mktemp("package")
+    (path,) = channel_check.run_ngspice(deck, folder, "package", ["package.txt"])
+    data = channel_check.read_wrdata(path)
+    assert np.allclose(data["frequency"].real, [10e6, 100e6, 1e9])
+    return {name: values for name, values in data.items()}
+
+
+def test_bond_wires(package):
+    omega = 2 * np.pi * 1e9
+    assert package["v(a_vic)"][2] == pytest.approx(0.1 + 1j * omega * 0.4e-9, rel=0.01)
+    assert package["v(g_vss)"][2] == pytest.approx(0.1 + 1j * omega * 0.4e-9, rel=0.01)
+
+
+def test_wire_coupling(package):
+    omega = 2 * np.pi * 1e9
+    assert package["v(w_ag1)"][2] == pytest.approx(1j * omega * 0.1 * 0.4e-9, rel=0.01)
+    assert package["v(w_ag2)"][2] == pytest.approx(1j * omega * 0.1 * 0.4e-9, rel=0.01)
+    assert package["v(f_ag2)"][2] == pytest.approx(1j * omega * 0.03 * 0.4e-9, rel=0.01)
+
+
+def test_pad_coupling(package):
+    omega = 2 * np.pi * 1e9
+    assert abs(package["i(vvic)"][2]) == pytest.approx(omega * 15e-15, rel=0.01)
+    assert abs(package["i(vag2)"][2]) < 1e-3 * omega * 15e-15
+
+
+def test_supply_decoupling(package):
+    # below the decoupling's own resonance the 4.7 nF dominates
+    assert abs(package["v(s_vdd)"][0]) == pytest.approx(1 / (2 * np.pi * 10e6 * 4.7e-9), rel=0.03)
