@@ -105,9 +105,12 @@ def deck(env, chosen, tstop, probes):
     skew = chosen["neighbour_skew_ps"]
 
     text = [f"lane {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}"]
-    if os.environ.get("LANE_STANDIN"):
-        text += [f".include {path}" for path in sorted((ROOT / "benches" / "standin").glob("*.sp"))]
-        text += [f".include {ROOT / 'circuits' / name}" for name in ["rx_slice.sp", "decap.sp"]]
+    standin = [name for name in os.environ.get("LANE_STANDIN", "").split(",") if name]
+    if standin:
+        leaves = ["pad_esd", "accap", "tia", "tia_dummy", "ffe_acc", "ffe_buf", "ffe_sum", "bias", "slicer", "decap"]
+        text += [f".include {ROOT / 'benches' / 'standin' / (name + '.sp')}" for name in standin]
+        text += [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in PARENTS + leaves
+                 if name not in standin and (ROOT / "circuits" / (name + ".sp")).exists()]
     else:
         text.append(f".include {env['SIGNOFF_NETLIST']}")
         text += [f".include {ROOT / 'circuits' / (parent + '.sp')}" for parent in PARENTS]
@@ -207,7 +210,8 @@ def main():
     values = np.interp(instants, time, diff)
     bits = lanemeas.label_samples(values, lanemeas.prbs7(127))
     height = lanemeas.eye_height(values, bits)
-    width, _ = lanemeas.eye_width(time, diff, instants, bits, UI, 5e-12)
+    width, heights = lanemeas.eye_width(time, diff, instants, bits, UI, 5e-12)
+    best_offset = (np.argmax(heights) - (len(heights) - 1) / 2) * 5e-12
     power = lanemeas.mean_power(time, -wave["i(vsup_vic)"], vdd, *window)
 
     print(f"bits = {len(received)}")
@@ -218,6 +222,7 @@ def main():
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.3f}")
     print(f"eye_samples = {len(instants)}")
+    print(f"eye_best_offset_ps = {best_offset * 1e12:.0f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"energy_pj_bit = {power * UI * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")

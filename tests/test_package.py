@@ -49,17 +49,24 @@ def package(tmp_path_factory):
     return {name: values for name, values in data.items()}
 
 
+def damping(omega):
+    # share of a bond's current, or of its induced voltage, that the 200 ohm loss resistor passes on
+    return 200 / (200 + 1j * omega * 0.4e-9)
+
+
 def test_bond_wires(package):
     omega = 2 * np.pi * 1e9
-    assert package["v(a_vic)"][2] == pytest.approx(0.1 + 1j * omega * 0.4e-9, rel=0.01)
-    assert package["v(g_vss)"][2] == pytest.approx(0.1 + 1j * omega * 0.4e-9, rel=0.01)
+    bond = 0.1 + 1j * omega * 0.4e-9 * damping(omega)
+    assert package["v(a_vic)"][2] == pytest.approx(bond, rel=0.01)
+    assert package["v(g_vss)"][2] == pytest.approx(bond, rel=0.01)
 
 
 def test_wire_coupling(package):
     omega = 2 * np.pi * 1e9
-    assert package["v(w_ag1)"][2] == pytest.approx(1j * omega * 0.1 * 0.4e-9, rel=0.01)
-    assert package["v(w_ag2)"][2] == pytest.approx(1j * omega * 0.1 * 0.4e-9, rel=0.01)
-    assert package["v(f_ag2)"][2] == pytest.approx(1j * omega * 0.03 * 0.4e-9, rel=0.01)
+    mutual = 1j * omega * 0.4e-9 * damping(omega) ** 2
+    assert package["v(w_ag1)"][2] == pytest.approx(0.1 * mutual, rel=0.01)
+    assert package["v(w_ag2)"][2] == pytest.approx(0.1 * mutual, rel=0.01)
+    assert package["v(f_ag2)"][2] == pytest.approx(0.03 * mutual, rel=0.01)
 
 
 def test_pad_coupling(package):

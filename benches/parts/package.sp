@@ -4,12 +4,17 @@
 + vdd_vic_board vdd_ag_board
 
 * signal bonds, 400 um of 25 um gold (0.1 ohm allows for skin effect at a few GHz)
+* every bond carries 200 ohm of loss across its inductance. Undamped, the three bond
+* families and the on-chip decoupling left ngspice unable to take the first time step.
 rbond_vic a_vic wire_vic 0.1
 lbond_vic wire_vic pad_vic 0.4n
+rdamp_vic wire_vic pad_vic 200
 rbond_ag1 a_ag1 wire_ag1 0.1
 lbond_ag1 wire_ag1 pad_ag1 0.4n
+rdamp_ag1 wire_ag1 pad_ag1 200
 rbond_ag2 a_ag2 wire_ag2 0.1
 lbond_ag2 wire_ag2 pad_ag2 0.4n
+rdamp_ag2 wire_ag2 pad_ag2 200
 
 * the neighbours sit on either side of the victim, so they couple to each other weakly
 kvic_ag1 lbond_vic lbond_ag1 0.1
@@ -22,12 +27,15 @@ cpad_ag2 pad_vic pad_ag2 15f
 * ground bond shared by the three channels
 rbond_vss vss_chip wire_vss 0.1
 lbond_vss wire_vss 0 0.4n
+rdamp_vss wire_vss 0 200
 
 * supply bonds
 rbond_vdd_vic vdd_vic_board wire_vdd_vic 0.1
 lbond_vdd_vic wire_vdd_vic vdd_vic_chip 0.4n
+rdamp_vdd_vic wire_vdd_vic vdd_vic_chip 200
 rbond_vdd_ag vdd_ag_board wire_vdd_ag 0.1
 lbond_vdd_ag wire_vdd_ag vdd_ag_chip 0.4n
+rdamp_vdd_ag wire_vdd_ag vdd_ag_chip 200
 
 * board decoupling, 4.7 nF 0402 with its esr and esl
 cboard_vic vdd_vic_board esl_vic 4.7n

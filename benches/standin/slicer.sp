@@ -1,6 +1,6 @@
-* behavioural stand-in: ideal comparator into a flip-flop, 40 ps clock to q
+* behavioural stand-in: tanh comparator into a flip-flop, 40 ps clock to q
 .subckt slicer inp inn clk q qb off0 off1 off2 off3 off4 off5 off6 vbn vdd vss
-bcmp c vss v = (v(inp) > v(inn)) ? 1.8 : 0
+bcmp c vss v = 0.9 + 0.9*tanh(100*(v(inp) - v(inn)))
 aadc [c clk] [cd clkd] adcb
 aff cd clkd null null q_d qb_d dff
 adac [q_d qb_d] [q qb] dacb
