@@ -45,9 +45,12 @@ def bus(name, value, width):
 
 
 def interpolator(prefix, code):
+    # the thermometer counts down again in odd quadrants and the quadrant lines are Gray coded,
+    # so every step moves one unit and a quadrant change flips only the idle pair
     quadrant, step = divmod(code % 64, 16)
-    levels = {f"{prefix}_th{unit}": int(unit < step) for unit in range(16)}
-    levels.update(bus(f"{prefix}_quad", quadrant, 2))
+    ones = 16 - step if quadrant % 2 else step
+    levels = {f"{prefix}_th{unit}": int(unit < ones) for unit in range(16)}
+    levels.update(bus(f"{prefix}_quad", quadrant ^ (quadrant >> 1), 2))
     return levels
 
 
@@ -96,7 +99,7 @@ def deck(env, chosen, tstop, probes):
              + [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(8)] + ["clk_div4"])
     nets = [("vdd_vic" if levels[port] else "vss") if port in levels else port for port in ports]
 
-    total = int(np.ceil((tstop - DATA_START) / UI)) + 1
+    total = max(int(np.ceil((tstop - DATA_START) / UI)) + 1, 1)
     victim = lanemeas.prbs7(total + 127)[:total]
     neighbour1 = np.roll(lanemeas.prbs7(127), -43)
     neighbour2 = np.roll(lanemeas.prbs7(127), -86)
@@ -156,7 +159,7 @@ def deck(env, chosen, tstop, probes):
 
     text.append(".control")
     text.append("set num_threads=1")
-    text.append("option method=gear")
+    text.append("option method=trap klu")
     text.append(f"save {' '.join(probes)}")
     text.append(f"tran 2p {tstop * 1e9:.3f}n 0 10p")
     text.append("set wr_singlescale")
