@@ -18,8 +18,8 @@ WORD = 4e-9
 EMF_ZERO, EMF_ONE = 0.1, 0.5
 EDGE = 30e-12
 DATA_START = 2e-9
-SETTLE = 24e-9
-WORDS = 33
+SETTLE = 18e-9
+WORDS = 32
 PARENTS = ["frontend", "ffe", "clocking", "demux", "rx_slice"]
 PARTS = ["optical", "package"]
 
