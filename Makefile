@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: all venv check-circuits test lane ffe demux signoff pending ci plots clean
+.PHONY: all venv check-circuits test lane lane-edges ffe demux codes signoff pending ci plots clean
 
 all: venv check-circuits
 
@@ -25,11 +25,19 @@ test: venv
 lane: venv
 	signoff sim signoff/rx.toml lane --corner tt
 
+# edge clock a quarter period early and late: e[n] must then follow d[n-1] and d[n]
+lane-edges: venv
+	$(PYTHON) benches/lane.py --edge-shift -12
+	$(PYTHON) benches/lane.py --edge-shift 12
+
 ffe: venv
 	signoff sim signoff/rx.toml ffe --corner tt
 
 demux: venv
 	signoff sim signoff/rx.toml demux --corner tt
+
+codes: venv
+	$(PYTHON) benches/eye_scan.py
 
 signoff: venv
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit $$?; done
@@ -41,6 +49,8 @@ ci: all test signoff pending
 
 plots: venv
 	$(PYTHON) benches/channel_check.py --plot doc/img/channel_loss.png
+	$(PYTHON) benches/plot_eye.py build/signoff/rx.sim.lane/spec/lane/tt doc/img/lane_eye_tt.png \
+		--title "lane at tt, schematic, 256 bits, neighbours on"
 
 clean:
 	rm -rf build

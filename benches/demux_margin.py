@@ -141,6 +141,19 @@ def change_delay(time, data, clock, level, start=0.0):
     return max(delays)
 
 
+def launch_window(time, outputs, clock, level, start=0.0):
+    """Shortest and longest time from a falling clock edge to an output change, over all outputs."""
+    edges = crossings(time, clock, level, -1)
+    delays = []
+    for wave in outputs:
+        changes = crossings(time, wave, level)
+        changes = changes[changes >= start]
+        delays += [change - edges[edges < change][-1] for change in changes if np.any(edges < change)]
+    if not delays:
+        raise BenchError("no output change after a falling clock edge")
+    return min(delays), max(delays)
+
+
 def stage_margins(time, waves, level, setup_need, hold_need, flops=FLOPS, start=SKIP):
     result = {}
     for stage, pins in flops.items():
@@ -224,6 +237,11 @@ def main(argv):
     print(f"sr_delay_do_ps = {change_delay(time, waves['q_do'], waves['ckdb'], level, SKIP) * 1e12:.1f}")
     print(f"setup_margin_ps = {min(m[0] for m in margins.values()) * 1e12:.1f}")
     print(f"hold_margin_ps = {min(m[1] for m in margins.values()) * 1e12:.1f}")
+
+    # the logic captures on the rising edge, so these bound its input delay
+    launch = launch_window(time, [waves[name] for name in OUTPUTS], waves["clk_div4"], level, SKIP)
+    print(f"launch_min_ps = {launch[0] * 1e12:.1f}")
+    print(f"launch_max_ps = {launch[1] * 1e12:.1f}")
 
     data_pattern, edge_pattern = bench_pattern()
     words = decode_words(time, waves, level)

@@ -71,20 +71,9 @@ def best_phase(time, diff, start, count):
     return best[1] + best[2] * lane.UI, best[0]
 
 
-def standalone(folder):
-    # the typical corner from the kit's combined library, for choosing codes outside sign-off
-    folder.mkdir(parents=True, exist_ok=True)
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    (folder / "header.spice").write_text(f".lib {library} tt\n.temp 27\n.param vdd=1.8\n")
-    cells = ["pad_esd", "accap", "tia", "tia_dummy", "ffe_acc", "ffe_buf", "ffe_sum", "bias"]
-    (folder / "cells.spice").write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells))
-    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                      SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
-
-
 def main():
     if "SIGNOFF_DIR" not in os.environ:
-        standalone(ROOT / "build" / "eye_scan")
+        lane.standalone(ROOT / "build" / "eye_scan")
     env = lane.environment()
     chosen = lane.codes("tt")
     folder = Path(env["SIGNOFF_DIR"])

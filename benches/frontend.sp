@@ -36,13 +36,13 @@ cpd anode cathode 61f
 ranode anode 0 2k
 lbond anode pad 0.4n
 
-* ffe input estimate: 2 pF coupling mim, its plate parasitic, 20 fF of pair gate, 1 MHz bias
+* ffe input estimate: 2 pF coupling mim, its plate parasitic, 64 fF of first-stage input, 1 MHz bias
 xcp outp ffep sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcn outn ffen sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cplatep outp 0 25f
 cplaten outn 0 25f
-cgatep ffep 0 20f
-cgaten ffen 0 20f
+cgatep ffep 0 64f
+cgaten ffen 0 64f
 rbiasp ffep vcm 80k
 rbiasn ffen vcm 80k
 vcm vcm 0 1.05

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import resource
 import subprocess
@@ -54,14 +55,14 @@ def interpolator(prefix, code):
     return levels
 
 
-def slice_codes(chosen):
+def slice_codes(chosen, edge_shift=0):
     levels = {}
     levels.update(bus("tap", chosen["tap"], 4))
     levels.update(bus("dly", chosen["dly"], 3))
     for slicer in ["de", "do", "ee", "eo"]:
         levels.update(bus(f"off_{slicer}", chosen["offset"][slicer] & 0x7F, 7))
     levels.update(interpolator("pid", chosen["pi_data"]))
-    levels.update(interpolator("pie", chosen["pi_data"] + 16))
+    levels.update(interpolator("pie", chosen["pi_data"] + 16 + edge_shift))
     return levels
 
 
@@ -88,9 +89,9 @@ def clock_source(name, node, phase, inverted):
             f"r{name} {name}_src {node} 50\n")
 
 
-def deck(env, chosen, tstop, probes):
+def deck(env, chosen, tstop, probes, edge_shift=0):
     vdd = float(env["SIGNOFF_VDD"])
-    levels = slice_codes(chosen)
+    levels = slice_codes(chosen, edge_shift)
     ports = (["pad_vic", "ibias_vic", "cki_p", "cki_n", "ckq_p", "ckq_n"]
              + [f"tap{bit}" for bit in range(4)] + [f"dly{bit}" for bit in range(3)]
              + [f"off_{slicer}{bit}" for slicer in ["de", "do", "ee", "eo"] for bit in range(7)]
@@ -108,15 +109,8 @@ def deck(env, chosen, tstop, probes):
     skew = chosen["neighbour_skew_ps"]
 
     text = [f"lane {env['SIGNOFF_CORNER']}", f".include {env['SIGNOFF_HEADER']}"]
-    standin = [name for name in os.environ.get("LANE_STANDIN", "").split(",") if name]
-    if standin:
-        leaves = ["pad_esd", "accap", "tia", "tia_dummy", "ffe_acc", "ffe_buf", "ffe_sum", "bias", "slicer", "decap"]
-        text += [f".include {ROOT / 'benches' / 'standin' / (name + '.sp')}" for name in standin]
-        text += [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in PARENTS + leaves
-                 if name not in standin and (ROOT / "circuits" / (name + ".sp")).exists()]
-    else:
-        text.append(f".include {env['SIGNOFF_NETLIST']}")
-        text += [f".include {ROOT / 'circuits' / (parent + '.sp')}" for parent in PARENTS]
+    text.append(f".include {env['SIGNOFF_NETLIST']}")
+    text += [f".include {ROOT / 'circuits' / (parent + '.sp')}" for parent in PARENTS]
     text += [f".include {ROOT / 'benches' / 'parts' / (part + '.sp')}" for part in PARTS]
 
     text.append("* light through the channels")
@@ -171,7 +165,25 @@ def deck(env, chosen, tstop, probes):
     return "\n".join(text) + "\n", victim
 
 
+def standalone(folder, bench="lane"):
+    # the typical corner from the kit's combined library, for runs outside sign-off
+    folder.mkdir(parents=True, exist_ok=True)
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    (folder / "header.spice").write_text(f".lib {library} tt\n.temp 27\n.param vdd=1.8\n")
+    with open(ROOT / "signoff" / "rx.toml", "rb") as handle:
+        cells = [entry for entry in tomllib.load(handle)["bench"] if entry["name"] == bench][0]["cell"]
+    (folder / "cells.spice").write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells))
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--edge-shift", type=int, default=0,
+                        help="interpolator codes added to the edge clock, for the pairing check outside sign-off")
+    args = parser.parse_args()
+    if args.edge_shift:
+        standalone(ROOT / "build" / f"lane_edge_{args.edge_shift:+d}")
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     chosen = codes(env["SIGNOFF_CORNER"])
@@ -180,7 +192,7 @@ def main():
     edge = [f"v(e{bit})" for bit in range(8)]
     probes = (["v(clk_div4)", "v(xvic.ffe_p)", "v(xvic.ffe_n)", "v(xvic.ckd)", "v(xvic.ckdb)",
                "i(vsup_vic)"] + data + edge)
-    text, victim = deck(env, chosen, tstop, probes)
+    text, victim = deck(env, chosen, tstop, probes, args.edge_shift)
 
     folder = Path(env["SIGNOFF_DIR"])
     (folder / "lane.sp").write_text(text)
@@ -222,6 +234,10 @@ def main():
     print(f"pattern_shift = {shift}")
     print(f"edge_pair_errors = {pair_errors}")
     print(f"edge_pair_checked = {pair_checked}")
+    if args.edge_shift:
+        print(f"edge_shift_codes = {args.edge_shift}")
+        print(f"edge_vs_previous_errors = {lanemeas.edge_lag_errors(received, edges, 1)}")
+        print(f"edge_vs_same_errors = {lanemeas.edge_lag_errors(received, edges, 0)}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.3f}")
     print(f"eye_samples = {len(instants)}")

@@ -115,3 +115,12 @@ def mean_power(time, current, vdd, start, stop):
         raise MeasurementError("too few supply samples in the window")
     charge = np.trapezoid(current[inside], time[inside])
     return vdd * charge / (time[inside][-1] - time[inside][0])
+
+
+def edge_lag_errors(data, edge, lag):
+    # edges moved a quarter period early follow d[n-1], moved late they follow d[n]
+    data = np.asarray(data)
+    edge = np.asarray(edge)
+    if data.shape != edge.shape or lag < 0:
+        raise MeasurementError("data and edge streams differ in length, or the lag is negative")
+    return int(np.sum(edge[lag:] != data[:len(data) - lag]))

@@ -36,7 +36,8 @@ R1 to R5, listed after the first nine.
        at ff the data-even stream has about 30 ps of hold against the divider.
      - high
      - Each latch output is retimed half a period after its decision (de and eo on ckdb, do and ee on
-       ckd), and the ckd group is moved onto ckdb by one more flip-flop, so the 1:2 stages see one group.
+       ckd), and the ckd group is moved onto ckdb by one more flip-flop, so the 1:2 stages, clocked
+       from one divider chain on ckd, see one group.
      - The ``demux`` bench prints setup and hold margin at every TSPC stage at every corner (budget
        100 ps). The lane rows compare every bit.
    * - 4
@@ -91,8 +92,9 @@ R1 to R5, listed after the first nine.
      - e[n] is defined as the sample 250 ps before d[n], and e[0] follows the previous word's d[7]. The
        demultiplexer is wired to this order, and the model and logic will use it.
      - The lane checks every edge bit taken between two equal data bits against them
-       (``edge_pair_errors``, a row of the project's own configuration). The ``demux`` bench prints
-       ``pairing_errors``.
+       (``edge_pair_errors``, a row of the project's own configuration). ``make lane-edges`` runs the
+       lane at tt with the edge clock 12 codes early and late, where e[n] must equal d[n−1] and d[n].
+       The ``demux`` bench prints ``pairing_errors``.
    * - R2
      - A trimmed receiver sees noise and neighbour crosstalk on a dark input, toggles often and can
        declare lock where a time-out is required.
@@ -113,8 +115,9 @@ R1 to R5, listed after the first nine.
      - high
      - The demultiplexer launches d[7:0] and e[7:0] on the falling edge of clk_div4, so the logic
        captures them half a period later.
-     - The ``demux`` bench prints the launch time after each edge. The flow constraints from those
-       figures come with the OpenROAD flow (pending).
+     - The ``demux`` bench prints the shortest and longest launch delay after the falling edge
+       (``launch_min_ps``, ``launch_max_ps``). The flow's input delays, taken from those figures at
+       each corner, come with the OpenROAD flow (pending).
    * - R5
      - Every locked row sits in a configuration of kind models, so the drawn front end would get no DRC
        or LVS, and the lane could keep the schematic front end while the extracted rows pass.

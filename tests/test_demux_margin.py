@@ -77,6 +77,20 @@ def test_change_delay_known_answer():
     assert falling == pytest.approx(900e-12, abs=1e-12)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_launch_window_takes_both_ends_in_either_order(order):
+    time = np.arange(0, 5e-9, STEP)
+    clock = square(time, 2e-9, 0.0)
+    early = steps(time, [1.1e-9, 3.1e-9])
+    late = steps(time, [1.25e-9, 3.25e-9])
+    outputs = [early, late][::order]
+    low, high = demux_margin.launch_window(time, outputs, clock, VDD / 2)
+    assert low == pytest.approx(100e-12, abs=1e-12)
+    assert high == pytest.approx(250e-12, abs=1e-12)
+    with pytest.raises(demux_margin.BenchError):
+        demux_margin.launch_window(time, outputs, clock, VDD / 2, start=4e-9)
+
+
 def test_missing_pin_fails():
     time = np.arange(0, 2e-9, STEP)
     waves = {"clock": square(time, 1e-9, 0.5e-9)}

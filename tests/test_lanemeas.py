@@ -137,3 +137,14 @@ def test_read_wrdata(tmp_path):
     garbled.write_text(" time v(a) v(b)\n" + rows.replace("e-11", "x-11") + "\n")
     with pytest.raises(MeasurementError):
         lanemeas.read_wrdata(garbled, ["v(a)", "v(b)"])
+
+
+def test_edge_lag_errors():
+    data = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    previous = np.r_[0, data[:-1]]
+    assert lanemeas.edge_lag_errors(data, previous, 1) == 0
+    assert lanemeas.edge_lag_errors(data, previous, 0) == 5
+    assert lanemeas.edge_lag_errors(data, data, 0) == 0
+    assert lanemeas.edge_lag_errors(data, data, 1) == 5
+    with pytest.raises(MeasurementError):
+        lanemeas.edge_lag_errors(data, data[:-1], 0)
