@@ -23,6 +23,16 @@ SETTLE = 18e-9
 WORDS = 32
 PARENTS = ["frontend", "ffe", "clocking", "demux", "rx_slice"]
 PARTS = ["optical", "package"]
+FRONT_END = ["pad_esd", "accap", "tia", "tia_dummy"]
+
+
+def front_end_extracted():
+    # rows beyond the typical lane ask for the drawn front end, which sign-off extracts once the
+    # configuration gives those cells a layout
+    with open(ROOT / "signoff" / "rx.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    return set(FRONT_END) <= drawn
 
 
 def environment():
@@ -229,8 +239,13 @@ def main():
     best_offset = (np.argmax(heights) - (len(heights) - 1) / 2) * 5e-12
     power = lanemeas.mean_power(time, -wave["i(vsup_vic)"], vdd, *window)
 
-    print(f"bits = {len(received)}")
-    print(f"errors = {errors}")
+    # the typical lane is signed off on the schematic; other corners are judged only on the extraction
+    judged = env["SIGNOFF_CORNER"] == "tt" or front_end_extracted()
+    prefix = "" if judged else "schematic_"
+    if not judged:
+        print("lane: the front end is not extracted, so the rows at this corner get no figure")
+    print(f"{prefix}bits = {len(received)}")
+    print(f"{prefix}errors = {errors}")
     print(f"pattern_shift = {shift}")
     print(f"edge_pair_errors = {pair_errors}")
     print(f"edge_pair_checked = {pair_checked}")
@@ -238,8 +253,8 @@ def main():
         print(f"edge_shift_codes = {args.edge_shift}")
         print(f"edge_vs_previous_errors = {lanemeas.edge_lag_errors(received, edges, 1)}")
         print(f"edge_vs_same_errors = {lanemeas.edge_lag_errors(received, edges, 0)}")
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_width_ui = {width:.3f}")
+    print(f"{prefix}eye_height_mv = {height * 1e3:.2f}")
+    print(f"{prefix}eye_width_ui = {width:.3f}")
     print(f"eye_samples = {len(instants)}")
     print(f"eye_best_offset_ps = {best_offset * 1e12:.0f}")
     print(f"power_mw = {power * 1e3:.2f}")

@@ -113,6 +113,22 @@ Binary weights off
    Multi-finger devices and narrow-width effects changed the current per finger. Every bit now uses
    one 0.65 µm finger family with L scaled for the low bits.
 
+Hysteresis from the SR latch
+   The NAND SR latch's gates loaded latp and latn directly, and the load on each side depended on the
+   stored state, so the slicer needed +16.6 mV to switch to one after a zero and −20.5 mV to switch
+   back (37 mV of hysteresis at tt, most of the 40 mV eye budget). The first slicer bench had missed
+   it because it bisected a single decision from a fresh start, and its ±5 mV toggle test then never
+   toggled. The latch is now a NOR latch driven through one inverter on each side, whose outputs are
+   low at every precharge, and the bench reads 0.5 mV of hysteresis at tt. The bench now conditions
+   the latch for two cycles before each decision and reads both thresholds.
+
+Offset DAC low bits too heavy
+   The three lowest bits step 6.4, 6.9 and 10.7 mV at tt where 2.6, 5.2 and 10.4 mV are meant, and
+   some single-code steps go the wrong way, although their DC currents are binary to within 1 %.
+   Charge on the long-L sources' drain nodes being dumped into the selected side at each evaluation is
+   the likely cause; it is not proven. The trim search still reaches the offset limit, and the cell
+   is left as it is until the trim is trained by the logic.
+
 Clock path
 ----------
 
