@@ -124,4 +124,6 @@ R1 to R5, listed after the first nine.
      - high
      - The front end will get a configuration of kind analog with its own rows, and the lane will use
        that layout build's extracted netlist and fail when it is missing.
-     - Carried by the front-end layout, not built yet (pending).
+     - Carried by the front-end layout, not built yet (pending). Until then the lane prints its
+       judged figures at tt only, and at ss and ff only as ``schematic_`` figures, so
+       ``prbs_corners`` and ``eye_height`` stay open.

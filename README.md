@@ -26,7 +26,33 @@ logic and the training code are not built. The lane's bits come from ngspice, wh
 in transient, so a run without errors proves no error rate. Rows that are not met stand in
 `signoff/pending`.
 
-RESULTS_TABLE
+The figures below come from one `bash .ci/run` on a clean clone (`signoff run signoff/rx.toml`, all
+on the schematic), except where the run column names another command.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| prbs_typical: PRBS7 errors, aggressors on | 0 at tt | 0 errors in 256 bits | lane, tt |
+| prbs_bits | ≥ 254 at every corner | 256 at tt; ss and ff unmet (not judged before extraction) | lane |
+| prbs_corners | 0 at every corner, extracted | unmet: the front end is not drawn; the schematic gave 0 errors in 256 bits at ss and at ff | lane, ss and ff |
+| eye_height at the slicer input | ≥ 40 mV at every corner, extracted | 117.1 mV at tt; ss and ff unmet (schematic 95.3 mV at ss, 58.2 mV at ff) | lane |
+| eye_width (stretch) | ≥ 0.5 UI | 0.89 UI at tt (schematic 0.73 at ss, 0.74 at ff) | lane, tt |
+| energy, clock buffers included | ≤ 50 pJ/bit at tt | 14.5 pJ/bit (29.0 mW) | lane, tt |
+| edge_pairing (project row) | 0 at tt | 0 errors in 127 checked edges (also 0 at ss and ff) | lane, tt |
+| edges moved 12 codes early, late | e[n] equals d[n−1], d[n] | 0 and 0 mismatches in 256 bits | `make lane-edges`, tt, before the slicer's latch drivers were added |
+| lane CPU time | ≤ 1 s a bit (plan) | unmet: 8.3 CPU s a bit (2,129 CPU s for 256 bits) | lane, tt |
+| ffe_boost at the top tap code | ≥ 7.5 dB at −20 and 85 °C | 8.26 dB worst (ss, 85 °C), 11.69 dB best (ss, −20 °C) | ffe |
+| chain gain G (finding 1) | 0.8 to 1.25 | 0.88 (ff, −20 °C) to 1.12 (ss, −20 °C); α·G at the top code 0.53 to 0.69 | ffe |
+| slicer_offset after trim, 30 samples | ≤ 10 mV | 3.06 mV worst of 30 samples | slicer, tt |
+| slicer_sigma (stretch) | printed | 25.7 mV before trim | slicer, tt |
+| pi_inl | ≤ 15° at −20 and 85 °C | 6.03° worst (ff, −20 °C) | pi |
+| demux_setup, demux_hold (project rows) | ≥ 100 ps | setup 111.2 ps, hold 315.7 ps, both worst at ss | demux |
+| aggressor_ratio | ≥ 0.8 | unmet: no TIA and FFE bench with aggressors yet | none |
+| model, logic, training and flow rows | | unmet: not built | none |
+
+The lane starts from the operating point at 300 µA mean photocurrent and compares 256 bits of PRBS7
+(two pattern periods) with both neighbours running their own PRBS7 through identical front ends and
+FFEs. Its codes (tap 12, delay 3, interpolator code 5, offsets 0) are in `tests/cases/lane_codes_tt.toml`
+with the block runs that chose them.
 
 ![Eye at the slicer input, lane at tt](doc/img/lane_eye_tt.png)
 
