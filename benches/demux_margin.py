@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lanemeas import crossings  # noqa: E402
+
 # bench pattern, as held by the pwl tables of the demux deck
 FIRST_DECISION = 0.535e-9
 UI = 0.5e-9
@@ -98,22 +101,11 @@ def read_requirement(path):
     return setup, hold
 
 
-def crossings(time, wave, level, direction=0):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        index = index[above[index + 1]]
-    elif direction < 0:
-        index = index[~above[index + 1]]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def flop_windows(time, data, clock, level, start=0.0):
     """Smallest data-to-clock and clock-to-data spacing over the rising clock edges after start."""
     edges = crossings(time, clock, level, +1)
     edges = edges[edges >= start]
-    changes = crossings(time, data, level)
+    changes = crossings(time, data, level, 0)
     if len(edges) == 0 or len(changes) == 0:
         raise BenchError("no clock edge or no data change to time")
     setup = np.inf
@@ -133,7 +125,7 @@ def flop_windows(time, data, clock, level, start=0.0):
 def change_delay(time, data, clock, level, start=0.0):
     """Longest time from a rising clock edge to the next data change, over the changes after start."""
     edges = crossings(time, clock, level, +1)
-    changes = crossings(time, data, level)
+    changes = crossings(time, data, level, 0)
     changes = changes[changes >= start]
     delays = [change - edges[edges < change][-1] for change in changes if np.any(edges < change)]
     if not delays:
@@ -146,7 +138,7 @@ def launch_window(time, outputs, clock, level, start=0.0):
     edges = crossings(time, clock, level, -1)
     delays = []
     for wave in outputs:
-        changes = crossings(time, wave, level)
+        changes = crossings(time, wave, level, 0)
         changes = changes[changes >= start]
         delays += [change - edges[edges < change][-1] for change in changes if np.any(edges < change)]
     if not delays:

@@ -156,7 +156,7 @@ def deck(env, chosen, tstop, probes, edge_shift=0):
         text.append(f"x{channel}_fe pad_{channel} {channel}_tp {channel}_tn vdd_ag vss frontend")
         text.append(f"x{channel}_ffe {channel}_tp {channel}_tn {channel}_op {channel}_on {rails} "
                     f"{channel}_vbnffe {channel}_vcm vdd_ag vss ffe")
-        text.append(f"* four slicer inputs and wire on each side")
+        text.append("* four slicer inputs and wire on each side")
         text.append(f"c{channel}_lp {channel}_op vss 40f")
         text.append(f"c{channel}_ln {channel}_on vss 40f")
         text.append(f"x{channel}_decap vdd_ag vss decap")
@@ -172,7 +172,7 @@ def deck(env, chosen, tstop, probes, edge_shift=0):
     text.append(f"wrdata lane.txt {' '.join(probes)}")
     text.append(".endc")
     text.append(".end")
-    return "\n".join(text) + "\n", victim
+    return "\n".join(text) + "\n"
 
 
 def standalone(folder, bench="lane"):
@@ -202,7 +202,7 @@ def main():
     edge = [f"v(e{bit})" for bit in range(8)]
     probes = (["v(clk_div4)", "v(xvic.ffe_p)", "v(xvic.ffe_n)", "v(xvic.ckd)", "v(xvic.ckdb)",
                "i(vsup_vic)"] + data + edge)
-    text, victim = deck(env, chosen, tstop, probes, args.edge_shift)
+    text = deck(env, chosen, tstop, probes, args.edge_shift)
 
     folder = Path(env["SIGNOFF_DIR"])
     (folder / "lane.sp").write_text(text)

@@ -3,6 +3,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lanemeas import crossings  # noqa: E402
+
 CODES = 64
 STEP_DEG = 360.0 / CODES
 EDGE_OFFSET_CODES = 16
@@ -10,18 +13,6 @@ EDGE_OFFSET_CODES = 16
 
 class MeasurementError(Exception):
     pass
-
-
-def crossings(time, value, level, rising):
-    """Interpolated times where value crosses level in one direction."""
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0 = value[index]
-    v1 = value[index + 1]
-    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
 
 
 def read_timing(path):
@@ -67,16 +58,16 @@ def circular_mean(values, period):
 def analyse(time, source, ckd, cke, t0, tw, vdd):
     """Phase of ckd and cke against the source's rising edge for every code."""
     source_level = 0.5 * (source.min() + source.max())
-    source_edges = crossings(time, source, source_level, True)
+    source_edges = crossings(time, source, source_level, 1)
     if len(source_edges) < 3:
         raise MeasurementError("source clock has fewer than 3 rising edges")
     period = float(np.median(np.diff(source_edges)))
     first_edge = source_edges[0]
     level = vdd / 2
 
-    ckd_rise = crossings(time, ckd, level, True)
-    ckd_fall = crossings(time, ckd, level, False)
-    cke_rise = crossings(time, cke, level, True)
+    ckd_rise = crossings(time, ckd, level, 1)
+    ckd_fall = crossings(time, ckd, level, -1)
+    cke_rise = crossings(time, cke, level, 1)
 
     raw_deg = np.zeros(CODES)
     duty = np.zeros(CODES)

@@ -24,10 +24,12 @@ def test_prbs7_period_and_balance():
 def test_crossings_rising_and_falling():
     time = np.linspace(0, 4e-9, 4001)
     wave = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * (time - 0.2e-9))
-    rising = lanemeas.crossings(time, wave, 0.9, rising=True)
-    falling = lanemeas.crossings(time, wave, 0.9, rising=False)
+    rising = lanemeas.crossings(time, wave, 0.9, 1)
+    falling = lanemeas.crossings(time, wave, 0.9, -1)
     assert np.allclose(rising, [0.2e-9, 1.2e-9, 2.2e-9, 3.2e-9], atol=1e-13)
     assert np.allclose(falling, [0.7e-9, 1.7e-9, 2.7e-9, 3.7e-9], atol=1e-13)
+    both = lanemeas.crossings(time, wave, 0.9, 0)
+    assert np.allclose(both, np.sort(np.r_[rising, falling]), atol=1e-13)
 
 
 def test_align_finds_rotation_and_counts_errors():
