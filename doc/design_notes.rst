@@ -192,3 +192,8 @@ Lane too slow for the sign-off time
    rejected. Parsing and subcircuit expansion of the kit's models cost a further 80 s a run. KLU and
    trapezoidal integration brought it to about 10.5 s a nanosecond. Looser abstol and vntol made it
    slower, because the Newton iterations per time point rose from 7 to 11.
+
+Lane cut off by the bench time-out
+   The lane bench was given 40 minutes, and under a full machine its first signed-off run at tt was
+   stopped after 34 CPU minutes of transient and lost. The bench now has 75 minutes, about twice the
+   time one lane takes with a core of its own.
