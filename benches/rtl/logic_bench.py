@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+from runner import run  # noqa: E402
+
+PARAMS = ROOT / "tests" / "cases" / "link_tt.json"
+TAP, DLY = 12, 3
+FIGURES = ("lock_cycles", "errors", "bits", "slips", "dither_steps", "code", "cycles")
+
+# reset values of the register map
+REGISTERS = {
+    "CTRL": (0x00, 0x0000), "STATUS": (0x01, 0x0000), "PI_CODE": (0x02, 0x0000), "FFE": (0x03, 0x0000),
+    "OFFSET_DE": (0x04, 0x0000), "OFFSET_DO": (0x05, 0x0000), "OFFSET_EE": (0x06, 0x0000),
+    "OFFSET_EO": (0x07, 0x0000), "LOOP_GAIN": (0x08, 0x0028), "TIMEOUT": (0x09, 0x0040),
+    "ERRORS": (0x0A, 0x0000), "BITS_LO": (0x0B, 0x0000), "BITS_HI": (0x0C, 0x0000), "ONES": (0x0D, 0x0000),
+    "ONES_SEL": (0x0E, 0x0000), "FREQ": (0x0F, 0x0000), "MARGIN": (0x10, 0x0000),
+    "LOCK_MARGIN": (0x11, 0x000C),
+}
+
+# path offsets that move with the tap code, in mV at tap codes 0 and 15
+TAP_OFFSETS = [
+    {"de": [18.0, -12.0], "do": [-15.0, 20.0], "ee": [10.0, -22.0], "eo": [-8.0, 16.0]},
+    {"de": [-25.0, 5.0], "do": [12.0, -18.0], "ee": [-14.0, 9.0], "eo": [22.0, -6.0]},
+]
+
+
+def lock_cases():
+    cases = []
+    for index in range(12):
+        case = {
+            "name": f"lock_{index + 1:02d}",
+            "kind": "lock",
+            "seed": 101 + index,
+            "start_ps": round(index * 4000.0 / 12 + 37.0, 1),
+            "ppm": [0.0, 300.0, -300.0][index % 3],
+            "tap": TAP if index % 2 == 0 else 8,
+            "dly": DLY,
+        }
+        if index % 3 == 2 or index == 4:
+            case["extra_offset_mv"] = TAP_OFFSETS[index % 2]
+            case["trim_taps"] = [0, 15]
+        cases.append(case)
+    return cases
+
+
+def other_cases():
+    dark = {"name": "dark", "kind": "dark", "seed": 201, "tap": TAP, "dly": DLY, "neighbours": True}
+    rails = [
+        {"name": "rail_positive", "kind": "rail", "seed": 202, "tap": TAP, "dly": DLY, "slicer": "de",
+         "extra_offset_mv": {"de": [300.0, 300.0]}, "rail_code": 63},
+        {"name": "rail_negative", "kind": "rail", "seed": 203, "tap": TAP, "dly": DLY, "slicer": "eo",
+         "extra_offset_mv": {"eo": [-300.0, -300.0]}, "rail_code": -64},
+    ]
+    return [dark] + rails
+
+
+def report(cases, outcomes, reset):
+    """Lines for the log and the three figures; a case missing from the outcomes is an error."""
+    if [outcome.get("name") for outcome in outcomes] != [case["name"] for case in cases]:
+        raise SystemExit("logic: the case list came back incomplete")
+    if not isinstance(reset.get("reset_unknown"), int) or "register_mismatches" not in reset:
+        raise SystemExit("logic: the reset test returned no count")
+    outcomes = outcomes + [{"name": "reset", "passed": reset["reset_unknown"] == 0
+                            and not reset["register_mismatches"],
+                            "reason": "; ".join(reset["register_mismatches"])
+                            or f"{reset['reset_unknown']} unknown output bits"}]
+    lines = []
+    for outcome in outcomes:
+        figures = " ".join(f"{key} {outcome[key]}" for key in FIGURES if outcome.get(key) is not None)
+        verdict = "pass" if outcome["passed"] is True else f"FAIL {outcome.get('reason', '')}"
+        lines.append(f"# {outcome['name']:14s} {verdict}  {figures}")
+    lines.append(f"cases = {len(outcomes)}")
+    lines.append(f"failures = {sum(outcome['passed'] is not True for outcome in outcomes)}")
+    lines.append(f"reset_unknown = {reset['reset_unknown']}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="rx_logic around the link model in cocotb and Icarus")
+    parser.add_argument("--params", default=str(PARAMS))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--only", help="comma-separated case names")
+    arguments = parser.parse_args(argv)
+    if not Path(arguments.params).is_file():
+        raise SystemExit(f"logic: no link parameters at {arguments.params}")
+
+    cases = lock_cases() + other_cases()
+    if arguments.only:
+        chosen = set(arguments.only.split(","))
+        cases = [case for case in cases if case["name"] in chosen]
+
+    reset = run("logic_cases", "reset", None, {"seed": 7, "registers": REGISTERS}, arguments.workdir)
+    outcomes = run("logic_cases", "cases", arguments.params, {"cases": cases}, arguments.workdir)["cases"]
+    print("\n".join(report(cases, outcomes, reset)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,216 @@
+import random
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+from cocotb.types import LogicArray
+
+from harness import (BUSY, CTRL, LOCKED, PERIOD_NS, SEQ_LOCK, SLICERS, START, STATUS, TIMED_OUT, Harness,
+                     decode_codes, interpolate_trim, load_options, make_link, save_result)
+
+CHECK_CYCLES = 2560
+SETTLE_CYCLES = 64
+
+
+def dither(codes, span=257):
+    """Largest distance in steps of the unwrapped data code from its running mean over span cycles."""
+    steps = (np.diff(codes) + 32) % 64 - 32
+    unwrapped = np.concatenate([[0], np.cumsum(steps)]).astype(float)
+    if unwrapped.size < span:
+        raise ValueError(f"dither needs at least {span} cycles, got {unwrapped.size}")
+    mean = np.convolve(unwrapped, np.ones(span) / span, mode="valid")
+    middle = unwrapped[span // 2: span // 2 + mean.size]
+    return float(np.max(np.abs(middle - mean)))
+
+
+def link_settings(case):
+    return {"seed": case["seed"], "ppm": case.get("ppm", 0.0), "start_ps": case.get("start_ps", 0.0),
+            "neighbours": case.get("neighbours", True), "extra_offset_mv": case.get("extra_offset_mv"),
+            "light": "dc"}
+
+
+async def lock_case(harness, params, case):
+    link = make_link(params, **link_settings(case))
+    harness.link = link
+    await harness.reset()
+    result = {}
+
+    # trim with the light unmodulated
+    trim_taps = case.get("trim_taps", [case["tap"]])
+    found, railed = await harness.trim_all(trim_taps, case["dly"])
+    result["trim"] = {str(tap): codes for tap, codes in found.items()}
+    if railed:
+        return {**result, "passed": False, "reason": f"trim railed on {', '.join(railed)}"}
+    offsets = interpolate_trim(found, case["tap"])
+    await harness.set_codes(case["tap"], case["dly"], offsets)
+
+    # data, then the lock sequence
+    link.light = "data"
+    await harness.wait(SETTLE_CYCLES)
+    status, cycles = await harness.lock()
+    result["lock_cycles"] = cycles
+    if not status & LOCKED:
+        return {**result, "passed": False, "reason": f"not locked, STATUS {status:#06x}"}
+
+    slips_at_lock = link.slips
+    harness.history = []
+    errors, bits = await harness.check(CHECK_CYCLES)
+    codes = harness.history
+    harness.history = None
+    result.update({"errors": errors, "bits": bits, "slips": link.slips - slips_at_lock,
+                   "dither_steps": round(dither(codes), 2) if codes else None})
+    problems = []
+    if result["slips"]:
+        problems.append(f"{result['slips']} slips after lock")
+    if errors:
+        problems.append(f"{errors} checker errors")
+    if bits < 20000:
+        problems.append(f"only {bits} bits checked")
+    return {**result, "passed": not problems, "reason": "; ".join(problems)}
+
+
+async def dark_case(harness, params, case):
+    link = make_link(params, **link_settings(case))
+    harness.link = link
+    await harness.reset()
+    found, railed = await harness.trim_all([case["tap"]], case["dly"])
+    if railed:
+        return {"passed": False, "reason": f"trim railed on {', '.join(railed)}"}
+    await harness.set_codes(case["tap"], case["dly"], found[case["tap"]])
+    link.light = "dark"
+    await harness.wait(SETTLE_CYCLES)
+
+    # STATUS is read on every cycle until the sequence ends
+    await harness.write(CTRL, START | SEQ_LOCK)
+    await harness.wait(1)
+    harness.dut.addr.value = STATUS
+    harness.dut.re.value = 1
+    await harness.wait(2)
+    seen = 0
+    cycles = 0
+    while True:
+        await harness.wait(1)
+        status = harness.dut.rdata.value.to_unsigned()
+        seen |= status
+        cycles += 1
+        if not status & BUSY:
+            break
+    harness.dut.re.value = 0
+    result = {"status": status, "cycles": cycles}
+    problems = []
+    if seen & LOCKED:
+        problems.append("locked was seen")
+    if not status & TIMED_OUT:
+        problems.append(f"ended without time-out, STATUS {status:#06x}")
+    return {**result, "passed": not problems, "reason": "; ".join(problems)}
+
+
+async def rail_case(harness, params, case):
+    link = make_link(params, **link_settings(case))
+    harness.link = link
+    await harness.reset()
+    slicer = case["slicer"]
+    await harness.set_codes(case["tap"], case["dly"], dict.fromkeys(SLICERS, 0))
+    code, rail = await harness.trim(slicer)
+    expected = case["rail_code"]
+    result = {"code": code, "trim_rail": rail}
+    problems = []
+    if not rail:
+        problems.append("STATUS.trim_rail not set")
+    if code != expected:
+        problems.append(f"code {code}, expected {expected}")
+    return {**result, "passed": not problems, "reason": "; ".join(problems)}
+
+
+KINDS = {"lock": lock_case, "dark": dark_case, "rail": rail_case}
+
+
+@cocotb.test()
+async def cases(dut):
+    options = load_options()
+    harness = Harness(dut)
+    await harness.start()
+    outcomes = []
+    for case in options["cases"]:
+        begin = harness.cycle
+        try:
+            outcome = await KINDS[case["kind"]](harness, options["params"], case)
+        except Exception as error:  # noqa: BLE001
+            # a failing case stays in the list; the harness recovers at the next reset
+            outcome = {"passed": False, "reason": f"{type(error).__name__}: {error}"}
+            harness.failure = None
+        outcome.update(name=case["name"], kind=case["kind"], cycles=harness.cycle - begin)
+        outcomes.append(outcome)
+    save_result({"cases": outcomes})
+
+
+def unknown_bits(dut):
+    return sum(sum(1 for level in str(handle.value) if level not in "01")
+               for handle in (dut.rdata, dut.codes, dut.word, dut.word_valid))
+
+
+def drive_inputs(dut, mode, rng):
+    ports = {"samples": 16, "addr": 6, "wdata": 16, "we": 1, "re": 1}
+    for name, width in ports.items():
+        handle = getattr(dut, name)
+        if mode == "unknown":
+            handle.value = LogicArray("X" * width)
+        elif mode == "zero":
+            handle.value = 0
+        else:
+            handle.value = rng.getrandbits(width)
+
+
+async def read_register(dut, address):
+    await FallingEdge(dut.clk_div4)
+    dut.addr.value = address
+    dut.re.value = 1
+    await FallingEdge(dut.clk_div4)
+    dut.re.value = 0
+    return dut.rdata.value.to_unsigned()
+
+
+@cocotb.test()
+async def reset(dut):
+    options = load_options()
+    rng = random.Random(options.get("seed", 1))
+    Clock(dut.clk_div4, PERIOD_NS, unit="ns").start()
+    unknown = 0
+    checks = 0
+    mismatches = []
+    for mode in ("unknown", "zero", "random"):
+        # asserted between clock edges, so the outputs must clear without one
+        await FallingEdge(dut.clk_div4)
+        await Timer(1, unit="ns")
+        dut.rst_n.value = 0
+        drive_inputs(dut, mode, rng)
+        await Timer(1, unit="ns")
+        unknown += unknown_bits(dut)
+        checks += 1
+        for _ in range(4):
+            await FallingEdge(dut.clk_div4)
+            drive_inputs(dut, mode, rng)
+            unknown += unknown_bits(dut)
+            checks += 1
+
+        drive_inputs(dut, "zero" if mode == "unknown" else mode, rng)
+        dut.we.value = 0
+        dut.re.value = 0
+        dut.rst_n.value = 1
+        for _ in range(16):
+            await FallingEdge(dut.clk_div4)
+            if mode == "random":
+                drive_inputs(dut, mode, rng)
+            unknown += unknown_bits(dut)
+            checks += 1
+
+        if mode == "zero":
+            vector = dut.codes.value.to_unsigned()
+            if decode_codes(vector) != (0, 16, 0, 0, dict.fromkeys(SLICERS, 0)):
+                mismatches.append(f"codes after reset {decode_codes(vector)}")
+            for name, (address, value) in options["registers"].items():
+                read = await read_register(dut, address)
+                if read != value:
+                    mismatches.append(f"{name} reads {read:#06x}, reset value {value:#06x}")
+    save_result({"reset_unknown": unknown, "checks": checks, "register_mismatches": mismatches})

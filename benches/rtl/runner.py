@@ -1,0 +1,67 @@
+import json
+import sys
+from pathlib import Path
+
+from cocotb_tools.runner import get_results, get_runner
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+TOP = "rx_logic_tb"
+
+
+def sources():
+    found = sorted((ROOT / "rtl").glob("*.sv"))
+    if not found:
+        raise FileNotFoundError("no RTL in rtl/")
+    return found + [HERE / f"{TOP}.sv"]
+
+
+def build(workdir):
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    simulator = get_runner("icarus")
+    try:
+        simulator.build(sources=sources(), hdl_toplevel=TOP, build_args=["-g2012"],
+                        build_dir=workdir / "sim_build", log_file=workdir / "build.log")
+    except (RuntimeError, SystemExit) as error:
+        raise RuntimeError(f"RTL build failed, see {workdir / 'build.log'}") from error
+    return simulator
+
+
+def run(test_module, testcase, params_path, options, workdir):
+    """Run one cocotb test case on rx_logic and return the JSON result it wrote."""
+    workdir = Path(workdir).resolve()
+    simulator = build(workdir)
+    options_path = workdir / f"{testcase}.options.json"
+    result_path = workdir / f"{testcase}.result.json"
+    results_xml = workdir / f"{testcase}.results.xml"
+    log_path = workdir / f"{testcase}.log"
+    result_path.unlink(missing_ok=True)
+    with open(options_path, "w") as handle:
+        json.dump({"params": str(Path(params_path).resolve()) if params_path else None, **options}, handle, indent=1)
+
+    environment = {
+        "RTL_OPTIONS": str(options_path),
+        "RTL_RESULT": str(result_path),
+        "COCOTB_LOG_LEVEL": "WARNING",
+    }
+
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    saved_path = list(sys.path)
+    sys.path[:0] = [str(ROOT), str(HERE)]
+    try:
+        simulator.test(test_module=test_module, testcase=testcase, hdl_toplevel=TOP,
+                       build_dir=workdir / "sim_build", test_dir=workdir, extra_env=environment,
+                       results_xml=str(results_xml), log_file=log_path)
+    except (RuntimeError, SystemExit) as error:
+        raise RuntimeError(f"simulation of {testcase} failed, see {log_path}") from error
+    finally:
+        sys.path[:] = saved_path
+
+    tests, failed = get_results(results_xml)
+    if tests == 0 or failed:
+        raise RuntimeError(f"{testcase}: {failed} of {tests} cocotb tests failed, see {log_path}")
+    if not result_path.exists():
+        raise RuntimeError(f"{testcase} wrote no result, see {log_path}")
+    with open(result_path) as handle:
+        return json.load(handle)

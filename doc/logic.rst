@@ -1,0 +1,257 @@
+Logic
+=====
+
+``rx_logic`` recovers the sampling phase from the demultiplexed data and edge samples, checks PRBS7,
+runs the offset trim and lock sequences and hands out 16-bit words. It runs on the single clock
+``clk_div4`` (250 MHz, taken from ``ckd`` by the demultiplexer). ``rst_n`` is asserted
+asynchronously and released through a two-flop synchroniser, and every register returns to the
+value given below. The RTL is in ``rtl/``, one module a file. The link model holds a cycle-exact
+behavioural copy of the same logic (``model/logic.py``), so that the training code can run on the
+model alone.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - meaning
+   * - clk_div4
+     - in
+     - 1
+     - the only clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - d, e
+     - in
+     - 8, 8
+     - data and edge samples of one cycle, bit 0 earliest; e[n] is the sample 250 ps before d[n], and
+       e[0] lies between the previous cycle's d[7] and d[0]; both launch on the falling edge of
+       clk_div4 and are registered on its rising edge
+   * - addr, wdata, we, re
+     - in
+     - 6, 16, 1, 1
+     - register port, sampled on the rising edge
+   * - rdata
+     - out
+     - 16
+     - read data, registered: valid on the cycle after ``re`` and held until the next read
+   * - tap, dly
+     - out
+     - 4, 3
+     - FFE post-tap and delay codes
+   * - off_de, off_do, off_ee, off_eo
+     - out
+     - 7 each
+     - slicer offset codes, two's complement; a positive code raises the slicer's threshold
+   * - pid_th, pid_quad
+     - out
+     - 16, 2
+     - data interpolator: thermometer and Gray-coded quadrant
+   * - pie_th, pie_quad
+     - out
+     - 16, 2
+     - edge interpolator, 16 codes after the data interpolator
+   * - word, word_valid
+     - out
+     - 16, 1
+     - received data; word[7:0] is the earlier cycle's d; word_valid is high on every second cycle
+
+Every output is driven from a register, so no output is unknown after reset. After reset the data
+interpolator is at code 0 and the edge interpolator at code 16.
+
+Slicer streams
+--------------
+
+The demultiplexer puts the data slicer ``do`` (clocked on ``ckdb``) on the even bits d[0], d[2],
+d[4], d[6] and ``de`` (``ckd``) on the odd bits. The edge slicer ``ee`` (``cke``) gives the even edge
+bits and ``eo`` (``ckeb``) the odd ones.
+
+Phase detector
+--------------
+
+For each n from 0 to 7 the detector looks at the previous data bit a (d[n−1], or the previous
+cycle's d[7] for n = 0), the edge bit x = e[n] and the data bit b = d[n]. Where a ≠ b, an edge bit
+equal to b means that the clocks sample late (vote −1) and an edge bit equal to a means that they
+sample early (vote +1). The cycle's output is the sign of the sum of the eight votes (+1, 0 or −1).
+A larger interpolator code delays the clocks, so +1 raises the code.
+
+Loop
+----
+
+The loop keeps a phase accumulator P (16 bits, the top 6 bits are the data interpolator code, the
+low 10 bits its fraction, wrapping modulo 64 codes), an integral register F (signed, in units of
+2^−10 code a cycle, saturating at −512 and +511) and a registered step S. With the detector output p of the
+word just registered and the shifts kp and ki from LOOP_GAIN, every cycle in which the loop is
+enabled does
+
+* P ← (P + S) mod 2^16, with the step of the previous cycle,
+* S ← clamp(p·2^kp + F, −1024, +1024), with F as it stood before this cycle,
+* F ← sat(F + p·2^ki), only while the integral path is enabled (otherwise F holds),
+
+so the code, P[15:10], moves by at most one step a cycle. F stops at half a step a cycle (about
+1,950 ppm), well inside the step clamp, so it cannot wind up while moved thresholds feed the
+detector false votes. With the loop disabled P, S and F hold.
+Under interpolator override, P is loaded with the PI_CODE register's value and a zero fraction. The
+shifts are decoded into registers, so a LOOP_GAIN write takes effect one cycle later. At ±300 ppm
+the code must move about 0.077 steps a cycle. The default gains (kp 8, ki 2) move the code a quarter
+step a cycle on the proportional path, which keeps the dither within ±2 steps on the link model,
+and the integral path adds up to half a step more, for at most three quarters of a step a cycle.
+
+Interpolator decoder
+--------------------
+
+The data code c and the edge code (c + 16) mod 64 are decoded alike. With the quadrant q = c[5:4] and
+k = c[3:0], the number of ones is k in even quadrants and 16 − k in odd ones, th[u] is high for
+u < ones, and the quadrant lines carry the Gray code q XOR (q >> 1). This is the map that the lane
+bench applies, and every step changes one thermometer line or one quadrant line while that
+quadrant's pair carries no current.
+
+PRBS7 checker
+-------------
+
+The pattern is x^7 + x^6 + 1, each bit the XOR of the bits 7 and 6 places before it, and bit 0 of
+a cycle is the earliest. The checker hunts until the last seven received bits are not all zero,
+loads them as its state and then predicts every bit from its own state. A predicted bit that differs
+from the received bit is an error. A run of more than seven equal received bits counts one error
+for every bit past the seventh, in any state, because a dead input would otherwise pass. A bit counts
+at most one error. Four or more prediction errors in one cycle send the checker back to the hunt.
+After reset the run history holds alternating bits, so no run error is counted before data
+arrives. The checker hunts and predicts whether or not it is enabled, and check_en gates only the
+counters: while it is set, BITS counts every received bit and ERRORS every error, both saturating.
+A write to ERRORS clears both. STATUS.prbs_sync is high while the checker is not hunting.
+
+Ones counter
+------------
+
+The counter adds the four bits of the slicer selected by ONES_SEL over a window of 256 cycles (1024
+decisions) and then holds the count in ONES until the next window ends. A write to ONES_SEL restarts
+the window, so a count read at least 512 cycles after that write belongs to the selected slicer.
+
+Thresholds moved by a margin
+----------------------------
+
+The data slicers' codes leave as OFFSET_DE + m and OFFSET_DO + m, saturated to the 7-bit range,
+where m is the MARGIN register, or the lock sequence's own margin while that sequence is busy. The
+edge slicers' codes are never moved.
+
+Offset trim sequence
+--------------------
+
+Writing CTRL with start set and seq = 1 trims the slicer chosen by ONES_SEL while the light is
+unmodulated. The search runs on u = code + 64 (0 to 127), most significant bit first. For each bit
+the trial value u with that bit set is applied, 32 cycles are allowed to settle, and the selected
+slicer's ones are counted over 256 cycles. The bit is kept where the ones exceed 512, because the
+threshold then still lies below the input. After the seventh bit the final code is applied and
+counted once more. The trim has railed when u = 127 and the ones still exceed 512, or u = 0 and they
+do not. A railed trim sets STATUS.trim_rail, leaves the code in place and ends the sequence. The
+result is written to the selected OFFSET register. While the trim runs, MARGIN is held at zero and
+the slicer selected at the start is kept even if ONES_SEL is written. A start written while a
+sequence is busy is ignored, although the other CTRL fields are still written. The flags of STATUS
+are raised on the same edge that clears busy.
+
+Lock sequence
+-------------
+
+Writing CTRL with start set and seq = 2 sets loop_en and int_en and then repeats a test of three
+windows of 256 cycles (2048 bits each) until it passes or TIMEOUT·256 cycles have passed since the
+start. A round of three windows always runs to its end, and the time-out is checked at the end of
+each window against the present TIMEOUT value (a TIMEOUT of zero times out after the first window). The first window counts transitions between successive data bits with the thresholds where
+training left them, and needs at least 512. The second and third count them with the data
+thresholds moved by +LOCK_MARGIN and −LOCK_MARGIN codes, and each needs at least 256. A pass sets
+STATUS.locked and ends the sequence. Running out of time sets STATUS.timeout and ends it. The loop
+keeps running in both cases, until CTRL clears loop_en. LOCK_MARGIN must lie beyond the noise and
+crosstalk that a dark input leaves at the slicers and inside half of the data eye, because a dark
+input toggles the slicers at zero threshold but not at ±LOCK_MARGIN.
+
+Registers
+---------
+
+Addresses are in hexadecimal. A write to a read-only register is ignored, except ERRORS, where it
+clears the counters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - reset
+     - fields
+   * - 00
+     - CTRL
+     - rw
+     - 0000
+     - [0] loop_en, [1] int_en, [2] check_en, [3] start (reads 0), [5:4] seq (1 trim, 2 lock),
+       [6] pi_override
+   * - 01
+     - STATUS
+     - ro
+     - 0000
+     - [0] locked, [1] timeout, [2] prbs_sync, [3] busy, [4] trim_rail; locked, timeout and
+       trim_rail clear when a sequence starts
+   * - 02
+     - PI_CODE
+     - rw
+     - 0000
+     - [5:0] reads the data interpolator code; the written value is used under pi_override
+   * - 03
+     - FFE
+     - rw
+     - 0000
+     - [3:0] tap, [6:4] dly
+   * - 04 to 07
+     - OFFSET_DE, OFFSET_DO, OFFSET_EE, OFFSET_EO
+     - rw
+     - 0000
+     - [6:0] offset code, two's complement; reads sign-extended to 16 bits
+   * - 08
+     - LOOP_GAIN
+     - rw
+     - 0028
+     - [3:0] kp, [7:4] ki
+   * - 09
+     - TIMEOUT
+     - rw
+     - 0040
+     - lock time-out in units of 256 cycles
+   * - 0A
+     - ERRORS
+     - ro, write clears
+     - 0000
+     - checker errors, saturating
+   * - 0B, 0C
+     - BITS_LO, BITS_HI
+     - ro
+     - 0000
+     - bits checked, 32 bits, saturating; reading BITS_LO holds BITS_HI for the next read
+   * - 0D
+     - ONES
+     - ro
+     - 0000
+     - [10:0] ones of the last complete window
+   * - 0E
+     - ONES_SEL
+     - rw
+     - 0000
+     - [1:0] slicer: 0 de, 1 do, 2 ee, 3 eo
+   * - 0F
+     - FREQ
+     - ro
+     - 0000
+     - integral register F
+   * - 10
+     - MARGIN
+     - rw
+     - 0000
+     - [6:0] data threshold move, two's complement
+   * - 11
+     - LOCK_MARGIN
+     - rw
+     - 000C
+     - [5:0] threshold move of the lock test, in offset codes

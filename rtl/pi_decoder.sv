@@ -1,0 +1,25 @@
+`timescale 1ns / 1ps
+
+module pi_decoder (
+    input  logic [5:0]  code,
+    output logic [15:0] thermometer,
+    output logic [1:0]  quadrant
+);
+
+    logic [1:0] quarter;
+    logic [3:0] step;
+    logic [4:0] ones;
+
+    assign quarter = code[5:4];
+    assign step = code[3:0];
+
+    // odd quadrants count down so that every step moves one unit
+    assign ones = quarter[0] ? 5'd16 - {1'b0, step} : {1'b0, step};
+
+    for (genvar unit = 0; unit < 16; unit++) begin : units
+        assign thermometer[unit] = unit < ones;
+    end
+
+    assign quadrant = quarter ^ (quarter >> 1);
+
+endmodule
