@@ -1,0 +1,394 @@
+CTRL, STATUS, PI_CODE, FFE = 0x00, 0x01, 0x02, 0x03
+OFFSET_DE, OFFSET_DO, OFFSET_EE, OFFSET_EO = 0x04, 0x05, 0x06, 0x07
+LOOP_GAIN, TIMEOUT, ERRORS, BITS_LO, BITS_HI = 0x08, 0x09, 0x0A, 0x0B, 0x0C
+ONES, ONES_SEL, FREQ, MARGIN, LOCK_MARGIN = 0x0D, 0x0E, 0x0F, 0x10, 0x11
+
+LOOP_EN, INT_EN, CHECK_EN, START, PI_OVERRIDE = 0x01, 0x02, 0x04, 0x08, 0x40
+SEQ_TRIM, SEQ_LOCK = 1, 2
+LOCKED, TIMED_OUT, PRBS_SYNC, BUSY, TRIM_RAIL = 0x01, 0x02, 0x04, 0x08, 0x10
+
+SLICERS = ("de", "do", "ee", "eo")
+IDLE, TRIM_SETTLE, TRIM_COUNT, LOCK_COUNT = range(4)
+
+
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def saturate(value, low, high):
+    return low if value < low else high if value > high else value
+
+
+def _checker_tables():
+    # the state holds the last seven bits, the oldest in bit 6, so the next bit is bit 6 xor bit 5
+    predicted, following = [], []
+    for state in range(128):
+        word = 0
+        for bit in range(8):
+            new = ((state >> 6) ^ (state >> 5)) & 1
+            word |= new << bit
+            state = ((state << 1) | new) & 0x7F
+        predicted.append(word)
+        following.append(state)
+
+    loaded = []
+    for word in range(256):
+        state = 0
+        for bit in range(1, 8):
+            state = (state << 1) | ((word >> bit) & 1)
+        loaded.append(state)
+
+    # runs: index (last bit, run length up to 8, word) gives (error mask, last bit, run length)
+    runs = []
+    for last in range(2):
+        for length in range(9):
+            for word in range(256):
+                bit_value, run, mask = last, length, 0
+                for bit in range(8):
+                    value = (word >> bit) & 1
+                    run = min(run + 1, 8) if value == bit_value and run else 1
+                    bit_value = value
+                    if run > 7:
+                        mask |= 1 << bit
+                runs.append((mask, bit_value, run))
+    return predicted, following, loaded, runs
+
+
+PREDICTED, FOLLOWING, LOADED, RUNS = _checker_tables()
+ONES_MASKS = ((0, 0xAA), (0, 0x55), (1, 0x55), (1, 0xAA))
+
+
+class RxModel:
+    def __init__(self, link, trace=False):
+        self.link = link
+        self.trace = trace
+        self.trace_codes = []
+        self.trace_errors = []
+        self.cycles = 0
+        self.reset()
+        self.next_data, self.next_edges = link.cycle(0, 16, 0, 0, self.off_dict)
+
+    def reset(self):
+        # register block
+        self.loop_en = self.int_en = self.check_en = self.pi_override = 0
+        self.seq_select = 0
+        self.pi_code_set = 0
+        self.tap = self.dly = 0
+        self.offset = [0, 0, 0, 0]
+        self.kp, self.ki = 8, 2
+        self.timeout = 0x40
+        self.ones_select = 0
+        self.margin = 0
+        self.lock_margin = 0x0C
+        self.locked = self.timed_out = self.trim_rail = 0
+        self.off_out = [0, 0, 0, 0]
+        self.off_dict = dict(zip(SLICERS, self.off_out))
+        self.rdata = 0
+        self.bits_high_hold = 0
+
+        # samples, loop and decoder
+        self.data = self.edges = self.data_last = 0
+        self.step = 0
+        self.proportional = 0
+        self.integral = 0
+        self.phase = 0
+        self.freq = 0
+        self.code = 0
+
+        # checker, its run history reset to alternating bits so that no run starts at reset
+        self.sync = 0
+        self.generator = 0x7F
+        self.run_bit = 1
+        self.run_length = 1
+        self.errors = 0
+        self.bits = 0
+
+        # ones counter
+        self.ones = 0
+        self.ones_total = 0
+        self.ones_cycle = 0
+        self.ones_done = 0
+
+        # sequencer
+        self.state = IDLE
+        self.seq_cycle = 0
+        self.accepted = 0
+        self.bit_index = 0
+        self.final_count = 0
+        self.trim_slicer = 0
+        self.trim_code = 0
+        self.trim_write = 0
+        self.seq_restart = 0
+        self.lock_window = 0
+        self.transition_total = 0
+        self.round_pass = 0
+        self.windows_done = 0
+        self.set_locked = self.set_timeout = self.set_rail = 0
+
+    # register port, timed like the harness's hooks: an idle cycle, then the access edge
+
+    def read(self, addr):
+        self._cycle()
+        self._cycle(read=addr)
+        return self.rdata
+
+    def write(self, addr, value):
+        self._cycle()
+        self._cycle(write=(addr, value & 0xFFFF))
+
+    def wait(self, cycles):
+        for _ in range(cycles):
+            self._cycle()
+
+    def status(self):
+        return (self.locked * LOCKED | self.timed_out * TIMED_OUT | self.sync * PRBS_SYNC
+                | (self.state != IDLE) * BUSY | self.trim_rail * TRIM_RAIL)
+
+    def _register(self, addr):
+        if addr == CTRL:
+            return (self.loop_en | self.int_en << 1 | self.check_en << 2 | self.seq_select << 4
+                    | self.pi_override << 6)
+        if addr == STATUS:
+            return self.status()
+        if addr == PI_CODE:
+            return self.phase >> 10
+        if addr == FFE:
+            return self.tap | self.dly << 4
+        if OFFSET_DE <= addr <= OFFSET_EO:
+            return self.offset[addr - OFFSET_DE] & 0xFFFF
+        if addr == LOOP_GAIN:
+            return self.kp | self.ki << 4
+        if addr == TIMEOUT:
+            return self.timeout
+        if addr == ERRORS:
+            return self.errors
+        if addr == BITS_LO:
+            self.bits_high_hold = self.bits >> 16
+            return self.bits & 0xFFFF
+        if addr == BITS_HI:
+            return self.bits_high_hold
+        if addr == ONES:
+            return self.ones
+        if addr == ONES_SEL:
+            return self.ones_select
+        if addr == FREQ:
+            return self.freq & 0xFFFF
+        if addr == MARGIN:
+            return self.margin & 0xFFFF
+        if addr == LOCK_MARGIN:
+            return self.lock_margin
+        return 0
+
+    def _write(self, addr, value, start_lock):
+        if addr == CTRL:
+            self.loop_en = int(bool(value & 1) or start_lock)
+            self.int_en = int(bool(value & 2) or start_lock)
+            self.check_en = (value >> 2) & 1
+            self.seq_select = (value >> 4) & 3
+            self.pi_override = (value >> 6) & 1
+        elif addr == PI_CODE:
+            self.pi_code_set = value & 0x3F
+        elif addr == FFE:
+            self.tap = value & 15
+            self.dly = (value >> 4) & 7
+        elif OFFSET_DE <= addr <= OFFSET_EO:
+            self.offset[addr - OFFSET_DE] = signed(value, 7)
+        elif addr == LOOP_GAIN:
+            self.kp = value & 15
+            self.ki = (value >> 4) & 15
+        elif addr == TIMEOUT:
+            self.timeout = value
+        elif addr == ONES_SEL:
+            self.ones_select = value & 3
+        elif addr == MARGIN:
+            self.margin = signed(value, 7)
+        elif addr == LOCK_MARGIN:
+            self.lock_margin = value & 0x3F
+
+    # sequencer, from the values before the edge
+
+    def _sequence(self, start_trim, start_lock, transitions):
+        state = self.state
+        self.trim_write = 0
+        self.seq_restart = 0
+        self.set_locked = self.set_timeout = self.set_rail = 0
+
+        if state == IDLE:
+            if start_trim:
+                self.state = TRIM_SETTLE
+                self.seq_cycle = 0
+                self.accepted = 0
+                self.bit_index = 6
+                self.final_count = 0
+                self.trim_slicer = self.ones_select
+                self.trim_code = 0
+                self.trim_write = 1
+            elif start_lock:
+                self.state = LOCK_COUNT
+                self.seq_cycle = 0
+                self.lock_window = 0
+                self.transition_total = 0
+                self.round_pass = 0
+                self.windows_done = 0
+
+        elif state == TRIM_SETTLE:
+            if self.seq_cycle == 30:
+                self.seq_restart = 1
+            if self.seq_cycle == 31:
+                self.state = TRIM_COUNT
+            self.seq_cycle = (self.seq_cycle + 1) & 255
+
+        elif state == TRIM_COUNT:
+            if self.ones_done:
+                high = self.ones > 512
+                self.seq_cycle = 0
+                if self.final_count:
+                    self.state = IDLE
+                    self.set_rail = int((self.accepted == 127 and high)
+                                        or (self.accepted == 0 and not high))
+                else:
+                    keep = self.accepted | (1 << self.bit_index) if high else self.accepted
+                    trial = keep if self.bit_index == 0 else keep | (1 << (self.bit_index - 1))
+                    self.state = TRIM_SETTLE
+                    self.accepted = keep
+                    self.trim_code = trial ^ 0x40
+                    self.trim_write = 1
+                    if self.bit_index == 0:
+                        self.final_count = 1
+                    else:
+                        self.bit_index -= 1
+
+        elif state == LOCK_COUNT:
+            total = self.transition_total + transitions
+            self.transition_total = total
+            if self.seq_cycle == 255:
+                window = self.lock_window
+                passed = total >= (512 if window == 0 else 256)
+                self.transition_total = 0
+                done = self.windows_done
+                self.windows_done = (done + 1) & 0xFFFF
+                self.round_pass = passed if window == 0 else self.round_pass and passed
+                if window == 2 and self.round_pass and passed:
+                    self.state = IDLE
+                    self.set_locked = 1
+                elif ((done + 1) & 0xFFFF) >= self.timeout:
+                    self.state = IDLE
+                    self.set_timeout = 1
+                else:
+                    self.lock_window = 0 if window == 2 else window + 1
+            self.seq_cycle = (self.seq_cycle + 1) & 255
+
+    # one rising edge of clk_div4, then the link's samples for the next one, taken with the new
+    # outputs as the harness takes them on the falling edge
+
+    def _cycle(self, read=None, write=None):
+        busy = self.state != IDLE
+        trimming = self.state == TRIM_SETTLE or self.state == TRIM_COUNT
+        locking = self.state == LOCK_COUNT
+        start = start_trim = start_lock = clear = ones_restart = False
+        if write is not None:
+            addr, value = write
+            start = addr == CTRL and value & START and not busy
+            start_trim = start and (value >> 4) & 3 == SEQ_TRIM
+            start_lock = start and (value >> 4) & 3 == SEQ_LOCK
+            clear = addr == ERRORS
+            ones_restart = addr == ONES_SEL
+        if read is not None:
+            self.rdata = self._register(read)
+
+        # detector and loop
+        data, edges = self.data, self.edges
+        changed = (((data << 1) | self.data_last) & 0xFF) ^ data
+        late = (changed & ~(edges ^ data)).bit_count()
+        transitions = changed.bit_count()
+        early = transitions - late
+        vote = (early > late) - (early < late)
+        freq = self.freq
+        self.code = self.phase >> 10
+        if self.pi_override:
+            self.phase = self.pi_code_set << 10
+        elif self.loop_en:
+            self.phase = (self.phase + self.step) & 0xFFFF
+            if self.int_en:
+                self.freq = saturate(freq + vote * self.integral, -512, 511)
+
+        # the step is registered from the vote and the integral before its update, and the gains
+        # take effect a cycle after they are written
+        self.step = saturate(freq + vote * self.proportional, -1024, 1024)
+        self.proportional = 1 << self.kp
+        self.integral = 1 << self.ki
+
+        # checker
+        mask, self.run_bit, self.run_length = RUNS[(self.run_bit * 9 + self.run_length) << 8 | data]
+        if self.sync:
+            wrong = PREDICTED[self.generator] ^ data
+            mask |= wrong
+            self.generator = FOLLOWING[self.generator]
+            if wrong.bit_count() >= 4:
+                self.sync = 0
+        elif data >> 1:
+            self.generator = LOADED[data]
+            self.sync = 1
+        if clear:
+            self.errors = 0
+            self.bits = 0
+        elif self.check_en:
+            self.errors = min(self.errors + mask.bit_count(), 0xFFFF)
+            self.bits = min(self.bits + 8, 0xFFFFFFFF)
+
+        # offset outputs with the data threshold move
+        if locking:
+            move = (0, self.lock_margin, -self.lock_margin, 0)[self.lock_window]
+        else:
+            move = 0 if trimming else self.margin
+        offset = self.offset
+        out = [saturate(offset[0] + move, -64, 63), saturate(offset[1] + move, -64, 63),
+               offset[2], offset[3]]
+        if out != self.off_out:
+            self.off_out = out
+            self.off_dict = dict(zip(SLICERS, out))
+
+        # sequencer, then the ones counter and the register block as they stood before it
+        restart = ones_restart or self.seq_restart
+        trim_write, trim_slicer, trim_code = self.trim_write, self.trim_slicer, self.trim_code
+        source, ones_mask = ONES_MASKS[trim_slicer if trimming else self.ones_select]
+        self._sequence(start_trim, start_lock, transitions)
+
+        count = ((edges if source else data) & ones_mask).bit_count()
+        if restart:
+            self.ones_total = 0
+            self.ones_cycle = 0
+            self.ones_done = 0
+        else:
+            self.ones_done = int(self.ones_cycle == 255)
+            if self.ones_done:
+                self.ones = self.ones_total + count
+                self.ones_total = 0
+            else:
+                self.ones_total += count
+            self.ones_cycle = (self.ones_cycle + 1) & 255
+
+        if write is not None:
+            self._write(write[0], write[1], start_lock)
+        if trim_write:
+            offset[trim_slicer] = signed(trim_code, 7)
+        # the flags rise on the edge that ends the sequence
+        if start:
+            self.locked = self.timed_out = self.trim_rail = 0
+        else:
+            self.locked |= self.set_locked
+            self.timed_out |= self.set_timeout
+            self.trim_rail |= self.set_rail
+
+        self.data_last = data >> 7
+        self.data, self.edges = self.next_data, self.next_edges
+        self.cycles += 1
+        if self.trace:
+            self.trace_codes.append(self.code)
+            self.trace_errors.append(self.errors)
+
+        code = self.code
+        self.next_data, self.next_edges = self.link.cycle(code, (code + 16) & 63, self.tap,
+                                                          self.dly, self.off_dict)

@@ -1,0 +1,174 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
+from model.measure import MeasurementError  # noqa: E402
+
+FREQ = measure.FREQ_STEP * np.arange(1, measure.FREQ_POINTS + 1)
+TIME = np.arange(measure.FFT_POINTS) * measure.GRID
+
+
+def at(wave, time):
+    return float(np.interp(time, TIME, wave))
+
+
+def write_transfer(path, out, into, frequency=FREQ):
+    rows = np.column_stack([frequency, np.real(out), np.imag(out), np.real(into), np.imag(into)])
+    np.savetxt(path, rows, header="frequency out_re out_im in_re in_im", comments="")
+
+
+def test_response_scales_and_delays():
+    flat = measure.response(np.full(measure.FREQ_POINTS, 2.0))
+    assert at(flat, 250e-12) == pytest.approx(0.4, rel=0.01)
+    assert at(flat, 1.2e-9) == pytest.approx(0.0, abs=0.004)
+    # a positive delay moves the bit later, never earlier
+    delayed = measure.response(np.exp(-2j * np.pi * FREQ * 500e-12))
+    assert at(delayed, 250e-12) == pytest.approx(0.0, abs=0.006)
+    assert at(delayed, 750e-12) == pytest.approx(0.2, rel=0.03)
+    assert at(delayed, 1.5e-9) == pytest.approx(0.0, abs=0.006)
+
+
+def test_response_matches_a_first_order_pole_in_time():
+    pole = 1e9
+    wave = measure.response(1 / (1 + 1j * FREQ / pole))
+    bit = np.interp(TIME, [0, 30e-12, 500e-12, 530e-12], [0, 0.2, 0.2, 0], right=0.0)
+    _, expected, _ = signal.lsim(([2 * np.pi * pole], [1, 2 * np.pi * pole]), bit, TIME)
+    assert np.abs(wave - expected).max() < 0.01 * expected.max()
+    assert np.argmax(wave) == pytest.approx(np.argmax(expected), abs=3)
+
+
+def test_alpha_g_adds_the_binary_bits(tmp_path):
+    main = 2.0 + 0.1j
+    singles = {1: 0.04, 2: 0.09, 4: 0.15, 8: 0.33}
+    for tap, value in singles.items():
+        write_transfer(tmp_path / f"ac_tap{tap}_low.txt", [main * (1 - value)], [1.0], FREQ[:1])
+    gains = measure.alpha_g(tmp_path, main)
+    assert gains[0] == 0
+    assert gains[5] == pytest.approx(0.04 + 0.15, rel=1e-5)
+    assert gains[10] == pytest.approx(0.09 + 0.33, rel=1e-5)
+    assert gains[15] == pytest.approx(sum(singles.values()), rel=1e-5)
+
+
+def test_transfer_files_must_hold_every_vector_on_the_grid(tmp_path):
+    write_transfer(tmp_path / "good.txt", np.ones(measure.FREQ_POINTS), np.ones(measure.FREQ_POINTS))
+    out, into = measure.read_transfer(tmp_path, "good.txt")
+    assert out.shape == (measure.FREQ_POINTS,)
+    rows = np.column_stack([FREQ, np.ones((measure.FREQ_POINTS, 3))])
+    np.savetxt(tmp_path / "short.txt", rows, header="frequency out_re out_im in_re", comments="")
+    with pytest.raises(MeasurementError):
+        measure.read_transfer(tmp_path, "short.txt")
+    write_transfer(tmp_path / "shifted.txt", np.ones(measure.FREQ_POINTS), np.ones(measure.FREQ_POINTS), FREQ * 1.5)
+    with pytest.raises(MeasurementError):
+        measure.read_transfer(tmp_path, "shifted.txt")
+    with pytest.raises(MeasurementError):
+        measure.read_transfer(tmp_path, "absent.txt")
+
+
+def test_figures_must_all_be_in_the_log():
+    log = "offset_tap0 = -2.4e-15\ncommon_tap0 = 1.60687\n"
+    assert measure.read_figures(log, ["common_tap0"]) == {"common_tap0": 1.60687}
+    with pytest.raises(MeasurementError):
+        measure.read_figures(log, ["common_tap0", "common_tap15"])
+    with pytest.raises(MeasurementError):
+        measure.read_figures("common_tap0 = 1.6.0\n", ["common_tap0"])
+
+
+def write_search(path, values, wobble=0.0):
+    time = np.linspace(0, measure.SEARCH_PERIODS * 1e-9, 400)
+    rows = [time] + [np.full_like(time, value) + wobble * np.sin(time * 3e9) for value in values]
+    names = " ".join(f"v(search{index})" for index in range(len(values)))
+    np.savetxt(path / "search.txt", np.column_stack(rows), header=f"time {names}", comments="")
+
+
+def test_slicer_terms_from_the_search(tmp_path):
+    write_search(tmp_path, [0.0015, 0.1905, -0.1905])
+    threshold, lsb, _ = measure.slicer_terms(tmp_path)
+    assert threshold == pytest.approx(1.5)
+    assert lsb == pytest.approx(381 / 127)
+    write_search(tmp_path, [0.0015, -0.1905, 0.1905])
+    with pytest.raises(MeasurementError):
+        measure.slicer_terms(tmp_path)
+    write_search(tmp_path, [0.0015, 0.1905, -0.1905], wobble=0.002)
+    with pytest.raises(MeasurementError):
+        measure.slicer_terms(tmp_path)
+
+
+def test_noise_table_known_answer(tmp_path):
+    frequency = np.logspace(7, np.log10(measure.FREQ_POINTS * measure.FREQ_STEP), 34)
+    density, gain, top = 1e-17, 2.0, 0.5
+    spectra = {"noise_in": density, "noise_tap0": density * gain ** 2,
+               "noise_tap15": density * (gain * (1 - top)) ** 2}
+    for name, value in spectra.items():
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack([frequency, np.full(34, np.sqrt(value))]),
+                   header="frequency onoise_spectrum", comments="")
+    into = np.ones(measure.FREQ_POINTS, dtype=complex)
+    main = gain * into
+    tops = {dly: gain * (1 - top) * into for dly in range(8)}
+    weights = np.arange(16) / 15
+    table = measure.noise_table(tmp_path, main, tops, into, weights)
+    band = frequency[-1] - frequency[0]
+    assert table[0, 3] == pytest.approx(np.sqrt(density * band) * gain * 1e3, rel=1e-6)
+    assert table[15, 3] == pytest.approx(np.sqrt(density * band) * gain * (1 - top) * 1e3, rel=1e-6)
+    assert table[6, 0] == pytest.approx(np.sqrt(density * band) * gain * (1 - top * 6 / 15) * 1e3, rel=1e-6)
+
+
+def test_a_deck_without_its_vector_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    deck = "\n".join(["vector test", "v1 a 0 dc 1", "r1 a 0 1k", ".control", "op",
+                      "wrdata out.txt v(missing)", ".endc", ".end"])
+    with pytest.raises(MeasurementError):
+        measure.run_deck(tmp_path, "missing", deck)
+
+
+def test_coupling_corner_comes_out_of_the_tail():
+    corner = 4.0e6
+    pole = 1 / (1 + 1j * FREQ / 1e9)
+    transfer = pole / (1 + corner / (1j * FREQ))
+    found = measure.coupling_corner(transfer)
+    assert found == pytest.approx(corner, rel=0.05)
+    settled = measure.response(pole)
+    assert np.abs(measure.response(transfer, corner=found) - settled).max() < 0.01 * settled.max()
+    # left in, the droop wraps round the window as a ramp
+    assert np.abs(measure.response(transfer) - settled).max() > 0.005 * settled.max()
+
+
+def test_large_signal_fit_recovers_scale_and_shift():
+    from model.link import Pulses, Sampler, synthetic_params
+    import lane as lane_bench
+
+    params = synthetic_params()
+    delay = 480e-12
+    params.figures[f"post_delay_ps_dly{measure.SWEEP_DLY}"] = delay * 1e12
+    truth = synthetic_params()
+    dt = truth.dt_ps * 1e-12
+    truth.post_mv = measure.shifted(truth.post_mv, -0.3 * delay, dt)
+    truth.main_mv = truth.main_mv * 1.05
+    truth.post_mv = truth.post_mv * 1.05
+    truth.alpha_g = truth.alpha_g * 0.85 / 1.05
+    tstop = lane_bench.DATA_START + measure.LARGE_BITS * lane_bench.UI
+    time = np.arange(0, tstop + 1e-12, 2e-12)
+    sampler = Sampler(Pulses(truth), neighbours=False)
+    sampler.modulate(0, True)
+    out = sampler.general(sampler.bins(time, lane_bench.DATA_START), measure.TAPS - 1, measure.SWEEP_DLY)[0]
+    gain, scale, ratio, residual = measure.large_signal_scale(params, time, out, tstop)
+    assert gain == pytest.approx(1.05, abs=0.01)
+    assert scale == pytest.approx(0.85, abs=0.02)
+    assert ratio == pytest.approx(0.7, abs=0.02)
+    with pytest.raises(measure.MeasurementError):
+        measure.large_signal_scale(params, time[: len(time) // 2], out[: len(time) // 2], tstop)
+
+
+def test_shifted_moves_a_pulse_earlier():
+    pulse = np.zeros(100)
+    pulse[40] = 1.0
+    early = measure.shifted(pulse[None], -50e-12, 10e-12)[0]
+    assert np.argmax(early) == 35
+    late = measure.shifted(pulse[None], 30e-12, 10e-12)[0]
+    assert np.argmax(late) == 43

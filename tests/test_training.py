@@ -1,0 +1,265 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from model.logic import RxModel, signed  # noqa: E402
+from synthetic_link import SyntheticLink  # noqa: E402
+from training import hooks  # noqa: E402
+
+SLICERS = ("de", "do", "ee", "eo")
+
+
+@pytest.fixture(scope="module")
+def library():
+    subprocess.run(["make", "-s", "training"], cwd=ROOT, check=True)
+    return hooks.load_library()
+
+
+# register-level stand-in: sequences finish after two polls and error counts follow a score map
+class FakeChip:
+    def __init__(self, scores, bring_up_edge=10, pi_reads=(20,), trim=None, rail=None,
+                 lock="locked", scores_down=None):
+        self.registers = {}
+        self.scores = scores
+        self.scores_down = scores_down or scores
+        self.ffe_writes = []
+        self.bring_up_edge = bring_up_edge
+        self.pi_reads = list(pi_reads)
+        self.pi_index = 0
+        self.trim = trim or {}
+        self.rail = rail
+        self.lock = lock
+        self.busy = 0
+        self.flags = 0
+        self.cycles = 0
+        self.offsets_at_pick = None
+
+    def tap_dly(self):
+        value = self.registers.get(0x03, 0)
+        return value & 15, (value >> 4) & 7
+
+    def write(self, addr, value):
+        self.registers[addr] = value
+        if addr == 0x03:
+            self.ffe_writes.append((value & 15, (value >> 4) & 7))
+        if addr == 0x00 and value & 0x08:
+            self.busy = 2 if self.lock != "stuck" else 10 ** 6
+            seq = (value >> 4) & 3
+            if seq == 1:
+                tap, _ = self.tap_dly()
+                slicer = self.registers.get(0x0E, 0)
+                self.registers[0x04 + slicer] = self.trim.get((tap, slicer), 0) & 0x7F
+                self.flags = 0x10 if self.rail == (tap, slicer) else 0
+            else:
+                self.flags = 0x01 if self.lock == "locked" else 0x02
+
+    def read(self, addr):
+        if addr == 0x01:
+            if self.busy:
+                self.busy -= 1
+                return 0x08
+            return self.flags | 0x04
+        if addr == 0x02:
+            code = self.pi_reads[self.pi_index % len(self.pi_reads)]
+            self.pi_index += 1
+            return code
+        if addr == 0x0A:
+            tap, dly = self.tap_dly()
+            margin = signed(self.registers.get(0x10, 0), 7)
+            if (tap, dly) == (8, 4) and self.scores(tap, dly) is None:
+                return 5 if abs(margin) >= self.bring_up_edge else 0
+            if not margin:
+                return 0
+            return self.scores(tap, dly) if margin > 0 else self.scores_down(tap, dly)
+        if 0x04 <= addr <= 0x07:
+            return self.registers.get(addr, 0)
+        return 0
+
+    def wait(self, cycles):
+        self.cycles += cycles
+
+
+def region(taps, delays, outside=60):
+    def scores(tap, dly):
+        if tap in taps and dly in delays:
+            return 0
+        return outside + 7 * abs(tap - taps[0]) + 11 * abs(dly - delays[0])
+    return scores
+
+
+def train_fake(library, chip, trim_low=None, trim_high=None):
+    training = hooks.Training()
+    for index, slicer in enumerate(SLICERS):
+        training.trim_low[index] = (trim_low or {}).get(slicer, 0)
+        training.trim_high[index] = (trim_high or {}).get(slicer, 0)
+    outcome = hooks.run_entry(library, "rx_train_link", chip.read, chip.write, chip.wait, training)
+    return outcome, hooks.as_dict(training)
+
+
+@pytest.mark.parametrize("taps, delays, expected", [
+    (range(9, 12), range(4, 7), (10, 5)),
+    (range(2, 5), range(1, 4), (3, 2)),
+    (range(14, 15), range(0, 1), (14, 0)),
+    (range(1, 2), range(7, 8), (1, 7)),
+    (range(6, 13), range(3, 4), (9, 3)),
+])
+def test_pick_is_middle_of_best_region(library, taps, delays, expected):
+    chip = FakeChip(region(list(taps), list(delays)))
+    outcome, result = train_fake(library, chip)
+    assert outcome == "ok"
+    assert (result["tap"], result["dly"]) == expected
+    assert result["best_score"] == 0
+    assert chip.registers[0x03] == expected[0] | expected[1] << 4
+
+
+def test_pick_needs_both_margin_signs(library):
+    up = region(list(range(5, 13)), list(range(8)))
+    down = region(list(range(2, 9)), list(range(8)))
+    outcome, result = train_fake(library, FakeChip(up, scores_down=down))
+    assert (result["tap"], result["dly"]) == (6, 3)
+    assert result["errors_up"][3][0] > 0 and result["errors_down"][3][0] == 0
+
+
+def test_pick_prefers_a_plateau_within_counting_noise(library):
+    def scores(tap, dly):
+        if (tap, dly) == (5, 5):
+            return 50
+        return 52 if 9 <= tap <= 13 and 1 <= dly <= 5 else 250
+    outcome, result = train_fake(library, FakeChip(scores))
+    assert (result["tap"], result["dly"]) == (11, 3)
+
+
+def test_sweep_moves_one_delay_code_at_a_time(library):
+    chip = FakeChip(region([8], [3]))
+    train_fake(library, chip)
+    sweep = chip.ffe_writes[1:-1]
+    assert len(sweep) == 128 and len(set(sweep)) == 128
+    for (tap, dly), (next_tap, next_dly) in zip(sweep, sweep[1:]):
+        assert abs(next_dly - dly) <= 1 and 0 <= next_tap - tap <= 1
+
+
+def test_pick_takes_lowest_count_not_highest(library):
+    def scores(tap, dly):
+        return 200 + 20 * abs(tap - 3) + 30 * abs(dly - 6) if (tap, dly) != (3, 6) else 100
+    outcome, result = train_fake(library, FakeChip(scores))
+    assert (result["tap"], result["dly"]) == (3, 6)
+    assert result["best_score"] == 100 * 2
+
+
+def test_margin_is_first_failing_step(library):
+    chip = FakeChip(lambda tap, dly: None if (tap, dly) == (8, 4) else 9, bring_up_edge=10)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "ok"
+    assert result["margin"] == 10
+
+
+@pytest.mark.parametrize("reads, expected", [((63, 1), 0), ((10,) * 16 + (12,) * 16, 11),
+                                             ((62,), 62), ((30, 34), 32)])
+def test_interpolator_code_mean(library, reads, expected):
+    outcome, result = train_fake(library, FakeChip(region([8], [3]), pi_reads=reads))
+    assert result["pi_code"] == expected
+    assert len(result["pi_reads"]) == hooks.PI_READS
+
+
+def test_offsets_follow_the_chosen_tap(library):
+    low = {"de": -4, "do": 4, "ee": 10, "eo": -10}
+    high = {"de": 11, "do": -11, "ee": 10, "eo": 20}
+    chip = FakeChip(region([9], [2]))
+    outcome, result = train_fake(library, chip, low, high)
+    assert result["tap"] == 9
+    expected = {"de": 5, "do": -5, "ee": 10, "eo": 8}
+    assert result["offset"] == expected
+    for index, slicer in enumerate(SLICERS):
+        assert signed(chip.registers[0x04 + index], 7) == expected[slicer]
+
+
+@pytest.mark.parametrize("low, high, tap, value", [
+    (-4, 11, 0, -4), (-4, 11, 15, 11), (-4, 11, 8, 4), (10, -10, 3, 6), (10, -10, 4, 5),
+    (0, 1, 7, 0), (0, 1, 8, 1), (0, -1, 8, -1), (0, -1, 7, 0), (63, 63, 9, 63), (-64, -64, 2, -64),
+])
+def test_offset_interpolation(library, low, high, tap, value):
+    assert library.rx_offset_at_tap(low, high, tap) == value
+
+
+def test_trim_keeps_both_tap_codes(library):
+    trim = {(0, 0): -4, (0, 1): 5, (0, 2): 0, (0, 3): 12, (15, 0): -11, (15, 1): 2, (15, 2): -1,
+            (15, 3): 30}
+    chip = FakeChip(region([8], [3]), trim=trim)
+    training = hooks.Training()
+    outcome = hooks.run_entry(library, "rx_train_trim", chip.read, chip.write, chip.wait, training)
+    result = hooks.as_dict(training)
+    assert outcome == "ok"
+    assert result["trim_low"] == {"de": -4, "do": 5, "ee": 0, "eo": 12}
+    assert result["trim_high"] == {"de": -11, "do": 2, "ee": -1, "eo": 30}
+
+
+@pytest.mark.parametrize("rail", [(0, 3), (15, 1)])
+def test_trim_stops_on_rail(library, rail):
+    chip = FakeChip(region([8], [3]), rail=rail)
+    training = hooks.Training()
+    outcome = hooks.run_entry(library, "rx_train_trim", chip.read, chip.write, chip.wait, training)
+    result = hooks.as_dict(training)
+    assert outcome == "trim_rail"
+    assert (result["rail_tap"], result["rail_slicer"]) == (rail[0], SLICERS[rail[1]])
+
+
+@pytest.mark.parametrize("lock, outcome", [("timeout", "lock_timeout"), ("stuck", "sequence_stuck")])
+def test_link_stops_without_lock(library, lock, outcome):
+    chip = FakeChip(region([8], [3]), lock=lock)
+    assert train_fake(library, chip)[0] == outcome
+
+
+def test_missing_library_fails_clearly(tmp_path):
+    with pytest.raises(hooks.TrainingError, match="make training"):
+        hooks.load_library(tmp_path / "librxtrain.so")
+
+
+def test_failing_hook_is_raised(library):
+    def broken(addr):
+        raise OSError("register port gone")
+    chip = FakeChip(region([8], [3]))
+    with pytest.raises(hooks.TrainingError, match="register port gone"):
+        hooks.run_entry(library, "rx_train_trim", broken, chip.write, chip.wait, hooks.Training())
+
+
+def test_training_on_the_behavioural_copy(library):
+    offsets = {"de": (10.0, 25.0), "do": (-12.0, 5.0), "ee": (3.0, 3.0), "eo": (-30.0, -40.0)}
+    link = SyntheticLink(seed=3, light="dc", offsets_mv=offsets)
+    rx = RxModel(link)
+    result = hooks.train_model(rx, library)
+    assert result["outcome"] == {"trim": "ok", "link": "ok"}
+    for slicer, (low, high) in offsets.items():
+        assert abs(result["trim_low"][slicer] + low / link.lsb) <= 1.0
+        assert abs(result["trim_high"][slicer] + high / link.lsb) <= 1.0
+    assert abs(result["tap"] - 7.5) <= 1.5 and abs(result["dly"] - 3) <= 1
+    assert result["final_errors"] == 0
+    assert result["cycles"] < 150_000
+    spread = [((code - result["pi_code"] + 32) % 64) - 32 for code in result["pi_reads"]]
+    assert max(abs(value) for value in spread) <= 3
+
+
+def test_training_on_a_dark_input_times_out(library):
+    link = SyntheticLink(seed=3, light="dc")
+    rx = RxModel(link)
+    training = hooks.Training()
+    assert hooks.run_entry(library, "rx_train_trim", rx.read, rx.write, rx.wait, training) == "ok"
+    link.light = "dark"
+    outcome = hooks.run_entry(library, "rx_train_link", rx.read, rx.write, rx.wait, training)
+    assert outcome == "lock_timeout"
+
+
+def test_mismatch_steps_takes_the_largest_difference():
+    first = {"tap": 10, "dly": 3, "offset": {"de": -1, "do": 2, "ee": 0, "eo": 5}, "pi_code": 63}
+    second = {"tap": 9, "dly": 3, "offset": {"de": -1, "do": 2, "ee": 0, "eo": 5}, "pi_code": 1}
+    assert hooks.mismatch_steps(first, second) == 2
+    assert hooks.mismatch_steps(second, first) == 2
+    second["pi_code"] = 62
+    second["offset"] = {"de": -1, "do": -1, "ee": 0, "eo": 5}
+    assert hooks.mismatch_steps(first, second) == 3
+    assert hooks.mismatch_steps(second, first) == 3
