@@ -1,103 +1,105 @@
-demux timing and function at 2 Gb/s
+boulder-rx demultiplexer driven by the four slicers at 5 mV
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
 .include circuits/tspc_dff.sp
 .include circuits/tspc_div2.sp
 .include circuits/ckinv.sp
 .include circuits/demux.sp
+.include circuits/slicer.sp
+.include circuits/bias.sp
+.include circuits/ffe_acc.sp
+.include circuits/ffe_buf.sp
+.include circuits/ffe_sum.sp
 
 vdd vdd 0 {vdd}
+iref vdd ibias 20u
+xbias ibias vbn vbn_ffe vcm_ffe vdd 0 bias
 
 .subckt benchinv a y vdd vss wn=0.84 wp=1.68
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
-* ckd and ckdb from trapezoids through inverter pairs, started by alter after the characterisation
-vtd td 0 pulse(0 0 0.48n 40p 40p 460p 1n)
-vtdb tdb 0 pulse(0 0 0.48n 40p 40p 460p 1n)
-xkd1 td kd1 vdd 0 benchinv wn=1 wp=2
-xkd2 kd1 ckd vdd 0 benchinv wn=2 wp=4
-xkb1 tdb kb1 vdd 0 benchinv wn=1 wp=2
-xkb2 kb1 ckdb vdd 0 benchinv wn=2 wp=4
+* clock driver sized like the last two stages of cml2cmos
+.subckt ckdrive src ck vdd vss
+rsrc src a 100
+x3 a b vdd vss benchinv wn=2 wp=4
+x4 b ck vdd vss benchinv wn=5 wp=10
+cwck ck vss 10f
+.ends
 
-* sr latch outputs, prbs7 (x^7+x^6+1, seed all ones) as data d(n) decided at 0.535n + n*0.5n,
-* the edge sample before d(n) is prbs7 bit n+50; every output changes 350 ps after its decision
-vs_de s_de 0 pwl(
-+ 0 {vdd} 3.855n {vdd} 3.895n 0 4.855n 0 4.895n {vdd} 6.855n {vdd}
-+ 6.895n 0 7.855n 0 7.895n {vdd} 9.855n {vdd} 9.895n 0 11.855n 0
-+ 11.895n {vdd} 12.855n {vdd} 12.895n 0 14.855n 0 14.895n {vdd} 15.855n {vdd}
-+ 15.895n 0 16.855n 0 16.895n {vdd} 17.855n {vdd} 17.895n 0 19.855n 0
-+ 19.895n {vdd} 20.855n {vdd} 20.895n 0 24.855n 0 24.895n {vdd} 25.855n {vdd}
-+ 25.895n 0 27.855n 0 27.895n {vdd} 30.855n {vdd} 30.895n 0 32.855n 0
-+ 32.895n {vdd} 33.855n {vdd} 33.895n 0 34.855n 0 34.895n {vdd} 36.855n {vdd}
-+ 36.895n 0 37.855n 0 37.895n {vdd} 38.855n {vdd} 38.895n 0 41.855n 0
-+ 41.895n {vdd} 42.855n {vdd} 42.895n 0 45.855n 0 45.895n {vdd} 47.855n {vdd}
-+ 47.895n 0 49.855n 0 49.895n {vdd} 51.855n {vdd} 51.895n 0 52.855n 0
-+ 52.895n {vdd} 53.855n {vdd} 53.895n 0 54.855n 0 54.895n {vdd} 55.855n {vdd}
-+ 55.895n 0 56.855n 0 56.895n {vdd} 57.855n {vdd} 57.895n 0 64.855n 0
-+ 64.895n {vdd} 70.855n {vdd} 70.895n 0 71.855n 0 71.895n {vdd} 76.855n {vdd}
-+ 76.895n 0 78.855n 0 78.895n {vdd} 82.855n {vdd} 82.895n 0 83.855n 0
-+ 83.895n {vdd}
+* ckd rises at the slicer pins near 0.55n + k ns and cke a quarter period later, and all
+* four stay low until the control section starts them
+vckd sckd 0 pulse(0 0 0.45n 40p 40p 460p 1n)
+vckdb sckdb 0 pulse(0 0 0.95n 40p 40p 460p 1n)
+vcke scke 0 pulse(0 0 0.7n 40p 40p 460p 1n)
+vckeb sckeb 0 pulse(0 0 1.2n 40p 40p 460p 1n)
+xdrd sckd ckd vdd 0 ckdrive
+xdrdb sckdb ckdb vdd 0 ckdrive
+xdre scke cke vdd 0 ckdrive
+xdreb sckeb ckeb vdd 0 ckdrive
+
+* data and edge inputs, each the ffe summer stage at the top tap code behind the coupling
+* network and one delay stage, so the slicers see the ffe's own output level and
+* resistance. The pattern enters as a differential current into the summer outputs.
+vsp sp 0 0.8
+vsn sn 0 0.8
+rsp sp fip 400
+rsn sn fin 400
+vtap tap 0 {vdd}
+vd0 dly0 0 {vdd}
+vd2 dly2 0 0
+xaccd fip fin xpd xnd vcm_ffe vdd 0 ffe_acc
+xdlyd xpd xnd dpd dnd dly0 dly0 dly2 vbn_ffe vdd 0 ffe_buf
+xsumd xpd xnd dpd dnd dinp dinn tap tap tap tap vbn_ffe vdd 0 ffe_sum
+xacce fip fin xpe xne vcm_ffe vdd 0 ffe_acc
+xdlye xpe xne dpe dne dly0 dly0 dly2 vbn_ffe vdd 0 ffe_buf
+xsume xpe xne dpe dne einp einn tap tap tap tap vbn_ffe vdd 0 ffe_sum
+
+* prbs7 (x^7+x^6+1, seed all ones): data bit n centred on the sampling instant
+* 0.55n + n*0.5n, and the edge sample before it, prbs7 bit n+50, centred 250 ps earlier
+vpatd patd 0 pwl(
++ 0.000n -1 3.285n -1 3.315n 1 3.785n 1 3.815n -1 6.285n -1 6.315n 1 7.285n 1 7.315n -1
++ 9.285n -1 9.315n 1 9.785n 1 9.815n -1 10.285n -1 10.315n 1 10.785n 1 10.815n -1 12.285n -1
++ 12.315n 1 14.285n 1 14.315n -1 15.285n -1 15.315n 1 15.785n 1 15.815n -1 17.285n -1 17.315n 1
++ 17.785n 1 17.815n -1 18.285n -1 18.315n 1 19.285n 1 19.315n -1 20.285n -1 20.315n 1 21.785n 1
++ 21.815n -1 22.285n -1 22.315n 1 22.785n 1 22.815n -1 23.285n -1 23.315n 1 23.785n 1 23.815n -1
++ 24.785n -1 24.815n 1 27.285n 1 27.315n -1 27.785n -1 27.815n 1 28.285n 1 28.315n -1 30.285n -1
++ 30.315n 1 31.785n 1 31.815n -1 33.285n -1 33.315n 1 33.785n 1 33.815n -1 34.785n -1 34.815n 1
++ 35.285n 1 35.315n -1 36.285n -1 36.315n 1 37.285n 1 37.315n -1 37.785n -1 37.815n 1 38.785n 1
++ 38.815n -1 39.285n -1 39.315n 1 39.785n 1 39.815n -1 40.285n -1 40.315n 1 41.285n 1 41.315n -1
++ 41.785n -1 41.815n 1 43.785n 1 43.815n -1 44.285n -1 44.315n 1 45.285n 1 45.315n -1 46.785n -1
++ 46.815n 1 47.785n 1 47.815n -1 48.285n -1 48.315n 1 48.785n 1 48.815n -1 49.785n -1 49.815n 1
++ 50.285n 1 50.315n -1 50.785n -1 50.815n 1
 + )
-vs_do s_do 0 pwl(
-+ 0 {vdd} 7.355n {vdd} 7.395n 0 8.355n 0 8.395n {vdd} 13.355n {vdd}
-+ 13.395n 0 15.355n 0 15.395n {vdd} 19.355n {vdd} 19.395n 0 20.355n 0
-+ 20.395n {vdd} 21.355n {vdd} 21.395n 0 22.355n 0 22.395n {vdd} 25.355n {vdd}
-+ 25.395n 0 29.355n 0 29.395n {vdd} 31.355n {vdd} 31.395n 0 32.355n 0
-+ 32.395n {vdd} 35.355n {vdd} 35.395n 0 36.355n 0 36.395n {vdd} 37.355n {vdd}
-+ 37.395n 0 39.355n 0 39.395n {vdd} 41.355n {vdd} 41.395n 0 44.355n 0
-+ 44.395n {vdd} 45.355n {vdd} 45.395n 0 46.355n 0 46.395n {vdd} 47.355n {vdd}
-+ 47.395n 0 48.355n 0 48.395n {vdd} 50.355n {vdd} 50.395n 0 55.355n 0
-+ 55.395n {vdd} 56.355n {vdd} 56.395n 0 57.355n 0 57.395n {vdd} 61.355n {vdd}
-+ 61.395n 0 64.355n 0 64.395n {vdd} 67.355n {vdd} 67.395n 0 68.355n 0
-+ 68.395n {vdd} 70.355n {vdd} 70.395n 0 71.355n 0 71.395n {vdd} 73.355n {vdd}
-+ 73.395n 0 75.355n 0 75.395n {vdd} 76.355n {vdd} 76.395n 0 78.355n 0
-+ 78.395n {vdd} 79.355n {vdd} 79.395n 0 80.355n 0 80.395n {vdd} 81.355n {vdd}
-+ 81.395n 0 83.355n 0 83.395n {vdd} 84.355n {vdd} 84.395n 0
+vpate pate 0 pwl(
++ 0.000n 1 2.035n 1 2.065n -1 2.535n -1 2.565n 1 3.035n 1 3.065n -1 5.035n -1 5.065n 1 6.535n 1
++ 6.565n -1 8.035n -1 8.065n 1 8.535n 1 8.565n -1 9.535n -1 9.565n 1 10.035n 1 10.065n -1
++ 11.035n -1 11.065n 1 12.035n 1 12.065n -1 12.535n -1 12.565n 1 13.535n 1 13.565n -1 14.035n -1
++ 14.065n 1 14.535n 1 14.565n -1 15.035n -1 15.065n 1 16.035n 1 16.065n -1 16.535n -1 16.565n 1
++ 18.535n 1 18.565n -1 19.035n -1 19.065n 1 20.035n 1 20.065n -1 21.535n -1 21.565n 1 22.535n 1
++ 22.565n -1 23.035n -1 23.065n 1 23.535n 1 23.565n -1 24.535n -1 24.565n 1 25.035n 1 25.065n -1
++ 25.535n -1 25.565n 1 27.035n 1 27.065n -1 27.535n -1 27.565n 1 29.035n 1 29.065n -1 30.035n -1
++ 30.065n 1 31.035n 1 31.065n -1 32.035n -1 32.065n 1 32.535n 1 32.565n -1 33.035n -1 33.065n 1
++ 33.535n 1 33.565n -1 34.035n -1 34.065n 1 34.535n 1 34.565n -1 35.035n -1 35.065n 1 38.535n 1
++ 38.565n -1 41.535n -1 41.565n 1 42.035n 1 42.065n -1 44.535n -1 44.565n 1 45.535n 1 45.565n -1
++ 47.535n -1 47.565n 1 48.035n 1 48.065n -1 48.535n -1 48.565n 1 49.035n 1 49.065n -1 50.535n -1
++ 50.565n 1
 + )
-vs_ee s_ee 0 pwl(
-+ 0 {vdd} 1.105n {vdd} 1.145n 0 4.105n 0 4.145n {vdd} 6.105n {vdd}
-+ 6.145n 0 7.105n 0 7.145n {vdd} 10.105n {vdd} 10.145n 0 11.105n 0
-+ 11.145n {vdd} 12.105n {vdd} 12.145n 0 14.105n 0 14.145n {vdd} 16.105n {vdd}
-+ 16.145n 0 19.105n 0 19.145n {vdd} 20.105n {vdd} 20.145n 0 21.105n 0
-+ 21.145n {vdd} 22.105n {vdd} 22.145n 0 23.105n 0 23.145n {vdd} 25.105n {vdd}
-+ 25.145n 0 30.105n 0 30.145n {vdd} 31.105n {vdd} 31.145n 0 32.105n 0
-+ 32.145n {vdd} 36.105n {vdd} 36.145n 0 39.105n 0 39.145n {vdd} 42.105n {vdd}
-+ 42.145n 0 43.105n 0 43.145n {vdd} 45.105n {vdd} 45.145n 0 46.105n 0
-+ 46.145n {vdd} 48.105n {vdd} 48.145n 0 50.105n 0 50.145n {vdd} 51.105n {vdd}
-+ 51.145n 0 53.105n 0 53.145n {vdd} 54.105n {vdd} 54.145n 0 55.105n 0
-+ 55.145n {vdd} 56.105n {vdd} 56.145n 0 58.105n 0 58.145n {vdd} 59.105n {vdd}
-+ 59.145n 0 63.105n 0 63.145n {vdd} 64.105n {vdd} 64.145n 0 66.105n 0
-+ 66.145n {vdd} 69.105n {vdd} 69.145n 0 71.105n 0 71.145n {vdd} 72.105n {vdd}
-+ 72.145n 0 73.105n 0 73.145n {vdd} 75.105n {vdd} 75.145n 0 76.105n 0
-+ 76.145n {vdd} 77.105n {vdd} 77.145n 0 80.105n 0 80.145n {vdd} 81.105n {vdd}
-+ 81.145n 0 84.105n 0 84.145n {vdd}
-+ )
-vs_eo s_eo 0 pwl(
-+ 0 {vdd} 0.605n {vdd} 0.645n 0 2.605n 0 2.645n {vdd} 5.605n {vdd}
-+ 5.645n 0 7.605n 0 7.645n {vdd} 8.605n {vdd} 8.645n 0 9.605n 0
-+ 9.645n {vdd} 11.605n {vdd} 11.645n 0 12.605n 0 12.645n {vdd} 13.605n {vdd}
-+ 13.645n 0 16.605n 0 16.645n {vdd} 17.605n {vdd} 17.645n 0 20.605n 0
-+ 20.645n {vdd} 22.605n {vdd} 22.645n 0 24.605n 0 24.645n {vdd} 26.605n {vdd}
-+ 26.645n 0 27.605n 0 27.645n {vdd} 28.605n {vdd} 28.645n 0 29.605n 0
-+ 29.645n {vdd} 30.605n {vdd} 30.645n 0 31.605n 0 31.645n {vdd} 32.605n {vdd}
-+ 32.645n 0 39.605n 0 39.645n {vdd} 45.605n {vdd} 45.645n 0 46.605n 0
-+ 46.645n {vdd} 51.605n {vdd} 51.645n 0 53.605n 0 53.645n {vdd} 57.605n {vdd}
-+ 57.645n 0 58.605n 0 58.645n {vdd} 59.605n {vdd} 59.645n 0 60.605n 0
-+ 60.645n {vdd} 63.605n {vdd} 63.645n 0 67.605n 0 67.645n {vdd} 69.605n {vdd}
-+ 69.645n 0 70.605n 0 70.645n {vdd} 73.605n {vdd} 73.645n 0 74.605n 0
-+ 74.645n {vdd} 75.605n {vdd} 75.645n 0 77.605n 0 77.645n {vdd} 79.605n {vdd}
-+ 79.645n 0 82.605n 0 82.645n {vdd} 83.605n {vdd} 83.645n 0
-+ )
-xqde s_de q_de vdd 0 benchinv
-xqdo s_do q_do vdd 0 benchinv
-xqee s_ee q_ee vdd 0 benchinv
-xqeo s_eo q_eo vdd 0 benchinv
-cqde q_de 0 10f
-cqdo q_do 0 10f
-cqee q_ee 0 10f
-cqeo q_eo 0 10f
+gdata dinn dinp patd 0 0
+gedge einn einp pate 0 0
+ioffd dinn dinp dc 0
+ioffe einn einp dc 0
+
+* de and do decide data on ckd and ckdb, ee and eo edges on cke and ckeb, all at code 0
+vcode code 0 0
+xslde dinp dinn ckd q_de qb_de code code code code code code code vbn vdd 0 slicer
+xsldo dinp dinn ckdb q_do qb_do code code code code code code code vbn vdd 0 slicer
+xslee einp einn cke q_ee qb_ee code code code code code code code vbn vdd 0 slicer
+xsleo einp einn ckeb q_eo qb_eo code code code code code code code vbn vdd 0 slicer
+cqbde qb_de 0 2f
+cqbdo qb_do 0 2f
+cqbee qb_ee 0 2f
+cqbeo qb_eo 0 2f
 
 xdut q_de q_do q_ee q_eo ckd ckdb d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 clk_div4 vdd 0 demux
 cdiv clk_div4 0 50f
@@ -117,7 +119,6 @@ ce4 e4 0 10f
 ce5 e5 0 10f
 ce6 e6 0 10f
 ce7 e7 0 10f
-
 * setup and hold characterisation, one flop and clock buffer per case, clock edges at 0.5n and 1.5n
 vtc tc 0 pulse(0 {vdd} 0.48n 40p 40p 460p 1n)
 xkc tc kc vdd 0 benchinv wn=2 wp=4
@@ -145,6 +146,7 @@ xchf dhf ckhf qhf vdd 0 tspc_dff
 
 .control
 set num_threads=1
+option klu noinit noopiter
 
 * results live in the constant plot, so create them before the first run
 let vh = 0
@@ -177,19 +179,32 @@ let mhf = 0
 let reqhf = 0
 let passhf = 0
 let failhf = 0
+let rdd = 0
+let rde = 0
+let vid = 0
+let vide = 0
+let lo = 0
+let hi = 0
+let thr = 0
+let one = 0
+let amps = 0
+let gain = 0
+let value = 0
 op
 let vh = v(vdd)
 
-* bisection on the data edge, lo fails and hi passes
-let lsr = -300e-12
-let hsr = 300e-12
-let lsf = -300e-12
-let hsf = 300e-12
-let lhr = -300e-12
-let hhr = 300e-12
-let lhf = -300e-12
-let hhf = 300e-12
-while step lt 10
+* flop setup and hold need, by bisection on the data edge; lo fails and hi passes.
+* Device bypass saves a third of this part, where the rest of the circuit is idle.
+option bypass=1
+let lsr = -160e-12
+let hsr = 160e-12
+let lsf = -160e-12
+let hsf = 160e-12
+let lhr = -160e-12
+let hhr = 160e-12
+let lhf = -160e-12
+let hhf = 160e-12
+while step lt 6
   let msr = (lsr + hsr) / 2
   let msf = (lsf + hsf) / 2
   let mhr = (lhr + hhr) / 2
@@ -202,7 +217,7 @@ while step lt 10
   alter @vhr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
   let edge = 1.48e-9 + (mhf)
   alter @vhf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-  tran 2p 2.47n
+  tran 10p 2.47n
   let half = vh / 2
   meas tran tksr when v(cksr)=$&half rise=2
   let ta = tksr + 300e-12
@@ -256,7 +271,7 @@ let edge = 1.48e-9 + (hhr + 2e-12)
 alter @vhr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
 let edge = 1.48e-9 + (hhf + 2e-12)
 alter @vhf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-tran 2p 2.47n
+tran 10p 2.47n
 let half = vh / 2
 meas tran tksr when v(cksr)=$&half rise=2
 let ta = tksr + 300e-12
@@ -298,7 +313,7 @@ let edge = 1.48e-9 + (lhr - 2e-12)
 alter @vhr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
 let edge = 1.48e-9 + (lhf - 2e-12)
 alter @vhf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-tran 2p 2.47n
+tran 10p 2.47n
 let half = vh / 2
 meas tran tksr when v(cksr)=$&half rise=2
 let ta = tksr + 300e-12
@@ -329,10 +344,72 @@ echo "setup_fall $&reqsf $&passsf $&failsf" >> tspc_requirement.txt
 echo "hold_rise $&reqhr $&passhr $&failhr" >> tspc_requirement.txt
 echo "hold_fall $&reqhf $&passhf $&failhf" >> tspc_requirement.txt
 
-* demux run
-alter @vtd[pulse] = [ 0 $&vh 0.48n 40p 40p 460p 1n ]
-alter @vtdb[pulse] = [ $&vh 0 0.48n 40p 40p 460p 1n ]
-tran 10p 64n
+* probe gain of each input, without bypass, which would hide so small a step
+option bypass=0
+op
+let vid = v(dinp) - v(dinn)
+let vide = v(einp) - v(einn)
+alter ioffd dc = 20e-6
+alter ioffe dc = 20e-6
+op
+let rdd = (v(dinp) - v(dinn) - vid)/20e-6
+let rde = (v(einp) - v(einn) - vide)/20e-6
+destroy all
+if rdd le 100
+  echo error: the data input does not respond
+  quit 1
+end
+if rde le 100
+  echo error: the edge input does not respond
+  quit 1
+end
+
+* slicer threshold at code 0 from the first decision of ee, with only its clock
+* running so the demultiplexer stays quiet. At code 0 the first decision after the
+* operating point differs from a running slicer's by about 0.1 mV.
+alter @vcke[pulse] = [ 0 $&vh 0.7n 40p 40p 460p 1n ]
+let lo = -4e-3
+let hi = 4e-3
+let step = 0
+while step lt 5
+  let vid = (lo + hi)/2
+  let amps = vid/rde
+  alter ioffe dc = $&amps
+  tran 50p 1.3n 0 100p
+  let one = v(q_ee)[length(v(q_ee)) - 1] gt v(qb_ee)[length(v(q_ee)) - 1]
+  destroy all
+  if one
+    let hi = vid
+  else
+    let lo = vid
+  end
+  let step = step + 1
+end
+let thr = (lo + hi)/2
+if lo le -4e-3
+  echo error: slicer threshold below its search window
+  quit 1
+end
+if hi ge 4e-3
+  echo error: slicer threshold above its search window
+  quit 1
+end
+let value = 1e3*thr
+echo "slicer_threshold_mv = $&value"
+
+* demux run, every decision 5 mV beyond the threshold
+alter @vckd[pulse] = [ 0 $&vh 0.45n 40p 40p 460p 1n ]
+alter @vckdb[pulse] = [ 0 $&vh 0.95n 40p 40p 460p 1n ]
+alter @vckeb[pulse] = [ 0 $&vh 1.2n 40p 40p 460p 1n ]
+let amps = thr/rdd
+alter ioffd dc = $&amps
+let amps = thr/rde
+alter ioffe dc = $&amps
+let gain = 5e-3/rdd
+alter gdata gain = $&gain
+let gain = 5e-3/rde
+alter gedge gain = $&gain
+tran 10p 34n 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata demux_waves.txt v(vdd) v(ckd) v(ckdb) v(xdut.ckdl) v(xdut.ckdbl) v(xdut.c2) v(xdut.c2b) v(xdut.c4) v(xdut.c4b) v(clk_div4)
@@ -341,5 +418,6 @@ wrdata demux_waves.txt v(vdd) v(ckd) v(ckdb) v(xdut.ckdl) v(xdut.ckdbl) v(xdut.c
 + v(xdut.ude0) v(xdut.ude1) v(xdut.udo0) v(xdut.udo1) v(xdut.uee0) v(xdut.uee1) v(xdut.ueo0) v(xdut.ueo1)
 + v(xdut.bde0) v(xdut.bde1) v(xdut.bdo0) v(xdut.bdo1) v(xdut.bee0) v(xdut.bee1) v(xdut.beo0) v(xdut.beo1)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
++ v(cke) v(ckeb)
 .endc
 .end

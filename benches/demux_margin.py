@@ -8,12 +8,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lanemeas import crossings  # noqa: E402
 
 # bench pattern, as held by the pwl tables of the demux deck
-FIRST_DECISION = 0.535e-9
+FIRST_DECISION = 0.55e-9
 UI = 0.5e-9
 EDGE_LEAD = 0.25e-9
 BITS = 168
 EDGE_SHIFT = 50
-SKIP = 12e-9
+SKIP = 8e-9
 
 FLOPS = {
     "retime_de": [("q_de", "xdut.ckdbl")],
@@ -134,15 +134,23 @@ def change_delay(time, data, clock, level, start=0.0):
 
 
 def launch_window(time, outputs, clock, level, start=0.0):
-    """Shortest and longest time from a falling clock edge to an output change, over all outputs."""
+    """Earliest and latest output change against the nearest falling clock edge, over all outputs.
+
+    A change just before an edge counts as negative, not as a launch a whole period late."""
     edges = crossings(time, clock, level, -1)
+    if len(edges) < 2:
+        raise BenchError("fewer than two falling clock edges")
+    half = np.median(np.diff(edges)) / 2
     delays = []
     for wave in outputs:
         changes = crossings(time, wave, level, 0)
         changes = changes[changes >= start]
-        delays += [change - edges[edges < change][-1] for change in changes if np.any(edges < change)]
+        for change in changes:
+            nearest = edges[np.argmin(np.abs(edges - change))]
+            if abs(change - nearest) < half:
+                delays.append(change - nearest)
     if not delays:
-        raise BenchError("no output change after a falling clock edge")
+        raise BenchError("no output change near a falling clock edge")
     return min(delays), max(delays)
 
 
@@ -158,6 +166,13 @@ def stage_margins(time, waves, level, setup_need, hold_need, flops=FLOPS, start=
             holds.append(hold - hold_need)
         result[stage] = (min(setups), min(holds))
     return result
+
+
+def worst_margins(margins):
+    """Smallest setup and smallest hold margin over the stages, each from its own stage."""
+    if not margins:
+        raise BenchError("no stage margins to judge")
+    return min(setup for setup, _ in margins.values()), min(hold for _, hold in margins.values())
 
 
 def decode_words(time, waves, level, start=SKIP):
@@ -227,8 +242,9 @@ def main(argv):
         print(f"{stage}_hold_margin_ps = {hold * 1e12:.1f}")
     print(f"sr_delay_de_ps = {change_delay(time, waves['q_de'], waves['ckd'], level, SKIP) * 1e12:.1f}")
     print(f"sr_delay_do_ps = {change_delay(time, waves['q_do'], waves['ckdb'], level, SKIP) * 1e12:.1f}")
-    print(f"setup_margin_ps = {min(m[0] for m in margins.values()) * 1e12:.1f}")
-    print(f"hold_margin_ps = {min(m[1] for m in margins.values()) * 1e12:.1f}")
+    setup, hold = worst_margins(margins)
+    print(f"setup_margin_ps = {setup * 1e12:.1f}")
+    print(f"hold_margin_ps = {hold * 1e12:.1f}")
 
     # the logic captures on the rising edge, so these bound its input delay
     launch = launch_window(time, [waves[name] for name in OUTPUTS], waves["clk_div4"], level, SKIP)

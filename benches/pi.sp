@@ -78,12 +78,16 @@ cleb ckeb 0 35f
 .control
 set num_threads=1
 option noinit
-tran 2p 202n 0 5p
+save v(sip) v(ckd) v(cke) v(vdd)
+* A 15 ps maximum step moves single codes by up to 0.6 degrees, and in a 2 ns dwell the
+* converter's self-bias has not settled from the code step, so neither is shortened further.
+tran 2p 202n 0 10p
 wrdata pi_wave.txt v(sip) v(ckd) v(cke)
 let vsup = vecmax(v(vdd))
 * the post reads the code timing here, so keep it equal to t0 and tw
 echo "t0 = 10e-9" > pi_timing.txt
 echo "tw = 3e-9" >> pi_timing.txt
+echo "periods = 2" >> pi_timing.txt
 echo "vdd = $&vsup" >> pi_timing.txt
 .endc
 

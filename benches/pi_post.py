@@ -28,7 +28,7 @@ def read_timing(path):
                 timing[name.strip()] = float(value)
             except ValueError as error:
                 raise MeasurementError(f"bad value in {path}: {line.strip()}") from error
-    for name in ("t0", "tw", "vdd"):
+    for name in ("t0", "tw", "vdd", "periods"):
         if name not in timing:
             raise MeasurementError(f"{path} lacks {name}")
     return timing
@@ -55,8 +55,43 @@ def circular_mean(values, period):
     return np.mean(shifted) % period
 
 
-def analyse(time, source, ckd, cke, t0, tw, vdd):
-    """Phase of ckd and cke against the source's rising edge for every code."""
+def linearity(raw_deg):
+    """Unwrapped phase, INL and DNL of one interpolator's map, indexed by its own code."""
+    phase = np.zeros(CODES)
+    phase[0] = raw_deg[0]
+    for code in range(1, CODES):
+        expected = phase[code - 1] + STEP_DEG
+        phase[code] = raw_deg[code] + 360 * np.round((expected - raw_deg[code]) / 360)
+
+    codes = np.arange(CODES)
+    offset = np.mean(phase - STEP_DEG * codes)
+    residual = phase - offset - STEP_DEG * codes
+    steps = np.diff(np.append(phase, phase[0] + 360))
+    return phase, float(np.max(np.abs(residual))), float(np.max(np.abs(steps - STEP_DEG)))
+
+
+def window_edges(edges, start, stop, minimum, what):
+    found = edges[(edges >= start) & (edges < stop)]
+    if len(found) < minimum:
+        raise MeasurementError(f"{what}: {len(found)} rising edges where {minimum} are needed")
+    return found
+
+
+def duty_cycle(rises, falls, what):
+    if len(rises) < 2:
+        raise MeasurementError(f"{what}: no whole period")
+    rise = rises[-2]
+    between = falls[(falls > rise) & (falls < rises[-1])]
+    if len(between) != 1:
+        raise MeasurementError(f"{what}: {len(between)} falling edges in one period")
+    return 100 * (between[0] - rise) / (rises[-1] - rise)
+
+
+def analyse(time, source, ckd, cke, t0, tw, vdd, periods=2):
+    """Phase of ckd and cke against the source's rising edge, each over its own 64 codes."""
+    periods = int(periods)
+    if periods < 1:
+        raise MeasurementError("at least one period per code must be measured")
     source_level = 0.5 * (source.min() + source.max())
     source_edges = crossings(time, source, source_level, 1)
     if len(source_edges) < 3:
@@ -68,52 +103,54 @@ def analyse(time, source, ckd, cke, t0, tw, vdd):
     ckd_rise = crossings(time, ckd, level, 1)
     ckd_fall = crossings(time, ckd, level, -1)
     cke_rise = crossings(time, cke, level, 1)
+    cke_fall = crossings(time, cke, level, -1)
 
-    raw_deg = np.zeros(CODES)
-    duty = np.zeros(CODES)
+    data_raw = np.zeros(CODES)
+    edge_raw = np.zeros(CODES)
+    data_duty = np.zeros(CODES)
+    edge_duty = np.zeros(CODES)
     spacing = np.zeros(CODES)
     for code in range(CODES):
-        # only the last two periods before the next code change count
-        stop = t0 + (code + 1) * tw - 0.05 * period
-        start = stop - 2.2 * period
-        rises = ckd_rise[(ckd_rise >= start) & (ckd_rise < stop)]
-        if len(rises) < 2:
-            raise MeasurementError(f"code {code}: fewer than 2 ckd rising edges")
-        raw_deg[code] = circular_mean((rises - first_edge) % period, period) / period * 360
+        edge_code = (code + EDGE_OFFSET_CODES) % CODES
 
-        rise = rises[-2]
-        falls = ckd_fall[(ckd_fall > rise) & (ckd_fall < rises[-1])]
-        if len(falls) != 1:
-            raise MeasurementError(f"code {code}: {len(falls)} ckd falling edges in one period")
-        duty[code] = 100 * (falls[0] - rise) / (rises[-1] - rise)
+        # only the last rising edges before the next code change count
+        change = t0 + code * tw
+        stop = change + tw - 0.05 * period
+        rises = window_edges(ckd_rise, change, stop, periods, f"code {code} ckd")[-periods:]
+        edges = window_edges(cke_rise, change, stop, periods, f"code {code} cke")[-periods:]
+        data_raw[code] = circular_mean((rises - first_edge) % period, period) / period * 360
+        edge_raw[edge_code] = circular_mean((edges - first_edge) % period, period) / period * 360
 
-        edges = cke_rise[(cke_rise >= start) & (cke_rise < stop)]
-        if len(edges) < 1:
-            raise MeasurementError(f"code {code}: no cke rising edge")
+        # the duty cycle is read in the period that ends at the last rising edge
+        data_duty[code] = duty_cycle(ckd_rise[ckd_rise < stop][-2:], ckd_fall, f"code {code} ckd")
+        edge_duty[edge_code] = duty_cycle(cke_rise[cke_rise < stop][-2:], cke_fall, f"code {code} cke")
+
         lag = np.array([(edge - rises[np.argmin(np.abs(rises - edge))]) % period for edge in edges])
         spacing[code] = circular_mean(lag, period) / period * 360
 
-    phase = np.zeros(CODES)
-    phase[0] = raw_deg[0]
-    for code in range(1, CODES):
-        expected = phase[code - 1] + STEP_DEG
-        phase[code] = raw_deg[code] + 360 * np.round((expected - raw_deg[code]) / 360)
-
-    codes = np.arange(CODES)
-    offset = np.mean(phase - STEP_DEG * codes)
-    residual = phase - offset - STEP_DEG * codes
-    steps = np.diff(np.append(phase, phase[0] + 360))
-
+    data_phase, data_inl, data_dnl = linearity(data_raw)
+    edge_phase, edge_inl, edge_dnl = linearity(edge_raw)
     worst_spacing = spacing[np.argmax(np.abs(spacing - 90))]
+    data_duty_error = float(np.max(np.abs(data_duty - 50)))
+    edge_duty_error = float(np.max(np.abs(edge_duty - 50)))
     return {
-        "inl_deg": float(np.max(np.abs(residual))),
-        "dnl_deg": float(np.max(np.abs(steps - STEP_DEG))),
-        "duty_pct": float(np.max(np.abs(duty - 50))),
+        "inl_deg": max(data_inl, edge_inl),
+        "inl_data_deg": data_inl,
+        "inl_edge_deg": edge_inl,
+        "dnl_deg": max(data_dnl, edge_dnl),
+        "dnl_data_deg": data_dnl,
+        "dnl_edge_deg": edge_dnl,
+        "duty_pct": max(data_duty_error, edge_duty_error),
+        "duty_data_pct": data_duty_error,
+        "duty_edge_pct": edge_duty_error,
         "data_edge_deg": float(worst_spacing),
-        "delay_ps": float(phase[0] / 360 * period * 1e12),
+        "delay_ps": float(data_phase[0] / 360 * period * 1e12),
+        "edge_delay_ps": float(edge_phase[0] / 360 * period * 1e12),
         "period": period,
-        "phase_deg": phase,
-        "duty": duty,
+        "phase_deg": data_phase,
+        "edge_phase_deg": edge_phase,
+        "duty": data_duty,
+        "edge_duty": edge_duty,
         "spacing_deg": spacing,
     }
 
@@ -121,13 +158,19 @@ def analyse(time, source, ckd, cke, t0, tw, vdd):
 def write_table(path, result):
     period_ps = result["period"] * 1e12
     with open(path, "w") as handle:
-        handle.write("code,phase_deg,ckd_rise_ps,duty_pct,data_edge_deg\n")
+        handle.write("code,phase_deg,ckd_rise_ps,duty_pct,data_edge_deg,edge_phase_deg,cke_rise_ps,edge_duty_pct\n")
         for code in range(CODES):
             phase = result["phase_deg"][code]
+            edge = result["edge_phase_deg"][code]
             handle.write(
                 f"{code},{phase:.2f},{phase / 360 * period_ps:.1f},"
-                f"{result['duty'][code]:.2f},{result['spacing_deg'][code]:.2f}\n"
+                f"{result['duty'][code]:.2f},{result['spacing_deg'][code]:.2f},"
+                f"{edge:.2f},{edge / 360 * period_ps:.1f},{result['edge_duty'][code]:.2f}\n"
             )
+
+
+FIGURES = ["inl_deg", "inl_data_deg", "inl_edge_deg", "dnl_deg", "dnl_data_deg", "dnl_edge_deg",
+           "duty_pct", "duty_data_pct", "duty_edge_pct", "data_edge_deg", "delay_ps", "edge_delay_ps"]
 
 
 def main(argv):
@@ -138,12 +181,13 @@ def main(argv):
     try:
         timing = read_timing(os.path.join(folder, "pi_timing.txt"))
         time, source, ckd, cke = read_waves(os.path.join(folder, "pi_wave.txt"))
-        result = analyse(time, source, ckd, cke, timing["t0"], timing["tw"], timing["vdd"])
+        result = analyse(time, source, ckd, cke, timing["t0"], timing["tw"], timing["vdd"],
+                         timing["periods"])
     except MeasurementError as error:
         print(f"pi_post: {error}", file=sys.stderr)
         return 1
     write_table(os.path.join(folder, "pi_phase.csv"), result)
-    for name in ("inl_deg", "dnl_deg", "duty_pct", "data_edge_deg", "delay_ps"):
+    for name in FIGURES:
         print(f"{name} = {result[name]:.3f}")
     return 0
 

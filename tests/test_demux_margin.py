@@ -68,6 +68,20 @@ def test_stage_takes_worst_flop_in_either_order(order):
     assert hold == pytest.approx(580e-12, abs=1e-12)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margins_take_the_smallest_of_each_in_either_order(order):
+    stages = [("retime", (120e-12, 640e-12)), ("stage1", (410e-12, 180e-12)), ("output", (900e-12, 870e-12))]
+    margins = dict(stages[::order])
+    setup, hold = demux_margin.worst_margins(margins)
+    assert setup == pytest.approx(120e-12)
+    assert hold == pytest.approx(180e-12)
+
+
+def test_worst_margins_of_nothing_fail():
+    with pytest.raises(demux_margin.BenchError):
+        demux_margin.worst_margins({})
+
+
 def test_change_delay_known_answer():
     time = np.arange(0, 5e-9, STEP)
     clock = square(time, 1e-9, 0.5e-9)
@@ -89,6 +103,17 @@ def test_launch_window_takes_both_ends_in_either_order(order):
     assert high == pytest.approx(250e-12, abs=1e-12)
     with pytest.raises(demux_margin.BenchError):
         demux_margin.launch_window(time, outputs, clock, VDD / 2, start=4e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_change_before_the_edge_is_negative(order):
+    time = np.arange(0, 5e-9, STEP)
+    clock = square(time, 2e-9, 0.0)
+    before = steps(time, [0.99e-9, 2.99e-9])
+    after = steps(time, [1.03e-9, 3.03e-9])
+    low, high = demux_margin.launch_window(time, [before, after][::order], clock, VDD / 2)
+    assert low == pytest.approx(-10e-12, abs=1e-12)
+    assert high == pytest.approx(30e-12, abs=1e-12)
 
 
 def test_missing_pin_fails():

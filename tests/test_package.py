@@ -24,6 +24,9 @@ xgnd 0 0 0 0 0 0 g_vss 0 0 0 0 package
 isupply 0 s_vdd ac 1
 xsupply 0 0 0 0 0 0 0 s_vdd 0 s_board 0 package
 
+iplane 0 l_vdd ac 1
+xplane 0 0 0 0 0 0 0 l_vdd 0 0 0 package
+
 vpad p_ag1 0 dc 0 ac 1
 vvic p_vic 0 0
 vag2 p_ag2 0 0
@@ -33,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 1 10e6 1e9
-wrdata package.txt v(a_vic) v(w_ag1) v(w_ag2) v(f_ag2) v(g_vss) v(s_vdd) i(vvic) i(vag2)
+wrdata package.txt v(a_vic) v(w_ag1) v(w_ag2) v(f_ag2) v(g_vss) v(s_vdd) v(l_vdd) i(vvic) i(vag2)
 .endc
 .end
 """
@@ -78,3 +81,14 @@ def test_pad_coupling(package):
 def test_supply_decoupling(package):
     # below the decoupling's own resonance the 4.7 nF dominates
     assert abs(package["v(s_vdd)"][0]) == pytest.approx(1 / (2 * np.pi * 10e6 * 4.7e-9), rel=0.03)
+
+
+def test_supply_plane(package):
+    # chip supply pin seen through its bond with the source held: the plane's 1 nH and 1 ohm
+    # against the 0402 branch
+    omega = 2 * np.pi * np.array([10e6, 100e6, 1e9])
+    bond = 0.1 + 1j * omega * 0.4e-9 * damping(omega)
+    plane = 1 / (1 / (1j * omega * 1e-9) + 1)
+    decoupling = 1 / (1j * omega * 4.7e-9) + 1j * omega * 0.4e-9 + 0.03
+    expected = bond + 1 / (1 / plane + 1 / decoupling)
+    assert package["v(l_vdd)"] == pytest.approx(expected, rel=0.01)

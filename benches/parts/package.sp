@@ -1,7 +1,7 @@
 * bond wires, pads and board supplies of the victim and its two neighbours
 
 .subckt package a_vic a_ag1 a_ag2 pad_vic pad_ag1 pad_ag2 vss_chip vdd_vic_chip vdd_ag_chip
-+ vdd_vic_board vdd_ag_board
++ vdd_vic_source vdd_ag_source
 
 * signal bonds, 400 um of 25 um gold (0.1 ohm allows for skin effect at a few GHz)
 * every bond carries 200 ohm of loss across its inductance. Undamped, the three bond
@@ -36,6 +36,14 @@ rdamp_vdd_vic wire_vdd_vic vdd_vic_chip 200
 rbond_vdd_ag vdd_ag_board wire_vdd_ag 0.1
 lbond_vdd_ag wire_vdd_ag vdd_ag_chip 0.4n
 rdamp_vdd_ag wire_vdd_ag vdd_ag_chip 200
+
+* supply planes, about 1 nH of vias and plane pair from the regulator's bulk capacitor to the
+* 0402 beside the package. The 1 ohm across each stands for the plane loss and the bulk
+* capacitor's esr, and holds the anti-resonance with the 0402 near 60 MHz to a q of about 2.
+lplane_vic vdd_vic_source vdd_vic_board 1n
+rplane_vic vdd_vic_source vdd_vic_board 1
+lplane_ag vdd_ag_source vdd_ag_board 1n
+rplane_ag vdd_ag_source vdd_ag_board 1
 
 * board decoupling, 4.7 nF 0402 with its esr and esl
 cboard_vic vdd_vic_board esl_vic 4.7n
