@@ -2,9 +2,17 @@ PYTHON ?= .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: all venv check-circuits test lane lane-edges ffe demux codes signoff pending ci plots clean
+# the link model's small products gain nothing from BLAS threads, which only burn CPU
+export OPENBLAS_NUM_THREADS = 1
 
-all: venv check-circuits
+# benches that sign-off runs at once; with all eight vCPUs of this machine busy, each ngspice run
+# took up to 1.9 times the CPU time it takes alone (the model's clock sweep: 263 s against 136 s)
+JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 4 ]; then echo $$n; else echo 4; fi)
+
+.PHONY: all venv training check-circuits test lane lane-edges model logic ffe frontend demux slicer pi \
+	link-params signoff pending ci plots clean
+
+all: venv check-circuits training
 
 venv: .venv/bin/python
 
@@ -13,44 +21,52 @@ venv: .venv/bin/python
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
+training: build/training/librxtrain.so
+
+build/training/librxtrain.so: training/rx_train.c training/rx_train.h
+	mkdir -p $(@D)
+	gcc -std=c11 -O2 -Wall -Wextra -fPIC -shared -o $@ training/rx_train.c
+
 # circuits hold kit devices, wire estimates (cw) and subcircuit calls only
 check-circuits:
 	@bad=$$(grep -n -v -i -E '^[[:space:]]*($$|\*|\+|\.subckt|\.ends|x|cw)' circuits/*.sp || true); \
 	if [ -n "$$bad" ]; then echo "$$bad"; echo "circuits: element that is not a kit device"; exit 1; fi; \
 	echo "circuits: $$(ls circuits/*.sp | wc -l) files, kit devices only"
 
-test: venv
+test: venv training
 	$(PYTHON) -m pytest -q tests
 
-lane: venv
-	signoff sim signoff/rx.toml lane --corner tt
+lane model ffe frontend demux slicer pi: venv
+	signoff sim signoff/rx.toml $@ --corner tt
 
-# edge clock a quarter period early and late: e[n] must then follow d[n-1] and d[n]
+logic: venv
+	signoff sim signoff/rx.toml logic
+
+# edge clock a quarter period early and late at tt: e[n] must then follow d[n-1] and d[n]
 lane-edges: venv
-	$(PYTHON) benches/lane.py --edge-shift -12
-	$(PYTHON) benches/lane.py --edge-shift 12
+	$(PYTHON) benches/link.py lane --edge-shift -12
+	$(PYTHON) benches/link.py lane --edge-shift 12
 
-ffe: venv
-	signoff sim signoff/rx.toml ffe --corner tt
-
-demux: venv
-	signoff sim signoff/rx.toml demux --corner tt
-
-codes: venv
-	$(PYTHON) benches/eye_scan.py
+# the logic bench's typical link parameters, made from the present circuits
+link-params: venv
+	$(PYTHON) -m model.measure --standalone-tt --write tests/cases/link_tt.json
 
 signoff: venv
-	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit $$?; done
+	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config -j $(JOBS) || exit $$?; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 ci: all test signoff pending
 
+# the eye plot reads the waves of a lane run at tt, such as the one that make lane leaves
+LANE_RUN ?= build/signoff/rx.sim.lane/spec/lane/tt
+
 plots: venv
 	$(PYTHON) benches/channel_check.py --plot doc/img/channel_loss.png
-	$(PYTHON) benches/plot_eye.py build/signoff/rx.sim.lane/spec/lane/tt doc/img/lane_eye_tt.png \
-		--title "lane at tt, schematic, 256 bits, neighbours on"
+	$(PYTHON) training/plot_trace.py
+	$(PYTHON) benches/plot_eye.py $(LANE_RUN) doc/img/lane_eye_tt.png \
+		--title "lane at tt, schematic, 256 bits, neighbours on, trained codes"
 
 clean:
 	rm -rf build

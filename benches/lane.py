@@ -1,8 +1,4 @@
-#!/usr/bin/env python3
-import argparse
 import os
-import resource
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -18,6 +14,7 @@ CLOCK = 1e-9
 WORD = 4e-9
 EMF_ZERO, EMF_ONE = 0.1, 0.5
 EDGE = 30e-12
+CLOCK_ORIGIN = 25e-12
 DATA_START = 2e-9
 SETTLE = 18e-9
 WORDS = 32
@@ -41,14 +38,6 @@ def environment():
     if missing:
         raise SystemExit(f"lane: not set: {', '.join(missing)}")
     return {name: os.environ[name] for name in names}
-
-
-def codes(corner):
-    path = ROOT / "tests" / "cases" / f"lane_codes_{corner}.toml"
-    if not path.exists():
-        path = ROOT / "tests" / "cases" / "lane_codes_tt.toml"
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
 
 
 def bus(name, value, width):
@@ -99,6 +88,22 @@ def clock_source(name, node, phase, inverted):
             f"r{name} {name}_src {node} 50\n")
 
 
+def package(vdd):
+    """The three channels' links, bond wires and pads, the supplies behind the package, and the bias
+    references; the light sources emf_vic, emf_ag1 and emf_ag2 are the caller's."""
+    text = ["vkbias kbias 0 3.3"]
+    for channel in ["vic", "ag1", "ag2"]:
+        text.append(f"xlink_{channel} emf_{channel} anode_{channel} kbias optical_link")
+    text.append("xpackage anode_vic anode_ag1 anode_ag2 pad_vic pad_ag1 pad_ag2 vss "
+                "vdd_vic vdd_ag sup_vic sup_ag package")
+    text.append("* supplies and references")
+    text.append(f"vsup_vic sup_vic 0 {vdd}")
+    text.append(f"vsup_ag sup_ag 0 {vdd}")
+    for channel in ["vic", "ag1", "ag2"]:
+        text.append(f"iref_{channel} 0 ibias_{channel} 20u")
+    return text
+
+
 def deck(env, chosen, tstop, probes, edge_shift=0):
     vdd = float(env["SIGNOFF_VDD"])
     levels = slice_codes(chosen, edge_shift)
@@ -127,17 +132,7 @@ def deck(env, chosen, tstop, probes, edge_shift=0):
     text.append(f"vemf_vic emf_vic 0 pwl({emf_pwl(victim, 0.0)})")
     text.append(f"vemf_ag1 emf_ag1 0 pwl({emf_pwl(neighbour1, skew[0] * 1e-12)})")
     text.append(f"vemf_ag2 emf_ag2 0 pwl({emf_pwl(neighbour2, skew[1] * 1e-12)})")
-    text.append("vkbias kbias 0 3.3")
-    for channel in ["vic", "ag1", "ag2"]:
-        text.append(f"xlink_{channel} emf_{channel} anode_{channel} kbias optical_link")
-    text.append("xpackage anode_vic anode_ag1 anode_ag2 pad_vic pad_ag1 pad_ag2 vss "
-                "vdd_vic vdd_ag vdd_vic_board vdd_ag_board package")
-
-    text.append("* supplies and reference")
-    text.append(f"vsup_vic vdd_vic_board 0 {vdd}")
-    text.append(f"vsup_ag vdd_ag_board 0 {vdd}")
-    for channel in ["vic", "ag1", "ag2"]:
-        text.append(f"iref_{channel} 0 ibias_{channel} 20u")
+    text += package(vdd)
 
     text.append("* quadrature clocks")
     text.append(clock_source("cki_p", "cki_p", 0, False))
@@ -154,7 +149,8 @@ def deck(env, chosen, tstop, probes, edge_shift=0):
     for channel in ["ag1", "ag2"]:
         text.append(f"x{channel}_bias ibias_{channel} {channel}_vbn {channel}_vbnffe {channel}_vcm vdd_ag vss bias")
         text.append(f"x{channel}_fe pad_{channel} {channel}_tp {channel}_tn vdd_ag vss frontend")
-        text.append(f"x{channel}_ffe {channel}_tp {channel}_tn {channel}_op {channel}_on {rails} "
+        text.append("* the tia inverts, so the replica drives the positive ffe input, as in rx_slice")
+        text.append(f"x{channel}_ffe {channel}_tn {channel}_tp {channel}_op {channel}_on {rails} "
                     f"{channel}_vbnffe {channel}_vcm vdd_ag vss ffe")
         text.append("* four slicer inputs and wire on each side")
         text.append(f"c{channel}_lp {channel}_op vss 40f")
@@ -187,51 +183,56 @@ def standalone(folder, bench="lane"):
                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--edge-shift", type=int, default=0,
-                        help="interpolator codes added to the edge clock, for the pairing check outside sign-off")
-    args = parser.parse_args()
-    if args.edge_shift:
-        standalone(ROOT / "build" / f"lane_edge_{args.edge_shift:+d}")
-    env = environment()
-    vdd = float(env["SIGNOFF_VDD"])
-    chosen = codes(env["SIGNOFF_CORNER"])
-    tstop = SETTLE + (WORDS + 0.5) * WORD
-    data = [f"v(d{bit})" for bit in range(8)]
-    edge = [f"v(e{bit})" for bit in range(8)]
-    probes = (["v(clk_div4)", "v(xvic.ffe_p)", "v(xvic.ffe_n)", "v(xvic.ckd)", "v(xvic.ckdb)",
-               "i(vsup_vic)"] + data + edge)
-    text = deck(env, chosen, tstop, probes, args.edge_shift)
+DATA = [f"v(d{bit})" for bit in range(8)]
+EDGES = [f"v(e{bit})" for bit in range(8)]
+SAMPLING_CLOCKS = ["v(xvic.ckd)", "v(xvic.ckdb)"]
 
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / "lane.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "lane.log").write_text(run.stdout + run.stderr)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if run.returncode != 0:
-        print(run.stdout[-3000:] + run.stderr[-3000:])
-        raise SystemExit("lane: ngspice failed, see lane.log")
 
-    time, wave = lanemeas.read_wrdata(folder / "lane.txt", probes)
-    if time[-1] < 0.999 * tstop:
-        raise SystemExit(f"lane: the transient stopped at {time[-1] * 1e9:.2f} ns of {tstop * 1e9:.2f} ns")
+def judged_corner(corner, extracted):
+    # the typical lane is signed off on the schematic; other corners are judged only on the extraction
+    return corner == "tt" or extracted
+
+
+def word_instants(time, wave, vdd):
     divider_edges = lanemeas.crossings(time, wave["v(clk_div4)"], vdd / 2)
     words = divider_edges[divider_edges > SETTLE][:WORDS]
     if len(words) < WORDS:
-        raise SystemExit(f"lane: only {len(words)} clk_div4 edges after the settling time")
-    received = np.column_stack([lanemeas.logic_at(time, wave[name], words, vdd) for name in data]).ravel()
-    edges = np.column_stack([lanemeas.logic_at(time, wave[name], words, vdd) for name in edge]).ravel()
+        raise lanemeas.MeasurementError(f"only {len(words)} clk_div4 edges after the settling time")
+    return words
+
+
+def result_streams(time, wave, vdd):
+    words = word_instants(time, wave, vdd)
+    received = np.column_stack([lanemeas.logic_at(time, wave[name], words, vdd) for name in DATA]).ravel()
+    edges = np.column_stack([lanemeas.logic_at(time, wave[name], words, vdd) for name in EDGES]).ravel()
+    return received, edges
+
+
+def clock_phase(crossings, origin):
+    # circular mean of the edges' place in the 1 GHz period, from the bench clock source's crossing
+    angles = 2 * np.pi * ((crossings - origin) % CLOCK) / CLOCK
+    if len(angles) < 4:
+        raise lanemeas.MeasurementError("fewer than four clock edges in the window")
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return (mean % (2 * np.pi)) / (2 * np.pi) * CLOCK
+
+
+def figures(time, wave, vdd, tstop, judged, aperture=0.0):
+    # rows that ask for the extracted front end get a schematic_ prefix where they are not judged;
+    # the eye is read at each data clock's rising crossing plus the slicer's aperture
+    if time[-1] < 0.999 * tstop:
+        raise lanemeas.MeasurementError(f"the transient stopped at {time[-1] * 1e9:.2f} ns of {tstop * 1e9:.2f} ns")
+    words = word_instants(time, wave, vdd)
+    received, edges = result_streams(time, wave, vdd)
     shift, errors = lanemeas.align(received, lanemeas.prbs7(127))
     pair_errors, pair_checked = lanemeas.edge_pairing(received, edges)
 
+    # both data slicers' instants, each clock's rising edge, over the compared words
     window = (words[0] - WORD, words[-1])
     diff = wave["v(xvic.ffe_p)"] - wave["v(xvic.ffe_n)"]
-    instants = np.sort(np.concatenate([lanemeas.crossings(time, wave[name], vdd / 2)
-                                       for name in ["v(xvic.ckd)", "v(xvic.ckdb)"]]))
-    instants = instants[(instants > window[0]) & (instants < window[1])]
+    edges = {name: lanemeas.crossings(time, wave[name], vdd / 2, 1) for name in SAMPLING_CLOCKS}
+    edges = {name: found[(found > window[0]) & (found < window[1] - aperture)] for name, found in edges.items()}
+    instants = np.sort(np.concatenate(list(edges.values()))) + aperture
     values = np.interp(instants, time, diff)
     bits = lanemeas.label_samples(values, lanemeas.prbs7(127))
     height = lanemeas.eye_height(values, bits)
@@ -239,29 +240,12 @@ def main():
     best_offset = (np.argmax(heights) - (len(heights) - 1) / 2) * 5e-12
     power = lanemeas.mean_power(time, -wave["i(vsup_vic)"], vdd, *window)
 
-    # the typical lane is signed off on the schematic; other corners are judged only on the extraction
-    judged = env["SIGNOFF_CORNER"] == "tt" or front_end_extracted()
     prefix = "" if judged else "schematic_"
-    if not judged:
-        print("lane: the front end is not extracted, so the rows at this corner get no figure")
-    print(f"{prefix}bits = {len(received)}")
-    print(f"{prefix}errors = {errors}")
-    print(f"pattern_shift = {shift}")
-    print(f"edge_pair_errors = {pair_errors}")
-    print(f"edge_pair_checked = {pair_checked}")
-    if args.edge_shift:
-        print(f"edge_shift_codes = {args.edge_shift}")
-        print(f"edge_vs_previous_errors = {lanemeas.edge_lag_errors(received, edges, 1)}")
-        print(f"edge_vs_same_errors = {lanemeas.edge_lag_errors(received, edges, 0)}")
-    print(f"{prefix}eye_height_mv = {height * 1e3:.2f}")
-    print(f"{prefix}eye_width_ui = {width:.3f}")
-    print(f"eye_samples = {len(instants)}")
-    print(f"eye_best_offset_ps = {best_offset * 1e12:.0f}")
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"energy_pj_bit = {power * UI * 1e12:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_s_per_bit = {cpu / len(received):.3f}")
+    return {f"{prefix}bits": len(received), f"{prefix}errors": errors, "pattern_shift": shift,
+            "edge_pair_errors": pair_errors, "edge_pair_checked": pair_checked,
+            f"{prefix}eye_height_mv": round(height * 1e3, 2), f"{prefix}eye_width_ui": round(width, 3),
+            "eye_samples": len(instants), "eye_best_offset_ps": round(best_offset * 1e12),
+            "power_mw": round(power * 1e3, 2), "energy_pj_bit": round(power * UI * 1e12, 2),
+            "ckd_decision_ps": round((clock_phase(edges["v(xvic.ckd)"], CLOCK_ORIGIN) + aperture) * 1e12 % 1000, 1),
+            "ckdb_decision_ps": round((clock_phase(edges["v(xvic.ckdb)"], CLOCK_ORIGIN) + aperture) * 1e12 % 1000, 1)}
 
-
-if __name__ == "__main__":
-    main()

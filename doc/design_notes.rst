@@ -89,6 +89,35 @@ Bench vectors and the sign of α·G
    depends on the tap code because the post-tap pairs load the last stage, so every delay is read at
    tap code 15.
 
+Replica loop lost the chain gain under mismatch
+   Over 20 mismatch samples at tt the replica loop set the chain gain G anywhere from 0.004 to 87,
+   2 samples of 20 within 0.8 to 1.25: the replica's own offset was larger than the step it
+   regulated. The chain now has six source-degenerated stages (gm·Rs near one, so a bias error
+   moves a stage's gain half as much) on a cascoded constant-gm core, and every multi-finger device
+   carries ``mult`` so that the kit's mismatch sees its real area. G stays within 0.8 to 1.25 over
+   30 samples (rows ``ffe_chain_gain_mismatch`` and ``ffe_alpha_g_top_mismatch``).
+
+Output common mode moved with the tap code
+   The post-tap tail current was switched on and off with the code, so the summer's load current
+   and its output common mode moved 100 mV between tap codes 0 and 15 at ff and −20 °C, and reached
+   1.72 V. Each tap bit now has a complementary dummy tail that takes the current the bit leaves, so
+   the load current is constant; the shift is under 1 mV (row ``ffe_out_cm_shift``).
+
+Delay trim off-centre and not monotonic
+   The first chain, eleven stages each with binary MIM capacitors behind NMOS switches, needed code 6
+   for one UI at ff and −20 °C, and its code 7 was shorter than code 6 at ss and 85 °C: the switches'
+   own resistance and the MIM corner moved the steps apart. The six-stage chain trims with
+   gate-switched PMOS capacitors of binary weight, which follow the oxide like the devices that set
+   the stage delay, and every step is 55 to 79 ps. The code nearest 500 ps is 3 at tt, but 2 at ss
+   and 85 °C and 5 at ff and −20 °C, because the stage delay itself spreads about ±16 % over the
+   corners: two designs recorded, the row ``ffe_delay_code`` stays pending.
+
+Crossed corners, low and high passives
+   The first six-stage chain gave G 0.738 and 6.34 dB of boost at ss, low res and cap, 85 °C, and
+   G 1.279 at ff, high res and cap, −20 °C, because the constant-gm core's devices had another
+   channel length than the chain's pairs. The core now uses the pairs' 0.18 µm length, for G 0.832
+   and 7.75 dB at the first crossing and 1.188 at the second.
+
 Slicer
 ------
 
@@ -128,6 +157,36 @@ Offset DAC low bits too heavy
    Charge on the long-L sources' drain nodes being dumped into the selected side at each evaluation is
    the likely cause; it is not proven. The trim search still reaches the offset limit, and the cell
    is left as it is until the trim is trained by the logic.
+
+Falling decision too slow at ss and −20 °C
+   A 5 mV input took 492 ps to a falling decision at ss, −20 °C and 1.71 V, which reached the first
+   retiming flip-flop 93 ps before its clock. The StrongARM core was widened to 4 µm and the output
+   latch now drives each output both ways, so q rises two gates after the split instead of three
+   through a NOR latch. The decision now takes at most 311 ps (row ``slicer_decision_time``).
+
+Uneven DAC steps
+   The current DAC switched onto the integrating nodes left charge on its own nodes from one decision
+   to the next, so the steps depended on the code. The trim now acts through a second pair on the
+   tail whose gates sit at static levels, set by a current DAC of identical unit cells (bit k is
+   2^k units), so the steps are binary and monotonic by construction, 1.92 to 2.58 mV from −8 to +8
+   (rows ``slicer_dac_step`` and ``slicer_dac_monotonic``).
+
+Trim reach and step at the crossed corners
+   With low res and cap at ss the trim resistors gave too short a reach, and with high res and cap at
+   ff the step reached 3.1 mV at 85 °C. The trim loads were lengthened to 6.3 µm, which centres the
+   step between the two passive corners and keeps the reach above 120 mV.
+
+First decision after the operating point
+   The first decisions after the operating point start from a latch state that later cycles never
+   see, so the bench reads its decisions only after the latch has been conditioned.
+
+Gear and a 20 ps step misread the decision
+   With gear integration or a 20 ps maximum step the decision times of a 5 mV input disagreed with a
+   trapezoidal run at a 10 ps step. The slicer benches use trapezoidal integration and a 10 ps step.
+
+Slow operating point under mismatch
+   ngspice fell back to gmin stepping on mismatch samples of the offset-path bench, which made the
+   operating point slow. A ``.nodeset`` near the operating point of each block removed it.
 
 Clock path
 ----------
@@ -177,6 +236,14 @@ Setup for falling data
 Control-language redirection
    A ``>`` inside ``if`` and ``let`` wrote a stray file. The bench uses ``gt`` and ``lt``.
 
+Deck overrode the supply
+   The first demux deck set its own supply and so ran every corner at 1.8 V. It now takes the
+   corner's supply.
+
+Ideal sources hid the slicer's timing
+   The demux bench switched ideal sources 350 ps after the clock and could not see a slow slicer.
+   It is now driven by the four real slicers deciding 5 mV, with its rows at −20 and 85 °C.
+
 Lane bench
 ----------
 
@@ -197,3 +264,124 @@ Lane cut off by the bench time-out
    The lane bench was given 40 minutes, and under a full machine its first signed-off run at tt was
    stopped after 34 CPU minutes of transient and lost. The bench now has 75 minutes, about twice the
    time one lane takes with a core of its own.
+
+Solver settings kept
+   A 50 ps maximum step with ``rshunt=1e9`` cut the lane's transient at tt by 15 % and a 25 ps step
+   by 31 %, but on the same sampling instants the eye read 5.1 % and 4.0 % higher, and ``rshunt``
+   alone 2.1 % higher, because the worst zero-side sample moved by 2 to 5 mV. None stayed within
+   1 % of the run before it, so the lane keeps trapezoidal integration, KLU and a 10 ps maximum
+   step.
+
+Eye read at the clock pin
+   The lane read its eye at the rising crossing of ``ckd`` and ``ckdb``, while the model samples at
+   the slicer's decision, which comes one aperture (26.5 ps at tt) later. The lane now adds the
+   aperture that its own model measurement gives, so both read the same instant.
+
+Neighbours wired inverted
+   The lane's neighbours took the main TIA output on the positive FFE input, the opposite of
+   ``rx_slice``, so their FFE outputs ran in the opposite sense to a victim with the same bits.
+   They are now wired as the slice is.
+
+Link model
+----------
+
+Pulse at the FFE input moves with the tap code
+   The first composition took the pulse at the FFE input as fixed and applied the FFE's transfer
+   to it, but the FFE input pulse peaked at 51.6 mV at tap 0 and 46.2 mV at tap 12. The model now
+   composes from AC runs of the whole path, light source to slicer input, at each code.
+
+Baseline wander left out
+   The AC coupling's droop had been removed from the pulses, because it wrapped round the stored
+   window as a ramp that looked like intersymbol interference. It is now put back as one high-pass
+   pole at the measured corner, inside the window by filtering and beyond it as an exponential
+   tail summed over all earlier bits, and a test compares it with a direct sum over 420 bits.
+
+Post-tap pulse taken from small-signal runs
+   At tt the lane's eye was 17 % below the model's. A regression of the lane's FFE output on the
+   bits showed the difference to be a smaller and earlier post-tap pulse. The delay chain limits
+   at the lane's swing, so each stage switches in less than its small-signal group delay: a PRBS7
+   transient of the path at the top tap code fitted a post-tap pulse 0.90 times as large and 0.71
+   times as late as the AC runs give, at delay codes 0, 3 and 7 alike, with the main path within
+   1 %. The measurement now runs that transient at one delay code and scales every post-tap term
+   by the fitted ratios. The lane and the model then agreed within 4 % at tt.
+
+Clock edge counted twice
+   At ss the clock measurement found two ``cke`` edges in one code window, because an edge sat at
+   the start of a fixed one-period window and drifted as the converter settled. Each code now
+   takes the last edge before the next code can arrive.
+
+Logic and training
+------------------
+
+Integral wound up past the step clamp
+   The integral register saturated at ±32767 while the step is clamped at one code, so a burst of
+   false votes could leave it beyond the clamp and the code then turned at one step a cycle. It now
+   saturates at ±511, half a step a cycle.
+
+Stale window at the start of a trim step
+   The trim took the ones count of the first window that ended after its settle time, and the
+   free-running counter could close a window in that very cycle, one chance in 256 unless ONES_SEL
+   had just been written. The counter is now restarted one cycle before the count state.
+
+Loop wound up during the sweep
+   A moved data threshold misreads bits, and the detector votes late on the false transitions for
+   either sign of the move, so every score read 1,000 to 2,000 errors. The training holds the
+   integral path in every margin window and ends each window with 32 cycles at zero margin.
+
+Offset read back with the wrong sign
+   The C cast the 16-bit register read to an 8-bit integer and read −4 as 124. The 7-bit field is
+   now sign-extended.
+
+Behavioural copy and RTL apart
+   The behavioural copy diverged from the RTL at cycle 2,655 after the RTL registered its step and
+   moved its flags to the edge that clears busy. A test now compares every link call and register
+   read of the two over a register sequence in Icarus.
+
+Slow logic simulation
+   ``always_comb`` loops over the word cost 265 µs a cycle in Icarus with toggling inputs.
+   Continuous assignments and ``$countones`` brought it to 136 µs.
+
+Deep loop path
+   A gain shifter, two adders and a clamp in series made 39 gate levels. The step is now
+   registered, the gains are decoded a cycle ahead and the clamp tests bits, for 35 levels with
+   the same loop latency.
+
+Loop dither over ±3 steps
+   A proportional gain of half a step a vote gave dither peaks of 2.2 to 3.2 steps with the
+   model's noise. A quarter step (kp 8) gives 1.2 to 2.0 steps and still tracks ±300 ppm.
+
+Aggressor bench
+---------------
+
+ESD diode made transients erratic
+   The kit's diode model adds an internal node behind a few picoohms of series resistance. The
+   FFE output moved by 10 to 18 mV when only the time step changed, and the pad stepped 0.5 mV away
+   from its operating point at the start. ``pad_esd`` sets ``rs_int=0`` on both diodes.
+
+Maximum step of 50 ps
+   At ss with low passives a 50 ps step read the quiet eye 18 % high against a 5 ps step. The bench
+   uses 20 ps and fails when its superposition and its direct run differ by more than 5 %.
+
+Stopped clocks
+   The AC-coupled, self-biased converter with its keeper sits at its trip point with a DC input and
+   falls at a random time, so the neighbours' clocking runs only in a short run of its own with the
+   clocks running, and its periodic ripple is added to the long runs. Its start-up rings for about
+   4.5 ns at ss and 85 °C, so the ripple is read after 6 ns and checked for settling.
+
+Clock measurement for the model
+-------------------------------
+
+Aperture read from the next decision
+   The aperture bisection stopped after the next clock edge, so every trial read as taken.
+   Decisions are now read 0.7 ns after the clock crossing, and a result at either end of the
+   bracket fails.
+
+Failed measure at the last point
+   A ``find`` exactly at the stop time failed and kept its old value. The run continues past the
+   read time, and any failed measure fails the measurement.
+
+Phase window took an unsettled edge
+   The interpolator bench's 2.2-period window sometimes took a third edge 0.75 to 1.0 ns after the
+   code change. It now takes exactly the last two edges, which moves the INL at tt and 27 °C from
+   4.27° to 4.03° on the same waves.
+

@@ -46,32 +46,35 @@ R1 to R5, listed after the first nine.
      - high
      - The model refers data and clock to the bench sources and takes the clock-path phase from block
        runs at the same corner.
-     - Carried by the link model, which is not built yet (pending). The lane will print the
-       model-to-lane sampling-instant error and the row ``model_agreement``.
+     - ``model/clock.py`` measures every slicer's decision instant for each code in the loaded
+       clocking parent, and the lane bench prints ``sampling_instant_error_ps`` (within ±25 ps) and
+       the row ``model_agreement``.
    * - 5
      - The trimmed offset goes stale when the tap code changes, by 14 to 28 mV at one sigma, and a 6-bit
        DAC leaves too little room for its LSB.
      - high
      - The slicer has a 7-bit signed offset DAC. Training trims at the lowest and highest tap codes and
        interpolates.
-     - The ``slicer`` bench prints the DAC step and reach. The trim interpolation is carried by the
-       training code and a logic-bench case, not built yet (pending).
+     - The rows ``slicer_dac_step`` and ``slicer_reach``, the training code's trim at tap codes 0 and
+       15 with interpolation, the model's tap-dependent offset, and the logic bench's lock cases with
+       seeded tap-dependent offsets.
    * - 6
      - Tap and delay codes were scored with the interpolator at its reset code, before the CDR held
        the phase, so the score tracked when a candidate ran.
      - high
      - The CDR is brought up after trim at a middle tap code and keeps running through the sweep, with a
        settle time after each write.
-     - Carried by the training code and logic-bench cases at ±300 ppm and several reset phases, not
-       built yet (pending).
+     - The training code brings the loop up before its sweep and holds the integral in each margin
+       window; the logic bench's lock cases at ±300 ppm and reset phases spread over the clock
+       period; the row ``training_match``.
    * - 7
      - A self-seeding PRBS7 checker reports a dead input as error-free when the data slicers sit at
        all zeros.
      - medium
      - The checker never seeds from all zeros and counts a run of more than seven equal bits as an error.
        Lock needs a minimum transition density, and a railed trim stops the sequencer.
-     - Carried by the logic bench's untrimmable-offset cases of both signs and the dark-input case, not
-       built yet (pending).
+     - The logic bench's untrimmable-offset cases of both signs, its dark-input case and the
+       checker's tests (a run of twelve zeros gives six errors, an all-zero input never syncs).
    * - 8
      - The boost claimed at α = 0.47 left out the summer pole, 7.3 dB where 7.7 dB was claimed.
      - medium
@@ -83,7 +86,8 @@ R1 to R5, listed after the first nine.
      - medium
      - The model-moving fault is the interpolator's quadrant select lines swapped. The uncrossed post-tap
        pair stays, aimed at ``ffe_boost``.
-     - The four ``[[fault]]`` entries, not built yet (pending).
+     - The ``[[fault]]`` entries ``pi_quadrant_swap`` (fails ``ppm_tracking``) and ``pd_early_late``
+       (fails ``logic_bench``); the post-tap and layout faults come with their parts (pending).
    * - R1
      - The retiming releases each data bit with the edge sample taken 250 ps before it. Logic that
        pairs e[n] with the transition after d[n] biases the phase detector off lock, and a lane that
@@ -101,14 +105,16 @@ R1 to R5, listed after the first nine.
      - high
      - Lock will also require transitions to persist with the data thresholds moved each way beyond
        noise and crosstalk. The dark case runs after trim with noise and both neighbours on.
-     - Carried by the logic and model, not built yet (pending, with the rule in its reason).
+     - The lock sequence needs 256 transitions in 2048 bits with the data thresholds moved by
+       ±LOCK_MARGIN. The logic bench's dark case runs after trim with noise and both neighbours on,
+       and must end in the time-out flag without ever showing lock.
    * - R3
      - Four sigma of the FFE offset term alone at the top tap code is about 120 mV, so a ±80 mV trim
        covers about 2.7 sigma of the path and about one slice in a hundred cannot train.
      - high
      - The offset DAC's reach is above ±120 mV at every corner with an LSB of at most 3 mV.
-     - The ``slicer`` bench prints the reach and step. A whole-path mismatch run is not built yet
-       (pending).
+     - The row ``slicer_reach`` (at least 120 mV at every corner and temperature) and the
+       whole-path mismatch rows ``offset_path`` and ``offset_path_rail``.
    * - R4
      - If d and e leave the demultiplexer on the rising edge of clk_div4, the routed logic can capture
        the next word, and a generic input delay hides the hold violation.
@@ -127,3 +133,148 @@ R1 to R5, listed after the first nine.
      - Carried by the front-end layout, not built yet (pending). Until then the lane prints its
        judged figures at tt only, and at ss and ff only as ``schematic_`` figures, so
        ``prbs_corners`` and ``eye_height`` stay open.
+
+Review of the first lane
+------------------------
+
+The landed lane was reviewed by reading its netlists, benches, logs and waveforms, with a few short
+block simulations and a clean-clone CI run. Each case below names its repair and the run or row
+that now covers it. Crossed corners (C1 to C4) are the combinations that the specification's ranges
+allow beyond the locked corners; each block's shortest bench ran once at each of them, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, −20 °C, 1.71 V a 5 mV input took 492 ps to a falling decision, which reached the first
+       retiming flip-flop 93 ps before ``ckdbl``. The demux bench switched ideal sources 350 ps after
+       the clock and missed it.
+     - high
+     - A faster latch: a 4 µm StrongARM core and an SR latch that drives each output both ways. The
+       decision for 5 mV now takes at most 311 ps (ss, −20 °C).
+     - The row ``slicer_decision_time`` (at most 350 ps at every corner and temperature). The demux
+       bench is driven by the four real slicers deciding 5 mV, with ``demux_setup`` and
+       ``demux_hold`` at −20 and 85 °C (150 ps and 289 ps worst, at ss and −20 °C).
+   * - L2
+     - The slicer, demux and front-end benches never reached ss at −20 °C or ff at 85 °C, and the
+       slicer's input common mode was fixed at 1.45 V.
+     - medium
+     - Those benches run at both temperature ends. The slicer sits on the real bias and FFE cells,
+       so it sees the FFE's own common mode at each corner and temperature.
+     - Rows at −20 and 85 °C: ``slicer_decision_time``, ``slicer_dac_step``, ``slicer_reach``,
+       ``demux_setup``, ``demux_hold``, ``aggressor_ratio_cold`` and ``aggressor_ratio_hot``.
+   * - L3
+     - The delay trim was off-centre and not monotonic (code 6 for one UI at ff, −20 °C; code 7
+       shorter than code 6 at ss, 85 °C).
+     - medium
+     - Binary, gate-switched PMOS trim capacitors on a six-stage chain, every step 55 to 79 ps. The
+       ffe bench measures the delay a data signal sees (a transient fit) beside the small-signal
+       delay. The code nearest 500 ps is 3 at tt, but 2 at ss, 85 °C and 5 at ff, −20 °C.
+     - Rows ``ffe_delay_steps``, ``ffe_delay_reach_low`` and ``ffe_delay_reach_high`` (met), and
+       ``ffe_delay_code`` (pending at ss, 85 °C and ff, −20 °C; two designs recorded in the design notes).
+   * - L4
+     - The FFE output common mode moved 100 mV with the tap code at ff, −20 °C, and reached 1.72 V.
+     - medium
+     - A complementary dummy tail for each tap bit keeps the load current constant over the code.
+     - Rows ``ffe_out_cm_shift`` (0.6 mV worst) and ``ffe_out_cm_room`` (0.24 V worst).
+   * - L5
+     - The offset DAC's low steps were 6.4, 6.9 and 10.7 mV, some single-code steps went the wrong
+       way, and the bench's LSB averaged 64 codes.
+     - medium
+     - A static trim pair on the StrongARM tail, fed by a current DAC of identical unit cells, so
+       the DAC is monotonic by construction. The slicer bench trims with the logic's own search.
+     - Rows ``slicer_dac_step`` and ``slicer_dac_monotonic`` over every step from −8 to +8 (1.92 to
+       2.58 mV), and ``slicer_offset`` (2.4 mV worst of 30 samples).
+   * - L6
+     - The neighbours' skews avoided the victim's sampling instant, the neighbours had no clocking,
+       and the supply sources sat on the board node.
+     - medium
+     - The frontend bench sweeps both skews over one UI in 50 ps steps and prints the ratio at the
+       worst pair. Each supply source sits behind a 1 nH plane inductance. The lane takes the
+       model's own worst skew at each corner.
+     - Row ``aggressor_ratio`` (0.986 worst). The neighbours' clocking moved the victim's eye by
+       0.1 % in a direct run at tt, under 2 %, so the lane does not carry it.
+   * - L7
+     - ss and ff silently reused the tt codes, 80 to 145 ps from the eye's best point.
+     - high
+     - The lane bench measures the blocks, builds the model and trains the RTL on it at its own
+       corner, and runs the lane on those codes; a failed training fails the bench. Judged figures
+       at ss and ff still need the extracted front end.
+     - The lane bench at every corner; ``prbs_corners``, ``eye_height`` and ``prbs_bits`` stay
+       pending at ss and ff until the extraction exists.
+   * - L8
+     - ``pi_inl`` measured the data interpolator alone.
+     - medium
+     - ``inl_deg`` and ``dnl_deg`` are the worse of the two interpolators.
+     - Tests with only the edge clock bent, unequal bends in both orders, and a negative-only INL.
+   * - L9
+     - Five slips planted in the measurement code passed every test.
+     - medium
+     - Known-answer tests for the lane's bit count, energy, eye over both data clocks and judged
+       gate, and for the demux bench's worst pick.
+     - ``tests/test_lane_figures.py``, ``tests/test_demux_margin.py``, ``tests/test_pi_post.py``.
+   * - L10
+     - The pending list and README quoted figures that no run of the present design gave.
+     - low
+     - Both quote runs of the present design and name them.
+     - The README's table and ``signoff/pending``.
+   * - L11
+     - CI took 231 CPU minutes, too much for a 2-core machine.
+     - high
+     - The slicer bench (90 to about 2 CPU minutes) and the interpolator bench (11.3 to 6.6 CPU
+       minutes here) were cut. The lane's solver settings were tried and kept (see the design
+       notes), because every faster setting moved the eye by more than 1 %.
+     - ``.ci/run`` prints its wall and CPU time.
+   * - L12
+     - The model's post-tap pulse came from small-signal runs, and at tt the lane's eye was 17 %
+       below the model's, because the first delay chain limited at the lane's swing and its post-tap
+       pulse arrived at 0.71 of the small-signal delay.
+     - high
+     - The model fits the post-tap pulse's scale and delay to a PRBS7 transient of the path at each
+       corner. The rebuilt chain is linear enough that the fit now gives a ratio near 1.
+     - ``model_agreement`` and ``sampling_instant_error_ps`` in the lane bench.
+   * - L13
+     - Under mismatch the replica-loop bias set the delay chain's gain anywhere from 0.004 to 87
+       (2 of 20 samples at tt within 0.8 to 1.25), because the replica's offset exceeded its step.
+     - high
+     - Degenerated chain stages on a cascoded constant-gm core, with ``mult`` given to every
+       multi-finger device so that the kit's mismatch sees its real area.
+     - Rows ``ffe_chain_gain_mismatch``, ``ffe_alpha_g_top_mismatch`` and ``ffe_supply_mismatch``
+       over 30 samples.
+   * - L14
+     - The loop's integral register saturated far beyond the step clamp, so false votes during a
+       margin window could leave the code turning at one step a cycle.
+     - medium
+     - The integral saturates at half a step a cycle, and training holds it during margin windows.
+     - ``tests/test_logic_model.py`` and the cycle-by-cycle comparison of the model's logic with the
+       RTL.
+   * - C1
+     - ss process at −20 °C (1.71 V and 1.89 V).
+     - medium
+     - The interpolator, slicer, demux, front end and FFE met every row. The TIA's bandwidth is
+       2.32 GHz there, close to the drawn front end's 2 GHz row.
+     - Block benches run once outside CI.
+   * - C2
+     - ff process at 85 °C with 1.71 V.
+     - medium
+     - Every block met its rows; the FFE's code nearest 500 ps is 5 at −20 °C (G 0.90).
+     - Block benches run once outside CI.
+   * - C3
+     - ss process with low res and cap.
+     - medium
+     - The first rebuilt FFE gave G 0.738 and 6.34 dB of boost at 85 °C. The constant-gm core now
+       uses the chain pair's channel length, for G 0.832 and 7.75 dB. The slicer's trim load was
+       lengthened to 6.3 µm to keep its reach above 120 mV.
+     - Block benches run once outside CI.
+   * - C4
+     - ff process with high res and cap.
+     - medium
+     - The first rebuilt FFE gave G 1.279 at −20 °C; it is now 1.188. The slicer's LSB reached
+       3.1 mV at 85 °C before the same trim-load change.
+     - Block benches run once outside CI.

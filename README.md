@@ -4,95 +4,98 @@ boulder-rx is the receive slice of a 2 Gb/s NRZ multimode VCSEL module on SKY130
 −20 to 85 °C. Photodiode current enters through a bond wire and a pad, is AC coupled into a
 shunt-feedback TIA with a replica, equalised by a CML two-tap linear FFE and sampled by four half-rate
 StrongARM slicers on clocks from two phase interpolators. TSPC flip-flops retime and demultiplex data
-and edges to eight 250 Mb/s streams each, d[7:0] and e[7:0], for the logic that will hand out 16-bit
-words at 125 MHz. Two neighbour channels with their own PRBS7 aggress the slice through the pads, the
-bond wires and a shared ground bond. The receive FFE is the block the design stands on, and every
-other block is kept plain.
+and edges to eight 250 Mb/s streams each, d[7:0] and e[7:0]. The logic, `rx_logic`, recovers the
+sampling phase with a bang-bang loop, trims the slicers, checks PRBS7 and hands out 16-bit words at
+125 MHz. C training code sets the FFE's tap and delay codes and the slicer offsets through the
+register port. Two neighbour channels with their own PRBS7 aggress the slice through the pads, the
+bond wires and a shared ground bond.
 
 ```
  photodiode   bond   pad+ESD   accap    tia ──────┐             ┌─ slicer de (ckd)  ┐
- 0.48 A/W ─── 0.4nH ─ 150fF ── 50pF ──▶ (Rf 480)  ├─▶ ffe_sum ──┼─ slicer do (ckdb) ├─ SR ─▶ demux ─▶ d[7:0]
- 61 fF                                  tia rep ──┘   ▲   ▲     ├─ slicer ee (cke)  │                e[7:0]
-                                                ffe_buf×11 (1 UI, trim)  └─ slicer eo (ckeb) ┘        clk_div4
- 1 GHz I/Q ─▶ ckbuf_in ─▶ pi data ─▶ ckamp ─▶ cml2cmos ─▶ ckd/ckdb
-                      └─▶ pi edge ─▶ ckamp ─▶ cml2cmos ─▶ cke/ckeb
+ 0.48 A/W ─── 0.4nH ─ 150fF ── 50pF ──▶ (Rf 480)  ├─▶ ffe_sum ──┼─ slicer do (ckdb) ├─ SR ─▶ demux ─▶ d[7:0] ─┐
+ 61 fF                                  tia rep ──┘   ▲   ▲     ├─ slicer ee (cke)  │                e[7:0] ─┤
+                                           ffe_buf×6 (1 UI, trim) └─ slicer eo (ckeb) ┘         clk_div4 ─┤
+ 1 GHz I/Q ─▶ ckbuf_in ─▶ pi data ─▶ ckamp ─▶ cml2cmos ─▶ ckd/ckdb                                       │
+                      └─▶ pi edge ─▶ ckamp ─▶ cml2cmos ─▶ cke/ckeb                                       │
+        ▲ pid_th, pid_quad, pie_th, pie_quad    ▲ tap, dly, off_de … off_eo                             │
+        └───────────────────────────────────────┴────────────── rx_logic ◀──────────────────────────────┘
+                                                                 │  phase detector, loop, PRBS7 checker,
+                                                                 │  ones counters, sequencer, registers
+                                                                 ├─▶ word[15:0], word_valid (125 MHz)
+                                                                 └─◀▶ register port ◀── training (C)
 ```
+
+The link model (`model/`) stands beside the circuit. It composes each sample from pulses, offsets
+and clock phases that it measures from the block netlists at the corner it serves, adds noise and
+crosstalk, and serves d and e words to the RTL in cocotb or to its own cycle-exact copy of the
+logic. The training code runs against either.
 
 ## Results
 
-Every figure comes from the schematic (kit transistors, resistors and capacitors with junction areas
-and estimated wire loads). No layout is drawn yet, so no figure is extracted, and the link model, the
-logic and the training code are not built. The lane's bits come from ngspice, whose devices are silent
-in transient, so a run without errors proves no error rate. Rows that are not met stand in
-`signoff/pending`.
+<!-- results table -->
 
-The figures below come from one `bash .ci/run` on a clean clone (`signoff run signoff/rx.toml`, all
-on the schematic), except where the run column names another command.
-
-| row | limit | figure | run |
-|---|---|---|---|
-| prbs_typical: PRBS7 errors, aggressors on | 0 at tt | 0 errors in 256 bits | lane, tt |
-| prbs_bits | ≥ 254 at every corner | 256 at tt; ss and ff unmet (not judged before extraction) | lane |
-| prbs_corners | 0 at every corner, extracted | unmet: the front end is not drawn; the schematic gave 0 errors in 256 bits at ss and at ff | lane, ss and ff |
-| eye_height at the slicer input | ≥ 40 mV at every corner, extracted | 117.1 mV at tt; ss and ff unmet (schematic 95.3 mV at ss, 58.2 mV at ff) | lane |
-| eye_width (stretch) | ≥ 0.5 UI | 0.89 UI at tt (schematic 0.73 at ss, 0.74 at ff) | lane, tt |
-| energy, clock buffers included | ≤ 50 pJ/bit at tt | 14.5 pJ/bit (29.0 mW) | lane, tt |
-| edge_pairing (project row) | 0 at tt | 0 errors in 127 checked edges (also 0 at ss and ff) | lane, tt |
-| edges moved 12 codes early, late | e[n] equals d[n−1], d[n] | 0 and 0 mismatches in 256 bits | `make lane-edges`, tt, before the slicer's latch drivers were added |
-| lane CPU time | ≤ 1 s a bit (plan) | unmet: 8.3 CPU s a bit (2,129 CPU s for 256 bits) | lane, tt |
-| ffe_boost at the top tap code | ≥ 7.5 dB at −20 and 85 °C | 8.26 dB worst (ss, 85 °C), 11.69 dB best (ss, −20 °C) | ffe |
-| chain gain G (finding 1) | 0.8 to 1.25 | 0.88 (ff, −20 °C) to 1.12 (ss, −20 °C); α·G at the top code 0.53 to 0.69 | ffe |
-| slicer_offset after trim, 30 samples | ≤ 10 mV | 3.06 mV worst of 30 samples | slicer, tt |
-| slicer_sigma (stretch) | printed | 25.7 mV before trim | slicer, tt |
-| pi_inl | ≤ 15° at −20 and 85 °C | 6.03° worst (ff, −20 °C) | pi |
-| demux_setup, demux_hold (project rows) | ≥ 100 ps | setup 111.2 ps, hold 315.7 ps, both worst at ss | demux |
-| aggressor_ratio | ≥ 0.8 | unmet: no TIA and FFE bench with aggressors yet | none |
-| model, logic, training and flow rows | | unmet: not built | none |
+Figures come from the schematic (kit transistors, resistors and capacitors with junction areas and
+estimated wire loads). No layout is drawn yet, so none is extracted, and the lane prints its
+judged figures at tt only; at ss and ff it prints them as `schematic_` figures, and the rows that
+ask for the extracted front end stay open there. The lane's bits come from ngspice, whose devices
+are silent in transient, so a run without errors proves no error rate. Rates and tolerances from the
+model are estimates at the noise and jitter named beside them. Rows that are not met stand in
+`signoff/pending`, which CI prints.
 
 The lane starts from the operating point at 300 µA mean photocurrent and compares 256 bits of PRBS7
 (two pattern periods) with both neighbours running their own PRBS7 through identical front ends and
-FFEs. Its codes (tap 12, delay 3, interpolator code 5, offsets 0) are in `tests/cases/lane_codes_tt.toml`
-with the block runs that chose them.
+FFEs, at the skew that the model finds worst for the victim. Its codes are the ones that the RTL,
+trained by the C code on the model at the same corner, settled on.
 
 ![Eye at the slicer input, lane at tt](doc/img/lane_eye_tt.png)
+
+![Training on the model at tt](doc/img/training_trace.png)
 
 ![Channel loss](doc/img/channel_loss.png)
 
 ## Running it
 
-The project needs ngspice 45, the SKY130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in
-`requirements.txt`, and `signoff`, the sign-off command installed on the machine. Only `SIGNOFF PASS`,
-the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on
-the pending list.
+The project needs ngspice 45, the SKY130A PDK under `$PDK_ROOT`, Icarus Verilog 13, gcc, Python 3.11
+with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the
+machine. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
 
 On a fresh machine, the transistor lane at the typical corner runs with
 
-    make venv lane
+    make lane
 
 and the project's own tests with
 
-    make venv test
+    make test
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the circuit check, the tests,
-`signoff run` on every configuration in `signoff/`, and a print of `signoff/pending`.
+CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the circuit check, the
+training library, the tests, `signoff run` on every configuration in `signoff/`, and a print of
+`signoff/pending`. It prints its wall and CPU time.
 
 | target | what it runs |
 |---|---|
-| `make lane` | `signoff sim signoff/rx.toml lane --corner tt` |
-| `make ffe`, `make demux` | the block benches at tt |
+| `make lane` | the lane bench at tt: block measurement, model, training on the model and on the RTL, and the transistor lane on the RTL's codes |
+| `make model` | the model bench at tt: the same measurement and training, ±300 ppm over 10^6 bits each on the RTL, jitter tolerance |
+| `make logic` | the cocotb bench of `rx_logic` around the model, and the Icarus reset test |
+| `make ffe`, `make frontend`, `make demux`, `make slicer`, `make pi` | the block benches at tt |
+| `make lane-edges` | the lane at tt with the edge clock 12 codes early and late |
+| `make link-params` | `tests/cases/link_tt.json`, the typical link parameters that the logic bench and the tests use, from the present circuits |
+| `make training` | `build/training/librxtrain.so` from `training/rx_train.c` |
 | `make check-circuits` | fails on any element in `circuits/` that is not a kit device, a wire estimate or a subcircuit call |
 | `make test` | `pytest` on `tests/` |
-| `make signoff` | `signoff run` on each configuration |
-| `make codes` | `benches/eye_scan.py`, the tt run that chose the lane's tap code and sampling phase |
-| `make plots` | the channel-loss and eye plots in `doc/img/` |
+| `make signoff` | `signoff run` on each configuration, four benches at a time |
+| `make plots` | the channel-loss, training-trace and eye plots in `doc/img/` |
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a file: the leaf cells, and the parents `frontend`, `ffe`, `clocking`, `demux` and `rx_slice`, which only instantiate leaves |
-| `benches/` | the lane bench (`lane.py`) and its measurements (`lanemeas.py`), the block decks and their post scripts |
+| `rtl/` | `rx_logic` and its modules, one a file |
+| `model/` | the link model: block measurement, pulse composition, clock phases, eye, jitter tolerance, and the behavioural copy of the logic |
+| `training/` | the C training code and its hooks to the model and to the RTL |
+| `benches/` | the lane and model bench (`link.py`), the block decks and their post scripts, and `benches/rtl/` with the cocotb benches |
 | `benches/parts/` | the optical channel and photodiode, and the package with bond wires, pad coupling and supplies; these are bench parts, not IP |
-| `signoff/` | `rx.toml`, the locked `rx.limits.toml` and `pending` |
-| `tests/` | the project's own tests; `tests/cases/` holds the inputs written here, such as the lane's codes |
-| `doc/` | the review table, the design notes, the clocking notes and the plots |
+| `signoff/` | `rx.toml`, the locked limits files and `pending` |
+| `tests/` | the project's own tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
+| `doc/` | the logic and clocking references, the review table, the design notes and the plots |
