@@ -5,9 +5,10 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 # the link model's small products gain nothing from BLAS threads, which only burn CPU
 export OPENBLAS_NUM_THREADS = 1
 
-# benches that sign-off runs at once; with all eight vCPUs of this machine busy, each ngspice run
-# took up to 1.9 times the CPU time it takes alone (the model's clock sweep: 263 s against 136 s)
-JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 4 ]; then echo $$n; else echo 4; fi)
+# benches that sign-off runs at once. On this machine's eight vCPUs each ngspice run takes more
+# CPU time the more runs share it: the model's clock sweep took 96 to 105 s two at a time,
+# 135 to 147 s four at a time, and 239 to 292 s beside three lanes
+JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 2 ]; then echo $$n; else echo 2; fi)
 
 .PHONY: all venv training check-circuits test lane lane-edges model logic ffe frontend demux slicer pi \
 	link-params signoff pending ci plots clean

@@ -272,6 +272,21 @@ Solver settings kept
    1 % of the run before it, so the lane keeps trapezoidal integration, KLU and a 10 ps maximum
    step.
 
+CPU time grew with the number of runs
+   The first clean-clone CI run of this design, with four benches at a time, took 240 CPU minutes
+   and 72 minutes of wall time. Every ngspice run there took far more CPU time than alone: the
+   model's clock sweep at tt took 96 to 105 CPU s with two copies running, 135 to 147 s with four,
+   and 239 to 292 s beside three lanes, for the same 45,009 Newton iterations. Sign-off in CI now
+   runs two benches at a time. A 40 ps maximum step in the sweep saved only 7 % of its iterations
+   and was not taken.
+
+Lane step of 15 and 20 ps
+   On the trained codes at tt, a 15 ps maximum step cut the lane's transient by about 30 % and a
+   20 ps step by a little more. Errors, bits, eye width and power did not change, the eye height
+   moved by +0.13 % and +0.09 %, and the decision instants by 0.9 and 1.2 ps, which is 1.02 % and
+   1.36 % of ``ckdb_decision_ps`` (88.2 ps). That figure moved by more than 1 %, so the lane keeps
+   its 10 ps step.
+
 Eye read at the clock pin
    The lane read its eye at the rising crossing of ``ckd`` and ``ckdb``, while the model samples at
    the slicer's decision, which comes one aperture (26.5 ps at tt) later. The lane now adds the

@@ -141,6 +141,7 @@ The landed lane was reviewed by reading its netlists, benches, logs and waveform
 block simulations and a clean-clone CI run. Each case below names its repair and the run or row
 that now covers it. Crossed corners (C1 to C4) are the combinations that the specification's ranges
 allow beyond the locked corners; each block's shortest bench ran once at each of them, outside CI.
+Figures given for rows come from the clean-clone CI run of the present design.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +161,7 @@ allow beyond the locked corners; each block's shortest bench ran once at each of
        decision for 5 mV now takes at most 311 ps (ss, −20 °C).
      - The row ``slicer_decision_time`` (at most 350 ps at every corner and temperature). The demux
        bench is driven by the four real slicers deciding 5 mV, with ``demux_setup`` and
-       ``demux_hold`` at −20 and 85 °C (150 ps and 289 ps worst, at ss and −20 °C).
+       ``demux_hold`` at −20 and 85 °C (154 ps and 289 ps worst, at ss and −20 °C).
    * - L2
      - The slicer, demux and front-end benches never reached ss at −20 °C or ff at 85 °C, and the
        slicer's input common mode was fixed at 1.45 V.
@@ -198,8 +199,9 @@ allow beyond the locked corners; each block's shortest bench ran once at each of
      - The frontend bench sweeps both skews over one UI in 50 ps steps and prints the ratio at the
        worst pair. Each supply source sits behind a 1 nH plane inductance. The lane takes the
        model's own worst skew at each corner.
-     - Row ``aggressor_ratio`` (0.986 worst). The neighbours' clocking moved the victim's eye by
-       0.1 % in a direct run at tt, under 2 %, so the lane does not carry it.
+     - Row ``aggressor_ratio`` (0.988 worst, at ss). The neighbours' clocking moved the victim's eye by
+       at most 0.01 % at the three corners (``clocking_effect_pct`` of the frontend bench), under
+       2 %, so the lane does not carry it.
    * - L7
      - ss and ff silently reused the tt codes, 80 to 145 ps from the eye's best point.
      - high
@@ -227,9 +229,13 @@ allow beyond the locked corners; each block's shortest bench ran once at each of
    * - L11
      - CI took 231 CPU minutes, too much for a 2-core machine.
      - high
-     - The slicer bench (90 to about 2 CPU minutes) and the interpolator bench (11.3 to 6.6 CPU
-       minutes here) were cut. The lane's solver settings were tried and kept (see the design
-       notes), because every faster setting moved the eye by more than 1 %.
+     - The slicer bench was cut from 90 to 3.8 CPU minutes for its 30 samples, and the interpolator
+       bench takes 6 CPU minutes at tt (both from ``signoff sim`` at tt with seven other runs
+       sharing the machine). The lane's solver settings were tried and kept (see
+       the design notes), because every faster setting moved a lane figure by more than 1 %. The
+       first clean-clone run of this design, with the model, the logic and both faults, took 240
+       CPU minutes with four benches at a time, most of it lost to runs slowing each other, so
+       sign-off in CI runs two at a time.
      - ``.ci/run`` prints its wall and CPU time.
    * - L12
      - The model's post-tap pulse came from small-signal runs, and at tt the lane's eye was 17 %
