@@ -276,9 +276,11 @@ CPU time grew with the number of runs
    The first clean-clone CI run of this design, with four benches at a time, took 240 CPU minutes
    and 72 minutes of wall time. Every ngspice run there took far more CPU time than alone: the
    model's clock sweep at tt took 96 to 105 CPU s with two copies running, 135 to 147 s with four,
-   and 239 to 292 s beside three lanes, for the same 45,009 Newton iterations. Sign-off in CI now
-   runs two benches at a time. A 40 ps maximum step in the sweep saved only 7 % of its iterations
-   and was not taken.
+   and 239 to 292 s beside three lanes, for the same 45,009 Newton iterations. A second clean-clone
+   run with two benches at a time took 219 CPU minutes but 122 minutes of wall time, because the
+   three fault runs of the model bench then share two slots. CI runs four at a time, and the work
+   itself must shrink to fit a 2-core machine. A 40 ps maximum step in the sweep saved only 7 % of
+   its iterations and was not taken.
 
 Lane step of 15 and 20 ps
    On the trained codes at tt, a 15 ps maximum step cut the lane's transient by about 30 % and a

@@ -234,8 +234,9 @@ Figures given for rows come from the clean-clone CI run of the present design.
        sharing the machine). The lane's solver settings were tried and kept (see
        the design notes), because every faster setting moved a lane figure by more than 1 %. The
        first clean-clone run of this design, with the model, the logic and both faults, took 240
-       CPU minutes with four benches at a time, most of it lost to runs slowing each other, so
-       sign-off in CI runs two at a time.
+       CPU minutes and 72 minutes with four benches at a time, and a second took 219 CPU minutes
+       but 122 minutes with two at a time. Neither fits a 2-core machine, so the budget stays
+       open (``ci_cpu_time`` in the pending list).
      - ``.ci/run`` prints its wall and CPU time.
    * - L12
      - The model's post-tap pulse came from small-signal runs, and at tt the lane's eye was 17 %

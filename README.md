@@ -117,7 +117,7 @@ training library, the tests, `signoff run` on every configuration in `signoff/`,
 | `make training` | `build/training/librxtrain.so` from `training/rx_train.c` |
 | `make check-circuits` | fails on any element in `circuits/` that is not a kit device, a wire estimate or a subcircuit call |
 | `make test` | `pytest` on `tests/` |
-| `make signoff` | `signoff run` on each configuration, two benches at a time |
+| `make signoff` | `signoff run` on each configuration, four benches at a time |
 | `make plots` | the channel-loss, training-trace and eye plots in `doc/img/` |
 
 ## Layout of the tree
