@@ -1,8 +1,10 @@
 import os
-import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lanemeas  # noqa: E402
 
 TARGET_PS = 500.0
 GRID = 1e-12
@@ -11,28 +13,13 @@ MIN_SWING = 0.02
 MAX_RESIDUAL = 0.5
 PER_CODE = ["delay_ac_ps", "boost_db", "boost_047_db", "chain_loss_db"]
 TIMING = ["lead", "guard", "period", "window", "codes"]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
-class MeasurementError(Exception):
-    pass
+MeasurementError = lanemeas.MeasurementError
 
 
 def read_timing(path):
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing {path}")
-    timing = {}
-    with open(path) as handle:
-        for line in handle:
-            if not line.strip():
-                continue
-            match = FIGURE.match(line)
-            if not match:
-                raise MeasurementError(f"unreadable line in {path}: {line.strip()}")
-            timing[match.group(1)] = float(match.group(2))
-    for name in TIMING:
-        if name not in timing:
-            raise MeasurementError(f"{path} lacks {name}")
+    timing = lanemeas.read_figures(path, TIMING)
     if timing["guard"] + timing["period"] > timing["window"] * (1 + 1e-9):
         raise MeasurementError(f"{path}: guard and period do not fit in a window")
     return timing
@@ -60,7 +47,7 @@ def read_figures(path, names):
     found = {}
     with open(path) as handle:
         for line in handle:
-            match = FIGURE.match(line)
+            match = lanemeas.FIGURE.match(line)
             if match:
                 found[match.group(1)] = float(match.group(2))
     missing = [name for name in names if name not in found]

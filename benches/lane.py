@@ -201,8 +201,9 @@ def word_instants(time, wave, vdd):
     return words
 
 
-def result_streams(time, wave, vdd):
-    words = word_instants(time, wave, vdd)
+def result_streams(time, wave, vdd, words=None):
+    if words is None:
+        words = word_instants(time, wave, vdd)
     received = np.column_stack([lanemeas.logic_at(time, wave[name], words, vdd) for name in DATA]).ravel()
     edges = np.column_stack([lanemeas.logic_at(time, wave[name], words, vdd) for name in EDGES]).ravel()
     return received, edges
@@ -223,16 +224,17 @@ def figures(time, wave, vdd, tstop, judged, aperture=0.0):
     if time[-1] < 0.999 * tstop:
         raise lanemeas.MeasurementError(f"the transient stopped at {time[-1] * 1e9:.2f} ns of {tstop * 1e9:.2f} ns")
     words = word_instants(time, wave, vdd)
-    received, edges = result_streams(time, wave, vdd)
+    received, edge_bits = result_streams(time, wave, vdd, words)
     shift, errors = lanemeas.align(received, lanemeas.prbs7(127))
-    pair_errors, pair_checked = lanemeas.edge_pairing(received, edges)
+    pair_errors, pair_checked = lanemeas.edge_pairing(received, edge_bits)
 
     # both data slicers' instants, each clock's rising edge, over the compared words
     window = (words[0] - WORD, words[-1])
     diff = wave["v(xvic.ffe_p)"] - wave["v(xvic.ffe_n)"]
-    edges = {name: lanemeas.crossings(time, wave[name], vdd / 2, 1) for name in SAMPLING_CLOCKS}
-    edges = {name: found[(found > window[0]) & (found < window[1] - aperture)] for name, found in edges.items()}
-    instants = np.sort(np.concatenate(list(edges.values()))) + aperture
+    clock_edges = {name: lanemeas.crossings(time, wave[name], vdd / 2, 1) for name in SAMPLING_CLOCKS}
+    clock_edges = {name: found[(found > window[0]) & (found < window[1] - aperture)]
+                   for name, found in clock_edges.items()}
+    instants = np.sort(np.concatenate(list(clock_edges.values()))) + aperture
     values = np.interp(instants, time, diff)
     bits = lanemeas.label_samples(values, lanemeas.prbs7(127))
     height = lanemeas.eye_height(values, bits)
@@ -246,6 +248,6 @@ def figures(time, wave, vdd, tstop, judged, aperture=0.0):
             f"{prefix}eye_height_mv": round(height * 1e3, 2), f"{prefix}eye_width_ui": round(width, 3),
             "eye_samples": len(instants), "eye_best_offset_ps": round(best_offset * 1e12),
             "power_mw": round(power * 1e3, 2), "energy_pj_bit": round(power * UI * 1e12, 2),
-            "ckd_decision_ps": round((clock_phase(edges["v(xvic.ckd)"], CLOCK_ORIGIN) + aperture) * 1e12 % 1000, 1),
-            "ckdb_decision_ps": round((clock_phase(edges["v(xvic.ckdb)"], CLOCK_ORIGIN) + aperture) * 1e12 % 1000, 1)}
+            "ckd_decision_ps": round((clock_phase(clock_edges["v(xvic.ckd)"], CLOCK_ORIGIN) + aperture) * 1e12 % 1000, 1),
+            "ckdb_decision_ps": round((clock_phase(clock_edges["v(xvic.ckdb)"], CLOCK_ORIGIN) + aperture) * 1e12 % 1000, 1)}
 

@@ -1,8 +1,33 @@
+import os
+import re
+
 import numpy as np
 
 
 class MeasurementError(RuntimeError):
     pass
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def read_figures(path, required):
+    # "name = number" a line, as a deck's echo writes them; any other line fails
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing {path}")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            match = FIGURE.match(line)
+            if not match:
+                raise MeasurementError(f"unreadable line in {path}: {line.strip()}")
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return figures
 
 
 def prbs7(count, state=0x7F):

@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lanemeas  # noqa: E402
 from lanemeas import crossings  # noqa: E402
 
 CODES = 64
@@ -11,27 +12,11 @@ STEP_DEG = 360.0 / CODES
 EDGE_OFFSET_CODES = 16
 
 
-class MeasurementError(Exception):
-    pass
+MeasurementError = lanemeas.MeasurementError
 
 
 def read_timing(path):
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing {path}")
-    timing = {}
-    with open(path) as handle:
-        for line in handle:
-            if "=" not in line:
-                continue
-            name, value = line.split("=", 1)
-            try:
-                timing[name.strip()] = float(value)
-            except ValueError as error:
-                raise MeasurementError(f"bad value in {path}: {line.strip()}") from error
-    for name in ("t0", "tw", "vdd", "periods"):
-        if name not in timing:
-            raise MeasurementError(f"{path} lacks {name}")
-    return timing
+    return lanemeas.read_figures(path, ("t0", "tw", "vdd", "periods"))
 
 
 def read_waves(path):

@@ -211,6 +211,18 @@ def test_timing_without_periods_fails(tmp_path):
         pi_post.read_timing(str(tmp_path / "pi_timing.txt"))
 
 
+def test_timing_read_back(tmp_path):
+    (tmp_path / "pi_timing.txt").write_text("t0 = 6e-9\ntw = 3e-9\nvdd = 1.71\nperiods = 2\n")
+    timing = pi_post.read_timing(str(tmp_path / "pi_timing.txt"))
+    assert timing == {"t0": 6e-9, "tw": 3e-9, "vdd": 1.71, "periods": 2.0}
+
+
+def test_timing_with_a_stray_line_fails(tmp_path):
+    (tmp_path / "pi_timing.txt").write_text("t0 = 6e-9\ntw = 3e-9\nError: no such vector\nvdd = 1.8\nperiods = 2\n")
+    with pytest.raises(pi_post.MeasurementError, match="unreadable"):
+        pi_post.read_timing(str(tmp_path / "pi_timing.txt"))
+
+
 def test_dead_clock_fails():
     time, source, ckd, cke = build(ideal())
     with pytest.raises(pi_post.MeasurementError):
