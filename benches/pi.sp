@@ -77,7 +77,8 @@ cleb ckeb 0 35f
 
 .control
 set num_threads=1
-option noinit
+* KLU gives the same figures to the printed digits at tt and 85 C in 13 % less CPU
+option noinit klu
 save v(sip) v(ckd) v(cke) v(vdd)
 * A 15 ps maximum step moves single codes by up to 0.6 degrees, and in a 2 ns dwell the
 * converter's self-bias has not settled from the code step, so neither is shortened further.

@@ -281,13 +281,42 @@ CPU time grew with the number of runs
    three fault runs of the model bench then share two slots. CI runs four at a time, and the work
    itself must shrink to fit a 2-core machine. A 40 ps maximum step in the sweep saved only 7 % of
    its iterations and was not taken.
+   The first of those runs shared the machine with two lane runs of the step study for about a
+   quarter of an hour, so part of its CPU time was the neighbours' load.
+
+Simulator launches of the logic paid for assertion rewriting
+   Each cocotb launch installed its assertion-rewriting import hook, which recompiled every module
+   imported after it (NumPy, SciPy and the model) in every launch: 12 of the 25 CPU s of a
+   200,000-bit tracking run at tt. The runner now turns the rewriting off, and the harness clock
+   toggles in the simulator's C layer instead of a Python task every half period. The same run
+   takes 10 CPU s with the same lock cycles, slips, errors and dither. Called as the model bench
+   calls them, on the tt link model of the first clean-clone run, the RTL training fell from 62 to
+   37 CPU s and the two 10^6-bit tracking runs from 119 to 81 s, with the same trained codes and
+   counts, and the logic bench prints the same lines as in that run.
+
 
 Lane step of 15 and 20 ps
    On the trained codes at tt, a 15 ps maximum step cut the lane's transient by about 30 % and a
-   20 ps step by a little more. Errors, bits, eye width and power did not change, the eye height
-   moved by +0.13 % and +0.09 %, and the decision instants by 0.9 and 1.2 ps, which is 1.02 % and
-   1.36 % of ``ckdb_decision_ps`` (88.2 ps). That figure moved by more than 1 %, so the lane keeps
-   its 10 ps step.
+   20 ps step by a little more, and the decision instants moved by 0.9 and 1.2 ps against the
+   sign-off run. Those two runs were made without sign-off's ngspice start-up file (compatibility
+   mode ``hsa``), and the unchanged 10 ps deck run that way moves ``ckdb_decision_ps`` by 0.57 % and
+   the eye by 0.41 % on its own, so the comparison mixed two effects; see the next entry.
+
+Lane solver study with sign-off's settings
+   The tt lane deck of the first clean-clone run, rerun outside sign-off with its start-up file,
+   gives every figure of that run exactly. Against it: ``abstol=1e-10 vntol=1e-5`` changed no
+   figure and cut the Newton iterations by 3.3 % (CPU by 1.5 %), and is taken. ``rshunt=1e9`` left
+   the analog figures within 0.11 % but started the divider one clock later (``pattern_shift`` 21 to
+   19). A 12.5 ps maximum step saved 11 % of the CPU with the eye +0.50 % and ``ckdb_decision_ps``
+   +0.23 %, and an 11 ps step 5 % with the eye +0.65 %, but both moved ``eye_best_offset_ps`` from 35
+   to 30 ps, one step of its 5 ps grid, so the lane keeps its 10 ps step.
+
+Device bypass broke the lane's clocking
+   With ``option bypass=1`` the lane's transient took 30 % less CPU, but its CML clocks collapsed:
+   ``ckd`` crossed mid-rail six times in 148 ns, nodes reached -0.9 and 2.7 V, and ``clk_div4``
+   stopped after 7 ns. Bypass stays off in the lane. The demultiplexer bench's setup and hold
+   bisection, the one place that uses it, gives the same flop needs within 0.02 ps with and
+   without it at tt and 85 °C.
 
 Eye read at the clock pin
    The lane read its eye at the rising crossing of ``ckd`` and ``ckdb``, while the model samples at

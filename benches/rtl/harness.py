@@ -94,7 +94,8 @@ class Harness:
 
     # clock and reset
     async def start(self):
-        Clock(self.dut.clk_div4, PERIOD_NS, unit="ns").start()
+        # the clock toggles in the simulator's C layer, not in a Python task every half period
+        Clock(self.dut.clk_div4, PERIOD_NS, unit="ns", impl="gpi").start()
         self.dut.rst_n.value = 0
         self.dut.samples.value = 0
         self.dut.addr.value = 0

@@ -44,6 +44,9 @@ def run(test_module, testcase, params_path, options, workdir):
         "RTL_OPTIONS": str(options_path),
         "RTL_RESULT": str(result_path),
         "COCOTB_LOG_LEVEL": "WARNING",
+        # no assertion rewriting: its import hook recompiles every module imported after it
+        # (numpy, scipy, the model) in each simulator launch, about 12 CPU s a run
+        "COCOTB_REWRITE_ASSERTION_FILES": "",
     }
 
     # the runner hands its own sys.path to the simulator as PYTHONPATH
