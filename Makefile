@@ -5,9 +5,10 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 # the link model's small products gain nothing from BLAS threads, which only burn CPU
 export OPENBLAS_NUM_THREADS = 1
 
-# benches that sign-off runs at once. Each ngspice run takes more CPU time the more runs share
-# the machine (the model's clock sweep: 96 to 105 s two at a time, 239 to 292 s beside three
-# lanes), but two at a time left sign-off's three fault runs on two slots and CI at 122 minutes
+# benches that sign-off runs at once. The model's clock sweep at tt took 149 to 170 CPU s alone,
+# 152 to 193 s two at a time and 175 to 203 s four at a time here, a spread that the machine's own
+# drift makes as large as the sharing does; two at a time left sign-off's three fault runs on two
+# slots and CI at 122 minutes
 JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 4 ]; then echo $$n; else echo 4; fi)
 
 .PHONY: all venv training check-circuits test lane lane-edges model logic ffe frontend demux slicer pi \

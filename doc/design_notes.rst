@@ -282,7 +282,10 @@ CPU time grew with the number of runs
    itself must shrink to fit a 2-core machine. A 40 ps maximum step in the sweep saved only 7 % of
    its iterations and was not taken.
    The first of those runs shared the machine with two lane runs of the step study for about a
-   quarter of an hour, so part of its CPU time was the neighbours' load.
+   quarter of an hour, so part of its CPU time was the neighbours' load. Measured again with
+   sign-off's start-up file, in rounds of one to four copies, the sweep took 149 to 170 CPU s
+   alone, 152 to 193 s two at a time, 148 to 204 s three at a time and 175 to 203 s four at a
+   time: the machine's own drift from one round to the next is as large as the effect of sharing.
 
 Simulator launches of the logic paid for assertion rewriting
    Each cocotb launch installed its assertion-rewriting import hook, which recompiled every module
@@ -311,12 +314,24 @@ Lane solver study with sign-off's settings
    +0.23 %, and an 11 ps step 5 % with the eye +0.65 %, but both moved ``eye_best_offset_ps`` from 35
    to 30 ps, one step of its 5 ps grid, so the lane keeps its 10 ps step.
 
+Neighbours without FFEs
+   The neighbours reach the victim through their light, pads, bonds and the shared ground bond,
+   and their FFEs are constant-current CML. On the tt lane deck of the first clean-clone run,
+   leaving both neighbours' FFEs and bias cells out cut the transient's CPU by 20 % (888 to 714 s)
+   and moved the lane's own figures by at most 0.34 % (``ckdb_decision_ps`` 88.2 to 87.9 ps, eye
+   103.5 to 103.55 mV), but ``sampling_instant_error_ps``, the model's instant against the lane's,
+   went from 2.7 to 3.0 ps. Left out of the model's block runs as well, they moved the model eye by
+   0.05 % at tt (0.11 % at ss) with the same trained codes at every corner and took the large-signal
+   transient from 83 to 34 CPU s, but ``model_eye_error_pct`` then reads 5.9 % instead of 5.8 %.
+   Both figures moved by more than 1 %, so the lane and the model keep the neighbours whole.
+
 Device bypass broke the lane's clocking
    With ``option bypass=1`` the lane's transient took 30 % less CPU, but its CML clocks collapsed:
    ``ckd`` crossed mid-rail six times in 148 ns, nodes reached -0.9 and 2.7 V, and ``clk_div4``
    stopped after 7 ns. Bypass stays off in the lane. The demultiplexer bench's setup and hold
    bisection, the one place that uses it, gives the same flop needs within 0.02 ps with and
-   without it at tt and 85 °C.
+   without it at tt and 85 °C. Kept on through that bench's 34 ns run it saved 12 % of the run but
+   moved the retiming margins by up to 16 ps at tt and -20 °C, so it stays off there.
 
 Eye read at the clock pin
    The lane read its eye at the rising crossing of ``ckd`` and ``ckdb``, while the model samples at
