@@ -244,6 +244,15 @@ Ideal sources hid the slicer's timing
    The demux bench switched ideal sources 350 ps after the clock and could not see a slow slicer.
    It is now driven by the four real slicers deciding 5 mV, with its rows at −20 and 85 °C.
 
+Flop bisection paid for the idle circuit
+   The setup and hold bisection ran eight transients of the whole bench, slicers, inputs and
+   demultiplexer included, while only four characterisation flops switched, and each transient
+   began with an operating point of the whole circuit. The characterisation flops now have a
+   supply of their own and the rest stays unpowered until the bisection ends: 86 CPU s became
+   59 s at tt and 85 °C. The flop needs and every margin are unchanged at 85 °C; at -20 °C the
+   setup need moved from 76.1 to 75.5 ps and the margins by at most 0.6 ps
+   (``signoff sim demux --corner tt``).
+
 Lane bench
 ----------
 
