@@ -173,13 +173,15 @@ def circuit(env, chosen, clocked):
 
 
 def control(runs):
+    # only the probes are kept, and each run's are dropped once written
     text = [".control", "set num_threads=1", "option method=trap klu", "set wr_singlescale",
-            "set wr_vecnames", "option numdgt=7"]
+            "set wr_vecnames", "option numdgt=7", f"save {' '.join(PROBES)}"]
     for run in runs:
         text.append(f"option temp={run['temp']}")
         text += [alter(f"vemf_{channel}", run["light"][channel]) for channel in CHANNELS]
         text.append(f"tran 2p {run['stop'] * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p")
         text.append(f"wrdata {run['name']}.txt {' '.join(PROBES)}")
+        text.append("destroy all")
     text += [".endc", ".end"]
     return text
 

@@ -149,6 +149,12 @@ xchf dhf ckhf qhf vddc 0 tspc_dff
 .control
 set num_threads=1
 option klu noinit noopiter
+* only the vectors that the runs below read are kept
+save v(ckd) v(ckdb) v(cke) v(ckeb) v(ckhf) v(ckhr) v(cksf) v(cksr) v(clk_div4) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+save v(d7) v(dhf) v(dhr) v(dinn) v(dinp) v(dsf) v(dsr) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(einn)
+save v(einp) v(q_de) v(q_do) v(q_ee) v(q_eo) v(qb_ee) v(qhf) v(qhr) v(qsf) v(qsr) v(vdd) v(vddc) v(xdut.ade) v(xdut.ado) v(xdut.aee) v(xdut.aeo)
+save v(xdut.bde0) v(xdut.bde1) v(xdut.bdo0) v(xdut.bdo1) v(xdut.bee0) v(xdut.bee1) v(xdut.beo0) v(xdut.beo1) v(xdut.c2) v(xdut.c2b) v(xdut.c4) v(xdut.c4b) v(xdut.ckdbl) v(xdut.ckdl) v(xdut.rdo) v(xdut.ree)
+save v(xdut.sde) v(xdut.sdo) v(xdut.see) v(xdut.seo) v(xdut.ude0) v(xdut.ude1) v(xdut.udo0) v(xdut.udo1) v(xdut.uee0) v(xdut.uee1) v(xdut.ueo0) v(xdut.ueo1)
 
 * results live in the constant plot, so create them before the first run
 let vh = 0
