@@ -199,8 +199,8 @@ let amps = 0
 let gain = 0
 let value = 0
 * the slicers, inputs and demultiplexer stay unpowered through the flop bisection, which then
-* takes 30 % less CPU; at tt its flop needs moved by at most 0.6 ps of setup, the scatter of
-* the bisection's time steps
+* takes 30 % less CPU; the setup need moved by 4.4 ps at ss and -20 C and by 0.6 ps at tt and
+* -20 C, the scatter of the bisection's time steps, and nowhere else
 alter vdd dc = 0
 op
 let vh = v(vddc)

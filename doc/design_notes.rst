@@ -249,9 +249,11 @@ Flop bisection paid for the idle circuit
    demultiplexer included, while only four characterisation flops switched, and each transient
    began with an operating point of the whole circuit. The characterisation flops now have a
    supply of their own and the rest stays unpowered until the bisection ends: 86 CPU s became
-   59 s at tt and 85 °C. The flop needs and every margin are unchanged at 85 °C; at -20 °C the
-   setup need moved from 76.1 to 75.5 ps and the margins by at most 0.6 ps
-   (``signoff sim demux --corner tt``).
+   59 s at tt and 85 °C. The flop needs and every margin are unchanged at 85 °C at every corner and
+   at ff and -20 °C. At -20 °C the setup need moved from 76.1 to 75.5 ps at tt and from 113.0 to
+   117.4 ps at ss, which took the worst setup margin from 154.0 to 149.6 ps (clean-clone CI runs
+   before and after): the bisection's answer at -20 °C scatters by a few picoseconds with the time
+   steps of the rest of the circuit.
 
 Lane bench
 ----------
@@ -295,6 +297,10 @@ CPU time grew with the number of runs
    sign-off's start-up file, in rounds of one to four copies, the sweep took 149 to 170 CPU s
    alone, 152 to 193 s two at a time, 148 to 204 s three at a time and 175 to 203 s four at a
    time: the machine's own drift from one round to the next is as large as the effect of sharing.
+   Yet inside the last clean-clone run, with the changes below, the same sweep took 273 to 320 CPU s
+   within the lanes and 239 to 280 s within the model benches, and the whole run took 233.5 CPU
+   minutes and 71 minutes of wall time with four benches at a time: beside the lanes and the demux
+   runs (about 760 MB each), every run pays far more than alone.
 
 Simulator launches of the logic paid for assertion rewriting
    Each cocotb launch installed its assertion-rewriting import hook, which recompiled every module

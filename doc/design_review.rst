@@ -235,8 +235,11 @@ Figures given for rows come from the clean-clone CI run of the present design.
        the design notes), because every faster setting moved a lane figure by more than 1 %. The
        first clean-clone run of this design, with the model, the logic and both faults, took 240
        CPU minutes and 72 minutes with four benches at a time, and a second took 219 CPU minutes
-       but 122 minutes with two at a time. Neither fits a 2-core machine, so the budget stays
-       open (``ci_cpu_time`` in the pending list).
+       but 122 minutes with two at a time. The logic's simulator launches, the interpolator bench
+       and the demux flop bisection were then made cheaper with the same figures (the model bench
+       at tt from 590 to 498 CPU s alone), and the last clean-clone run took 233.5 CPU minutes and
+       71 minutes with four at a time, its ngspice runs taking up to 1.9 times their CPU time alone.
+       The budget stays open (``ci_cpu_time`` in the pending list).
      - ``.ci/run`` prints its wall and CPU time.
    * - L12
      - The model's post-tap pulse came from small-signal runs, and at tt the lane's eye was 17 %
