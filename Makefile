@@ -5,10 +5,10 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 # the link model's small products gain nothing from BLAS threads, which only burn CPU
 export OPENBLAS_NUM_THREADS = 1
 
-# benches that sign-off runs at once. The model's clock sweep at tt took 149 to 170 CPU s alone,
-# 152 to 193 s two at a time and 175 to 203 s four at a time here, a spread that the machine's own
-# drift makes as large as the sharing does; two at a time left sign-off's three fault runs on two
-# slots and CI at 122 minutes
+# benches that sign-off runs at once. The model's clock sweep at tt took 149 to 170 CPU s alone
+# and 175 to 203 s as four copies of itself, but 239 to 320 s inside a clean-clone CI run beside
+# the lanes and demux runs; two at a time left sign-off's three fault runs on two slots and CI at
+# 122 minutes
 JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 4 ]; then echo $$n; else echo 4; fi)
 
 .PHONY: all venv training check-circuits test lane lane-edges model logic ffe frontend demux slicer pi \
