@@ -5,11 +5,12 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 # the link model's small products gain nothing from BLAS threads, which only burn CPU
 export OPENBLAS_NUM_THREADS = 1
 
-# benches that sign-off runs at once. The model's clock sweep at tt took 149 to 170 CPU s alone
-# and 175 to 203 s as four copies of itself, but 239 to 320 s inside a clean-clone CI run beside
-# the lanes and demux runs; two at a time left sign-off's three fault runs on two slots and CI at
-# 122 minutes
-JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 4 ]; then echo $$n; else echo 4; fi)
+# benches that sign-off runs at once. An ngspice run takes more CPU time the more runs share the
+# machine: the model's clock sweep at tt took 149 to 170 CPU s alone but 239 to
+# 320 s inside a clean-clone CI run with four benches at a time (233.5 CPU minutes, 71 minutes of
+# wall time), while two at a time took 219 CPU minutes of an older, costlier design and 122 minutes
+# of wall time. Three at a time sits between the two
+JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 3 ]; then echo $$n; else echo 3; fi)
 
 .PHONY: all venv training check-circuits test lane lane-edges model logic ffe frontend demux slicer pi \
 	link-params signoff pending ci plots clean

@@ -119,74 +119,20 @@ ce4 e4 0 10f
 ce5 e5 0 10f
 ce6 e6 0 10f
 ce7 e7 0 10f
-* setup and hold characterisation, one flop and clock buffer per case, clock edges at 0.5n and 1.5n,
-* on a supply of its own so that the rest of the circuit can stay off while it runs
-vddc vddc 0 {vdd}
-vtc tc 0 pulse(0 {vdd} 0.48n 40p 40p 460p 1n)
-xkc tc kc vddc 0 benchinv wn=2 wp=4
-xcksr kc cksr vddc 0 ckinv
-xcksf kc cksf vddc 0 ckinv
-xckhr kc ckhr vddc 0 ckinv
-xckhf kc ckhf vddc 0 ckinv
-* three more flop clock pins on each buffer, as on ckdl and ckdbl
-ccksr cksr 0 18f
-ccksf cksf 0 18f
-cckhr ckhr 0 18f
-cckhf ckhf 0 18f
-vsr ssr 0 pulse({vdd} 0 1.23n 40p 40p 10n 20n)
-vsf ssf 0 pulse(0 {vdd} 1.23n 40p 40p 10n 20n)
-vhr shr 0 pulse({vdd} 0 1.73n 40p 40p 10n 20n)
-vhf shf 0 pulse(0 {vdd} 1.73n 40p 40p 10n 20n)
-xisr ssr dsr vddc 0 benchinv
-xisf ssf dsf vddc 0 benchinv
-xihr shr dhr vddc 0 benchinv
-xihf shf dhf vddc 0 benchinv
-xcsr dsr cksr qsr vddc 0 tspc_dff
-xcsf dsf cksf qsf vddc 0 tspc_dff
-xchr dhr ckhr qhr vddc 0 tspc_dff
-xchf dhf ckhf qhf vddc 0 tspc_dff
 
 .control
 set num_threads=1
 option klu noinit noopiter
 * only the vectors that the runs below read are kept
-save v(ckd) v(ckdb) v(cke) v(ckeb) v(ckhf) v(ckhr) v(cksf) v(cksr) v(clk_div4) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
-save v(d7) v(dhf) v(dhr) v(dinn) v(dinp) v(dsf) v(dsr) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(einn)
-save v(einp) v(q_de) v(q_do) v(q_ee) v(q_eo) v(qb_ee) v(qhf) v(qhr) v(qsf) v(qsr) v(vdd) v(vddc) v(xdut.ade) v(xdut.ado) v(xdut.aee) v(xdut.aeo)
+save v(ckd) v(ckdb) v(cke) v(ckeb) v(clk_div4) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+save v(d7) v(dinn) v(dinp) v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7) v(einn)
+save v(einp) v(q_de) v(q_do) v(q_ee) v(q_eo) v(qb_ee) v(vdd) v(xdut.ade) v(xdut.ado) v(xdut.aee) v(xdut.aeo)
 save v(xdut.bde0) v(xdut.bde1) v(xdut.bdo0) v(xdut.bdo1) v(xdut.bee0) v(xdut.bee1) v(xdut.beo0) v(xdut.beo1) v(xdut.c2) v(xdut.c2b) v(xdut.c4) v(xdut.c4b) v(xdut.ckdbl) v(xdut.ckdl) v(xdut.rdo) v(xdut.ree)
 save v(xdut.sde) v(xdut.sdo) v(xdut.see) v(xdut.seo) v(xdut.ude0) v(xdut.ude1) v(xdut.udo0) v(xdut.udo1) v(xdut.uee0) v(xdut.uee1) v(xdut.ueo0) v(xdut.ueo1)
 
 * results live in the constant plot, so create them before the first run
 let vh = 0
-let half = 0
-let edge = 0
 let step = 0
-let ta = 0
-let tb = 0
-let lsr = 0
-let hsr = 0
-let msr = 0
-let reqsr = 0
-let passsr = 0
-let failsr = 0
-let lsf = 0
-let hsf = 0
-let msf = 0
-let reqsf = 0
-let passsf = 0
-let failsf = 0
-let lhr = 0
-let hhr = 0
-let mhr = 0
-let reqhr = 0
-let passhr = 0
-let failhr = 0
-let lhf = 0
-let hhf = 0
-let mhf = 0
-let reqhf = 0
-let passhf = 0
-let failhf = 0
 let rdd = 0
 let rde = 0
 let vid = 0
@@ -198,168 +144,11 @@ let one = 0
 let amps = 0
 let gain = 0
 let value = 0
-* the slicers, inputs and demultiplexer stay unpowered through the flop bisection, which then
-* takes 30 % less CPU; the setup need moved by 4.4 ps at ss and -20 C and by 0.6 ps at tt and
-* -20 C, the scatter of the bisection's time steps, and nowhere else
-alter vdd dc = 0
-op
-let vh = v(vddc)
 
-* flop setup and hold need, by bisection on the data edge; lo fails and hi passes.
-* Device bypass saves a third of this part, where the rest of the circuit is idle.
-option bypass=1
-let lsr = -160e-12
-let hsr = 160e-12
-let lsf = -160e-12
-let hsf = 160e-12
-let lhr = -160e-12
-let hhr = 160e-12
-let lhf = -160e-12
-let hhf = 160e-12
-while step lt 6
-  let msr = (lsr + hsr) / 2
-  let msf = (lsf + hsf) / 2
-  let mhr = (lhr + hhr) / 2
-  let mhf = (lhf + hhf) / 2
-  let edge = 1.48e-9 - (msr)
-  alter @vsr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
-  let edge = 1.48e-9 - (msf)
-  alter @vsf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-  let edge = 1.48e-9 + (mhr)
-  alter @vhr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
-  let edge = 1.48e-9 + (mhf)
-  alter @vhf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-  tran 10p 2.47n
-  let half = vh / 2
-  meas tran tksr when v(cksr)=$&half rise=2
-  let ta = tksr + 300e-12
-  let tb = tksr + 800e-12
-  meas tran qasr find v(qsr) at=$&ta
-  meas tran qbsr find v(qsr) at=$&tb
-  meas tran tksf when v(cksf)=$&half rise=2
-  let ta = tksf + 300e-12
-  let tb = tksf + 800e-12
-  meas tran qasf find v(qsf) at=$&ta
-  meas tran qbsf find v(qsf) at=$&tb
-  meas tran tkhr when v(ckhr)=$&half rise=2
-  let ta = tkhr + 300e-12
-  let tb = tkhr + 800e-12
-  meas tran qahr find v(qhr) at=$&ta
-  meas tran qbhr find v(qhr) at=$&tb
-  meas tran tkhf when v(ckhf)=$&half rise=2
-  let ta = tkhf + 300e-12
-  let tb = tkhf + 800e-12
-  meas tran qahf find v(qhf) at=$&ta
-  meas tran qbhf find v(qhf) at=$&tb
-  if (qasr gt 1.6 * half) & (qbsr gt 1.6 * half)
-    let hsr = msr
-  else
-    let lsr = msr
-  end
-  if (qasf lt 0.4 * half) & (qbsf lt 0.4 * half)
-    let hsf = msf
-  else
-    let lsf = msf
-  end
-  if (qahr lt 0.4 * half) & (qbhr lt 0.4 * half)
-    let hhr = mhr
-  else
-    let lhr = mhr
-  end
-  if (qahf gt 1.6 * half) & (qbhf gt 1.6 * half)
-    let hhf = mhf
-  else
-    let lhf = mhf
-  end
-  let step = step + 1
-end
-
-* check both ends 2 ps outside the bracket and take the spacing at the pins of the passing end
-let edge = 1.48e-9 - (hsr + 2e-12)
-alter @vsr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
-let edge = 1.48e-9 - (hsf + 2e-12)
-alter @vsf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-let edge = 1.48e-9 + (hhr + 2e-12)
-alter @vhr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
-let edge = 1.48e-9 + (hhf + 2e-12)
-alter @vhf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-tran 10p 2.47n
-let half = vh / 2
-meas tran tksr when v(cksr)=$&half rise=2
-let ta = tksr + 300e-12
-let tb = tksr + 800e-12
-meas tran qasr find v(qsr) at=$&ta
-meas tran qbsr find v(qsr) at=$&tb
-meas tran tksf when v(cksf)=$&half rise=2
-let ta = tksf + 300e-12
-let tb = tksf + 800e-12
-meas tran qasf find v(qsf) at=$&ta
-meas tran qbsf find v(qsf) at=$&tb
-meas tran tkhr when v(ckhr)=$&half rise=2
-let ta = tkhr + 300e-12
-let tb = tkhr + 800e-12
-meas tran qahr find v(qhr) at=$&ta
-meas tran qbhr find v(qhr) at=$&tb
-meas tran tkhf when v(ckhf)=$&half rise=2
-let ta = tkhf + 300e-12
-let tb = tkhf + 800e-12
-meas tran qahf find v(qhf) at=$&ta
-meas tran qbhf find v(qhf) at=$&tb
-let passsr = (qasr gt 1.6 * half) & (qbsr gt 1.6 * half)
-meas tran tdsr when v(dsr)=$&half cross=1
-let reqsr = tksr - tdsr
-let passsf = (qasf lt 0.4 * half) & (qbsf lt 0.4 * half)
-meas tran tdsf when v(dsf)=$&half cross=1
-let reqsf = tksf - tdsf
-let passhr = (qahr lt 0.4 * half) & (qbhr lt 0.4 * half)
-meas tran tdhr when v(dhr)=$&half cross=1
-let reqhr = tdhr - tkhr
-let passhf = (qahf gt 1.6 * half) & (qbhf gt 1.6 * half)
-meas tran tdhf when v(dhf)=$&half cross=1
-let reqhf = tdhf - tkhf
-let edge = 1.48e-9 - (lsr - 2e-12)
-alter @vsr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
-let edge = 1.48e-9 - (lsf - 2e-12)
-alter @vsf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-let edge = 1.48e-9 + (lhr - 2e-12)
-alter @vhr[pulse] = [ $&vh 0 $&edge 40p 40p 10n 20n ]
-let edge = 1.48e-9 + (lhf - 2e-12)
-alter @vhf[pulse] = [ 0 $&vh $&edge 40p 40p 10n 20n ]
-tran 10p 2.47n
-let half = vh / 2
-meas tran tksr when v(cksr)=$&half rise=2
-let ta = tksr + 300e-12
-let tb = tksr + 800e-12
-meas tran qasr find v(qsr) at=$&ta
-meas tran qbsr find v(qsr) at=$&tb
-meas tran tksf when v(cksf)=$&half rise=2
-let ta = tksf + 300e-12
-let tb = tksf + 800e-12
-meas tran qasf find v(qsf) at=$&ta
-meas tran qbsf find v(qsf) at=$&tb
-meas tran tkhr when v(ckhr)=$&half rise=2
-let ta = tkhr + 300e-12
-let tb = tkhr + 800e-12
-meas tran qahr find v(qhr) at=$&ta
-meas tran qbhr find v(qhr) at=$&tb
-meas tran tkhf when v(ckhf)=$&half rise=2
-let ta = tkhf + 300e-12
-let tb = tkhf + 800e-12
-meas tran qahf find v(qhf) at=$&ta
-meas tran qbhf find v(qhf) at=$&tb
-let failsr = (qasr gt 1.6 * half) & (qbsr gt 1.6 * half)
-let failsf = (qasf lt 0.4 * half) & (qbsf lt 0.4 * half)
-let failhr = (qahr lt 0.4 * half) & (qbhr lt 0.4 * half)
-let failhf = (qahf gt 1.6 * half) & (qbhf gt 1.6 * half)
-echo "setup_rise $&reqsr $&passsr $&failsr" > tspc_requirement.txt
-echo "setup_fall $&reqsf $&passsf $&failsf" >> tspc_requirement.txt
-echo "hold_rise $&reqhr $&passhr $&failhr" >> tspc_requirement.txt
-echo "hold_fall $&reqhf $&passhf $&failhf" >> tspc_requirement.txt
-
-* probe gain of each input, without bypass, which would hide so small a step
+* probe gain of each input, without device bypass, which would hide so small a step
 option bypass=0
-alter vdd dc = $&vh
 op
+let vh = v(vdd)
 let vid = v(dinp) - v(dinn)
 let vide = v(einp) - v(einn)
 alter ioffd dc = 20e-6

@@ -162,9 +162,15 @@ foreach tapcode 15 0
       alter voff$bit dc = $&lvl
       let weight = 2*weight
     end
-    tran 10p 1.5n 0 10p
-    let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
-    destroy all
+    * the final code is one that a trial kept, so it decided one there already; only the
+    * bottom rail, which no trial reaches, is decided anew
+    if (bitweight lt 1) & (u gt 0)
+      let one = 1
+    else
+      tran 10p 1.5n 0 10p
+      let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
+      destroy all
+    end
     if bitweight lt 1
       echo "final $label $&trial $&one" >> trim.txt
     else

@@ -188,6 +188,12 @@ Slow operating point under mismatch
    ngspice fell back to gmin stepping on mismatch samples of the offset-path bench, which made the
    operating point slow. A ``.nodeset`` near the operating point of each block removed it.
 
+Trim search decided its last code twice
+   The offset-path bench's trim search ran a final decision at the code it kept, but every code it
+   keeps is one that a trial has just decided as one, so that decision repeated a known answer.
+   It now runs only at the bottom rail, which no trial reaches: 20 decisions a tap code instead of
+   22, with every trim record of the 30 samples at tt identical to the last clean-clone run.
+
 Clock path
 ----------
 
@@ -254,6 +260,23 @@ Flop bisection paid for the idle circuit
    117.4 ps at ss, which took the worst setup margin from 154.0 to 149.6 ps (clean-clone CI runs
    before and after): the bisection's answer at -20 °C scatters by a few picoseconds with the time
    steps of the rest of the circuit.
+
+Flop bisection still paid for the unpowered circuit
+   Unpowered, the rest of the bench still cost 6 CPU s for each of the bisection's eight transients
+   at tt and -20 °C, because every device of the bench stayed in the matrix, and the
+   characterisation clock and data sources set time steps for the 34 ns demultiplexer run as well.
+   The bench is now a command: a small deck of the four characterisation flops finds the setup and
+   hold need (2.5 CPU s), then the demultiplexer deck runs as before. At tt and -20 °C the run fell
+   from 191 to 136 CPU s; the flop needs read the same (setup 75.5 ps, hold 19.8 to 19.9 ps), and
+   without the characterisation sources the 34 ns run takes other time steps, which moves the
+   margins by up to 3 ps (``setup_margin_ps`` 274.1 to 271.6 ps, ``hold_margin_ps`` 318.3 to
+   320.2 ps; signoff sim demux at tt against the last clean-clone run). At ss and -20 °C the flop
+   needs again read the same (117.4 to 117.5 ps, 35.3 ps), but the worst setup margin went from
+   149.6 to 162.4 ps: there the slicers decide 5 mV slowly, and their decision and latch delay
+   (``sr_delay_do_ps``) read 332.1, 314.9, 304.1 and 320.1 ps in the old run, the new one, and the
+   new deck with a 20 and a 10 ps maximum step, which gave setup margins of 173.8 and 158.5 ps. The
+   regeneration from 5 mV takes its start from the time steps, so the setup margin at ss and
+   -20 °C is known to about ±13 ps; the row's 100 ps holds in every one of these runs.
 
 Lane bench
 ----------
@@ -385,6 +408,13 @@ Clock edge counted twice
    At ss the clock measurement found two ``cke`` edges in one code window, because an edge sat at
    the start of a fixed one-period window and drifted as the converter settled. Each code now
    takes the last edge before the next code can arrive.
+
+Clock sweep on the default solver
+   The clock sweep and the aperture search ran on ngspice's sparse solver. On KLU the sweep's deck
+   of the last clean-clone run at tt took 143.5 instead of 166 CPU s with every one of the 256 edge
+   times the same to the written digits, and the aperture deck 10.1 instead of 12.3 s with the same
+   printed apertures; both now use KLU. The path deck's operating points and AC runs took 187
+   instead of 56 CPU s on KLU (its noise runs need the sparse solver), so it keeps the sparse solver.
 
 Logic and training
 ------------------

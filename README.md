@@ -117,7 +117,7 @@ training library, the tests, `signoff run` on every configuration in `signoff/`,
 | `make training` | `build/training/librxtrain.so` from `training/rx_train.c` |
 | `make check-circuits` | fails on any element in `circuits/` that is not a kit device, a wire estimate or a subcircuit call |
 | `make test` | `pytest` on `tests/` |
-| `make signoff` | `signoff run` on each configuration, four benches at a time |
+| `make signoff` | `signoff run` on each configuration, three benches at a time (fewer on a machine with fewer cores) |
 | `make plots` | the channel-loss, training-trace and eye plots in `doc/img/` |
 
 ## Layout of the tree
@@ -128,7 +128,7 @@ training library, the tests, `signoff run` on every configuration in `signoff/`,
 | `rtl/` | `rx_logic` and its modules, one a file |
 | `model/` | the link model: block measurement, pulse composition, clock phases, eye, jitter tolerance, and the behavioural copy of the logic |
 | `training/` | the C training code and its hooks to the model and to the RTL |
-| `benches/` | the lane and model bench (`link.py`), the block decks and their post scripts, and `benches/rtl/` with the cocotb benches |
+| `benches/` | the lane and model bench (`link.py`), the front-end and demultiplexer benches (`aggressor.py`, `demux.py`) and the decks they run, the other block decks and their post scripts, and `benches/rtl/` with the cocotb benches |
 | `benches/parts/` | the optical channel and photodiode, and the package with bond wires, pad coupling and supplies; these are bench parts, not IP |
 | `signoff/` | `rx.toml`, the locked limits files and `pending` |
 | `tests/` | the project's own tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
