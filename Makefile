@@ -9,7 +9,8 @@ export OPENBLAS_NUM_THREADS = 1
 # machine: the model's clock sweep at tt took 149 to 170 CPU s alone but 239 to
 # 320 s inside a clean-clone CI run with four benches at a time (233.5 CPU minutes, 71 minutes of
 # wall time), while two at a time took 219 CPU minutes of an older, costlier design and 122 minutes
-# of wall time. Three at a time sits between the two
+# of wall time. Three at a time, with the cheaper demux, clock-sweep and trim runs, took 213.3 CPU
+# minutes and 90 minutes of wall time
 JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 3 ]; then echo $$n; else echo 3; fi)
 
 .PHONY: all venv training check-circuits test lane lane-edges model logic ffe frontend demux slicer pi \

@@ -324,6 +324,13 @@ CPU time grew with the number of runs
    within the lanes and 239 to 280 s within the model benches, and the whole run took 233.5 CPU
    minutes and 71 minutes of wall time with four benches at a time: beside the lanes and the demux
    runs (about 760 MB each), every run pays far more than alone.
+   With the demux flops in a deck of their own, the clock sweep on KLU and the trim search's
+   repeated decision gone (entries in the bench-part, demultiplexer and link-model sections), and
+   three benches at a time, the next clean-clone run took 213.3 CPU minutes and 90 minutes of wall
+   time, with every lane and model figure at every corner as in the run before. The sweep and
+   aperture search there took 189 to 224 CPU s within the lanes, and the lane at tt 1,598 CPU s
+   against 1,641 s. The margin to the 220-minute budget is
+   3 %, less than the machine's drift from one run to the next.
 
 Simulator launches of the logic paid for assertion rewriting
    Each cocotb launch installed its assertion-rewriting import hook, which recompiled every module
@@ -367,9 +374,10 @@ Device bypass broke the lane's clocking
    With ``option bypass=1`` the lane's transient took 30 % less CPU, but its CML clocks collapsed:
    ``ckd`` crossed mid-rail six times in 148 ns, nodes reached -0.9 and 2.7 V, and ``clk_div4``
    stopped after 7 ns. Bypass stays off in the lane. The demultiplexer bench's setup and hold
-   bisection, the one place that uses it, gives the same flop needs within 0.02 ps with and
-   without it at tt and 85 °C. Kept on through that bench's 34 ns run it saved 12 % of the run but
-   moved the retiming margins by up to 16 ps at tt and -20 °C, so it stays off there.
+   bisection, the one place that used it, gave the same flop needs within 0.02 ps with and
+   without it at tt and 85 °C; it now runs in a deck of its own without it. Kept on through that
+   bench's 34 ns run it saved 12 % of the run but moved the retiming margins by up to 16 ps at tt
+   and -20 °C, so it stays off there.
 
 Eye read at the clock pin
    The lane read its eye at the rising crossing of ``ckd`` and ``ckdb``, while the model samples at

@@ -239,7 +239,11 @@ Figures given for rows come from the clean-clone CI run of the present design.
        and the demux flop bisection were then made cheaper with the same figures (the model bench
        at tt from 590 to 498 CPU s alone), and the last clean-clone run took 233.5 CPU minutes and
        71 minutes with four at a time, its ngspice runs taking up to 1.9 times their CPU time alone.
-       The budget stays open (``ci_cpu_time`` in the pending list).
+       The demux bench then characterised its flip-flop in a small deck of its own (191 to 136 CPU s
+       at tt and -20 °C), the clock sweep and aperture search moved to KLU with the same edge times,
+       the offset-path trim search stopped repeating its final decision, and sign-off runs three
+       benches at a time: the next clean-clone run took 213.3 CPU minutes and 90 minutes of wall
+       time, with every lane and model figure at every corner unchanged. The budget is met by 3 %.
      - ``.ci/run`` prints its wall and CPU time.
    * - L12
      - The model's post-tap pulse came from small-signal runs, and at tt the lane's eye was 17 %

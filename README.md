@@ -59,7 +59,7 @@ the corners and temperatures it runs at.
 | pi_inl | ≤ 15° | 6.04° worst (ff, −20 °C), worse of the two interpolators | pi |
 | slicer_decision_time (project row), 5 mV | ≤ 350 ps | 310.6 ps worst (ss, −20 °C) | slicer_corners |
 | slicer_dac_step, slicer_dac_monotonic, slicer_reach (project rows) | ≤ 3 mV, ≥ 1 mV, ≥ 120 mV | steps 1.92 to 2.58 mV, reach 123.6 mV worst | slicer_corners |
-| demux_setup, demux_hold (project rows) | ≥ 100 ps | setup 149.6 ps, hold 289.2 ps, both worst at ss, −20 °C | demux, real slicers deciding 5 mV |
+| demux_setup, demux_hold (project rows) | ≥ 100 ps | setup 162.4 ps, hold 290.8 ps, both worst at ss, −20 °C (the setup margin there moves by about ±13 ps with the time steps; see the design notes) | demux, real slicers deciding 5 mV |
 | ffe_chain_gain, ffe_alpha_g_top, with mismatch (project rows) | G 0.8 to 1.25, α·G ≥ 0.48 | G 0.986 to 1.035 over corners, 0.889 to 1.101 over 30 samples; α·G ≥ 0.551 | ffe, ffe_mismatch |
 | ffe_delay_code (project row) | code 3 or 4 nearest 500 ps | unmet: 2 at ss, 85 °C and 5 at ff, −20 °C | ffe |
 | setup_slack, hold_slack, route_violations | ≥ 0, ≥ 0, 0 | unmet: the flow is not built | none |
@@ -104,7 +104,9 @@ and the project's own tests with
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the circuit check, the
 training library, the tests, `signoff run` on every configuration in `signoff/`, and a print of
-`signoff/pending`. It prints its wall and CPU time.
+`signoff/pending`. It prints its wall and CPU time: the last clean-clone run took 213.3 CPU minutes
+and 90 minutes of wall time with three benches at a time, against a budget of 220 CPU minutes that
+lets a 2-core machine finish inside 120 minutes.
 
 | target | what it runs |
 |---|---|
