@@ -5,13 +5,9 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 # the link model's small products gain nothing from BLAS threads, which only burn CPU
 export OPENBLAS_NUM_THREADS = 1
 
-# benches that sign-off runs at once. An ngspice run takes more CPU time the more runs share the
-# machine: the model's clock sweep at tt took 149 to 170 CPU s alone but 239 to
-# 320 s inside a clean-clone CI run with four benches at a time (233.5 CPU minutes, 71 minutes of
-# wall time), while two at a time took 219 CPU minutes of an older, costlier design and 122 minutes
-# of wall time. Three at a time, with the cheaper demux, clock-sweep and trim runs, took 213.3 CPU
-# minutes and 90 minutes of wall time
-JOBS ?= $(shell n=$$(nproc); if [ $$n -lt 3 ]; then echo $$n; else echo 3; fi)
+# benches that sign-off runs at once, one for each core. An ngspice run takes more CPU time the
+# more runs share the machine, so CI's CPU budget is judged on two cores
+JOBS ?= $(shell nproc)
 
 .PHONY: all venv training check-circuits test lane lane-edges model logic ffe frontend demux slicer pi \
 	link-params signoff pending ci plots clean

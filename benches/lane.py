@@ -15,8 +15,10 @@ WORD = 4e-9
 EMF_ZERO, EMF_ONE = 0.1, 0.5
 EDGE = 30e-12
 CLOCK_ORIGIN = 25e-12
+CLOCK_LOW, CLOCK_HIGH = 1.1, 1.7
+CLOCK_EDGE = 50e-12
 DATA_START = 2e-9
-SETTLE = 18e-9
+SETTLE = 10e-9
 WORDS = 32
 PARENTS = ["frontend", "ffe", "clocking", "demux", "rx_slice"]
 PARTS = ["optical", "package"]
@@ -65,7 +67,7 @@ def slice_codes(chosen, edge_shift=0):
     return levels
 
 
-def emf_pwl(bits, delay):
+def emf_points(bits, delay):
     # starts at the mean level so the operating point holds the mean photocurrent
     points = [(0.0, (EMF_ZERO + EMF_ONE) / 2)]
     level = points[0][1]
@@ -76,16 +78,47 @@ def emf_pwl(bits, delay):
             points.append((edge, level))
             points.append((edge + EDGE, target))
             level = target
-    return " ".join(f"{time * 1e12:.1f}p {value:.3f}" for time, value in points)
+    return points
+
+
+def emf_pwl(bits, delay):
+    return " ".join(f"{time * 1e12:.1f}p {value:.3f}" for time, value in emf_points(bits, delay))
+
+
+def behavioural_pwl(name, node, points):
+    # a B source reads the same waveform without handing its corners to the time-step control as
+    # breakpoints: each breakpoint cuts the step to a tenth and the order to one, and the lane's
+    # clocks and light set about fourteen of them a nanosecond
+    body = ", ".join(f"{time:.9e}, {value:.4f}" for time, value in points + [(1.0, points[-1][1])])
+    return f"b{name} {node} 0 v=pwl(time, {body})"
+
+
+def clock_levels(phase, inverted):
+    low, high = CLOCK_LOW, CLOCK_HIGH
+    if inverted:
+        low, high = high, low
+    return low, high, phase / 360 * CLOCK
 
 
 def clock_source(name, node, phase, inverted):
-    low, high = 1.1, 1.7
-    if inverted:
-        low, high = high, low
-    delay = phase / 360 * CLOCK
-    return (f"v{name} {name}_src 0 pulse({low} {high} {delay * 1e12:.1f}p 50p 50p 450p 1n)\n"
+    low, high, delay = clock_levels(phase, inverted)
+    width = CLOCK / 2 - CLOCK_EDGE
+    return (f"v{name} {name}_src 0 pulse({low} {high} {delay * 1e12:.1f}p {CLOCK_EDGE * 1e12:.0f}p "
+            f"{CLOCK_EDGE * 1e12:.0f}p {width * 1e12:.0f}p {CLOCK * 1e9:.0f}n)\n"
             f"r{name} {name}_src {node} 50\n")
+
+
+def clock_train(name, node, phase, inverted, tstop):
+    # the waveform of clock_source up to tstop, as a behavioural source
+    low, high, delay = clock_levels(phase, inverted)
+    points = [(0.0, low)]
+    for period in range(int(np.ceil(tstop / CLOCK)) + 1):
+        start = delay + period * CLOCK
+        points += [(start, low), (start + CLOCK_EDGE, high), (start + CLOCK / 2, high),
+                   (start + CLOCK / 2 + CLOCK_EDGE, low)]
+    if points[1][0] == 0.0:
+        points = points[1:]
+    return f"{behavioural_pwl(name, name + '_src', points)}\nr{name} {name}_src {node} 50\n"
 
 
 def package(vdd):
@@ -129,16 +162,16 @@ def deck(env, chosen, tstop, probes, edge_shift=0):
     text += [f".include {ROOT / 'benches' / 'parts' / (part + '.sp')}" for part in PARTS]
 
     text.append("* light through the channels")
-    text.append(f"vemf_vic emf_vic 0 pwl({emf_pwl(victim, 0.0)})")
-    text.append(f"vemf_ag1 emf_ag1 0 pwl({emf_pwl(neighbour1, skew[0] * 1e-12)})")
-    text.append(f"vemf_ag2 emf_ag2 0 pwl({emf_pwl(neighbour2, skew[1] * 1e-12)})")
+    text.append(behavioural_pwl("emf_vic", "emf_vic", emf_points(victim, 0.0)))
+    text.append(behavioural_pwl("emf_ag1", "emf_ag1", emf_points(neighbour1, skew[0] * 1e-12)))
+    text.append(behavioural_pwl("emf_ag2", "emf_ag2", emf_points(neighbour2, skew[1] * 1e-12)))
     text += package(vdd)
 
     text.append("* quadrature clocks")
-    text.append(clock_source("cki_p", "cki_p", 0, False))
-    text.append(clock_source("cki_n", "cki_n", 0, True))
-    text.append(clock_source("ckq_p", "ckq_p", 90, False))
-    text.append(clock_source("ckq_n", "ckq_n", 90, True))
+    text.append(clock_train("cki_p", "cki_p", 0, False, tstop))
+    text.append(clock_train("cki_n", "cki_n", 0, True, tstop))
+    text.append(clock_train("ckq_p", "ckq_p", 90, False, tstop))
+    text.append(clock_train("ckq_n", "ckq_n", 90, True, tstop))
 
     text.append("* victim slice")
     text.append("xvic " + " ".join(nets) + " vdd_vic vss rx_slice")
