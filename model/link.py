@@ -25,6 +25,7 @@ CODES = 64
 NEIGHBOUR_ROLLS = (43, 86)
 PHASE_BINS = 500
 LIGHTS = ("data", "dc", "dark")
+NOISE_CYCLES = 1024
 
 
 def _clock_origin():
@@ -280,6 +281,8 @@ class Sampler:
         self.steady_bin = None
         self.victim_on = False
         self.periodic_cache = {}
+        self.list_cache = {}
+        self.steady_wander = None
 
     def modulate(self, first_bit, on):
         self.changes = [change for change in self.changes if change[0] < first_bit] + [(first_bit, on)]
@@ -351,16 +354,35 @@ class Sampler:
             bins = np.arange(self.PERIOD)
             taken = bins // PHASE_BINS - (self.span - 1) + cursor[bins % PHASE_BINS]
             if self.pulses.tau:
-                # steady wander of the repeating pattern, from the bit before each window
-                decay = self.pulses.decay
-                steady = np.array([np.dot(np.roll(self.patterns[0], -(bit + 1))[::-1], decay ** np.arange(127))
-                                   for bit in range(127)]) / (1 - decay ** 127)
-                older = steady[(bins // PHASE_BINS - self.span) % 127]
-                levels[0] = levels[0] - self.pulses.tail(tap, dly) * self.pulses.wander_weight(bins % PHASE_BINS) * older
+                weight, older = self.wander_terms()
+                levels[0] = levels[0] - self.pulses.tail(tap, dly) * weight * older
             entry = (levels[0] + neighbours, neighbours, taken)
             if len(self.periodic_cache) >= 16:
                 self.periodic_cache.pop(next(iter(self.periodic_cache)))
         self.periodic_cache[key] = entry
+        return entry
+
+    def wander_terms(self):
+        """Steady wander of the repeating pattern by bin, from the bit before each window, and its decay."""
+        if self.steady_wander is None:
+            bins = np.arange(self.PERIOD)
+            decay = self.pulses.decay
+            steady = np.array([np.dot(np.roll(self.patterns[0], -(bit + 1))[::-1], decay ** np.arange(127))
+                               for bit in range(127)]) / (1 - decay ** 127)
+            self.steady_wander = (self.pulses.wander_weight(bins % PHASE_BINS),
+                                  steady[(bins // PHASE_BINS - self.span) % 127])
+        return self.steady_wander
+
+    def periodic_lists(self, tap, dly):
+        """The periodic levels for the present light and the bits taken, as lists for one instant at a time."""
+        key = (tap, dly, self.victim_on)
+        entry = self.list_cache.get(key)
+        if entry is None:
+            with_victim, without_victim, taken = self.periodic(tap, dly)
+            if len(self.list_cache) >= 4:
+                self.list_cache.pop(next(iter(self.list_cache)))
+            level = with_victim if self.victim_on else without_victim
+            entry = self.list_cache[key] = (level.tolist(), taken.tolist())
         return entry
 
     def __call__(self, bins, tap, dly):
@@ -408,6 +430,7 @@ class Link:
         shifts[:, :, 3] = (clock["eo"][None, :] - clock["do"][:, None]) % CLOCK
         instants = (shifts[:, :, None, :] + (np.arange(4) * CLOCK)[:, None]).reshape(CODES, CODES, 16)
         self.instants = instants * self.scale
+        self.instant_rows = self.instants.tolist()
 
         # slicer levels by kind: path offset per tap code, threshold per offset code
         extra = extra_offset_mv or {}
@@ -430,6 +453,14 @@ class Link:
             self.pack[4 * period + 2, 1] = 1 << (2 * period)
             self.pack[4 * period + 3, 1] = 1 << (2 * period + 1)
         self.data_positions = np.array([0, 1, 4, 5, 8, 9, 12, 13])
+        # per decision in time order: its bit in d, its bit in e, and whether it takes a data bit
+        self.slots = [(int(self.pack[index, 0]), int(self.pack[index, 1]), index in self.data_positions)
+                      for index in range(16)]
+
+        # normals are drawn in blocks, which gives the same stream as 32 draws a cycle
+        self.noise = []
+        self.noise_array = None
+        self.noise_at = 0
 
         self.code = None
         self.clock_periods = 0
@@ -474,38 +505,75 @@ class Link:
             codes = np.array(key[2:])
             if codes.min() < -64 or codes.max() > 63:
                 raise ValueError(f"offset codes out of range: {off}")
-            net = self.offset[tap] - self.threshold[np.arange(4), codes + 64]
-            entry = self.level_cache[key] = (np.tile(net, 4), self.sigma[tap, dly])
+            net = np.tile(self.offset[tap] - self.threshold[np.arange(4), codes + 64], 4)
+            sigma = self.sigma[tap, dly]
+            entry = self.level_cache[key] = (net, sigma, net.tolist(), float(sigma))
         return entry
+
+    def _normals(self):
+        at = self.noise_at
+        if at + 32 > len(self.noise):
+            self.noise_array = self.rng.standard_normal(32 * NOISE_CYCLES)
+            self.noise = self.noise_array.tolist()
+            at = 0
+        self.noise_at = at + 32
+        return at
 
     def cycle(self, data_code, edge_code, tap, dly, off):
         if not (0 <= data_code < CODES and 0 <= edge_code < CODES):
             raise ValueError(f"interpolator code out of range: data {data_code}, edge {edge_code}")
-        net, sigma = self._levels(tap, dly, off)
+        net, sigma, net_list, sigma_float = self._levels(tap, dly, off)
         self._advance(data_code)
         turns, code = divmod(self.code, CODES)
 
         # decision instants in bins since the victim's bit 0 left the source
         first = self.clock_periods * CLOCK + turns * self.turn + CLOCK_ORIGIN + self.phase[code]
         first = (first - self.start) * self.scale
-        random = self.rng.standard_normal(32)
-        instants = self.instants[code, edge_code] + (first + 0.5)
-        instants += self.jitter * random[:16]
-        if self.sj_amplitude:
-            instants -= self.sj_amplitude * np.sin(self.sj_omega * instants + self.sj_phase)
+        at = self._normals()
+        noise = self.noise
+        jitter = self.jitter
+        start = first + 0.5
         # truncation rounds down only where every instant lies after the source's bit 0
-        bins = instants.astype(np.int64) if first > 4 * PHASE_BINS else np.floor(instants).astype(np.int64)
+        truncate = first > 4 * PHASE_BINS
+        if self.sj_amplitude:
+            instants = self.instants[code, edge_code] + start
+            instants += jitter * self.noise_array[at:at + 16]
+            instants -= self.sj_amplitude * np.sin(self.sj_omega * instants + self.sj_phase)
+            bins = (instants.astype(np.int64) if truncate else np.floor(instants).astype(np.int64)).tolist()
+        else:
+            # the same sums as the array form, element by element
+            row = self.instant_rows[code][edge_code]
+            if truncate:
+                bins = [int(row[index] + start + jitter * noise[at + index]) for index in range(16)]
+            else:
+                bins = [math.floor(row[index] + start + jitter * noise[at + index]) for index in range(16)]
 
-        level, taken = self.sampler(bins, tap, dly)
-        level = level + sigma * random[16:]
-        level += net
-        d, e = ((level > 0) @ self.pack).tolist()
-
+        sampler = self.sampler
         previous = self.last_taken
-        for bit in taken[self.data_positions].tolist():
-            if previous is not None and bit != previous + 1:
-                self.slips += 1
-            previous = bit
+        d = e = 0
+        if min(bins) < sampler.steady_bin:
+            level, taken = sampler.general(np.array(bins, dtype=np.int64), tap, dly)
+            level = level + sigma * self.noise_array[at + 16:at + 32]
+            level += net
+            d, e = ((level > 0) @ self.pack).tolist()
+            for bit in taken[self.data_positions].tolist():
+                if previous is not None and bit != previous + 1:
+                    self.slips += 1
+                previous = bit
+        else:
+            levels, taken = sampler.periodic_lists(tap, dly)
+            period = Sampler.PERIOD
+            at += 16
+            for index, (data_bit, edge_bit, data) in enumerate(self.slots):
+                turn, position = divmod(bins[index], period)
+                if levels[position] + sigma_float * noise[at + index] + net_list[index] > 0:
+                    d |= data_bit
+                    e |= edge_bit
+                if data:
+                    bit = taken[position] + 127 * turn
+                    if previous is not None and bit != previous + 1:
+                        self.slips += 1
+                    previous = bit
         self.last_taken = previous
         self.bits += 8
         self.clock_periods += 4

@@ -273,3 +273,49 @@ def test_steady_wander_equals_the_running_sum():
     general = sampler.general(bins, 12, 3)
     periodic = sampler(bins, 12, 3)
     assert np.allclose(general[0], periodic[0], atol=1e-6)
+
+
+class ArrayLink(Link):
+    """The cycle in array form, one block of 32 normals drawn each cycle."""
+
+    def cycle(self, data_code, edge_code, tap, dly, off):
+        net, sigma = self._levels(tap, dly, off)[:2]
+        self._advance(data_code)
+        turns, code = divmod(self.code, 64)
+        first = self.clock_periods * 1e-9 + turns * self.turn + CLOCK_ORIGIN + self.phase[code]
+        first = (first - self.start) * self.scale
+        random = self.rng.standard_normal(32)
+        instants = self.instants[code, edge_code] + (first + 0.5)
+        instants += self.jitter * random[:16]
+        if self.sj_amplitude:
+            instants -= self.sj_amplitude * np.sin(self.sj_omega * instants + self.sj_phase)
+        bins = instants.astype(np.int64) if first > 2000 else np.floor(instants).astype(np.int64)
+        level, taken = self.sampler(bins, tap, dly)
+        level = level + sigma * random[16:]
+        level += net
+        d, e = ((level > 0) @ self.pack).tolist()
+        for bit in taken[self.data_positions].tolist():
+            if self.last_taken is not None and bit != self.last_taken + 1:
+                self.slips += 1
+            self.last_taken = bit
+        self.bits += 8
+        self.clock_periods += 4
+        return d, e
+
+
+@pytest.mark.parametrize("settings", [dict(ppm=300.0), dict(sj_uipp=0.8, ppm=-300.0, start_ps=-900.0)])
+def test_decision_loop_matches_the_array_form(settings):
+    params = known_params(noise_mv=np.full((16, 8), 3.0), slicer_noise_mv=2.0, jitter_ps=20.0,
+                          crosstalk_main_mv=np.stack([triangle(900, 7.0), triangle(1300, -4.0)]), coupling_hz=5e6)
+    fast, array = (kind(params, seed=5, light="dc", skew_ps=(130.0, -170.0), **settings) for kind in (Link, ArrayLink))
+    rng = np.random.default_rng(3)
+    code = 0
+    for cycle in range(2500):
+        if cycle == 300:
+            fast.light = array.light = "data"
+        code = (code + int(rng.integers(-1, 2))) % 64
+        off = dict(zip(OFF, rng.integers(-3, 4, size=4).tolist()))
+        tap = 12 if cycle < 1800 else 3
+        assert fast.cycle(code, (code + 16) % 64, tap, 2, off) == array.cycle(code, (code + 16) % 64, tap, 2, off)
+        assert (fast.slips, fast.bits) == (array.slips, array.bits)
+    assert fast.slips > 0
