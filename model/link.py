@@ -544,9 +544,10 @@ class Link:
             # the same sums as the array form, element by element
             row = self.instant_rows[code][edge_code]
             if truncate:
-                bins = [int(row[index] + start + jitter * noise[at + index]) for index in range(16)]
+                bins = [int(instant + start + jitter * value) for instant, value in zip(row, noise[at:at + 16])]
             else:
-                bins = [math.floor(row[index] + start + jitter * noise[at + index]) for index in range(16)]
+                bins = [math.floor(instant + start + jitter * value)
+                        for instant, value in zip(row, noise[at:at + 16])]
 
         sampler = self.sampler
         previous = self.last_taken
@@ -563,10 +564,10 @@ class Link:
         else:
             levels, taken = sampler.periodic_lists(tap, dly)
             period = Sampler.PERIOD
-            at += 16
-            for index, (data_bit, edge_bit, data) in enumerate(self.slots):
-                turn, position = divmod(bins[index], period)
-                if levels[position] + sigma_float * noise[at + index] + net_list[index] > 0:
+            for instant, value, threshold, (data_bit, edge_bit, data) in zip(bins, noise[at + 16:at + 32], net_list,
+                                                                          self.slots):
+                turn, position = divmod(instant, period)
+                if levels[position] + sigma_float * value + threshold > 0:
                     d |= data_bit
                     e |= edge_bit
                 if data:

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Immediate
 from cocotb.triggers import Event, FallingEdge
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -164,7 +165,9 @@ class Harness:
                         decoded = decode_codes(vector)
                         last_vector = vector
                     data, edges = link.cycle(*decoded)
-                    samples.value = data | (edges << 8)
+                    # d and e only feed the sample registers, so an immediate write is seen at the
+                    # same rising edge as a deposit and saves the simulator a read-write callback
+                    samples.value = Immediate(data | (edges << 8))
                     if self.history is not None:
                         self.history.append(decoded[0])
                 except Exception as error:  # noqa: BLE001
