@@ -543,11 +543,8 @@ class Link:
         else:
             # the same sums as the array form, element by element
             row = self.instant_rows[code][edge_code]
-            if truncate:
-                bins = [int(instant + start + jitter * value) for instant, value in zip(row, noise[at:at + 16])]
-            else:
-                bins = [math.floor(instant + start + jitter * value)
-                        for instant, value in zip(row, noise[at:at + 16])]
+            rounding = int if truncate else math.floor
+            bins = [rounding(instant + start + jitter * value) for instant, value in zip(row, noise[at:at + 16])]
 
         sampler = self.sampler
         previous = self.last_taken
@@ -564,10 +561,10 @@ class Link:
         else:
             levels, taken = sampler.periodic_lists(tap, dly)
             period = Sampler.PERIOD
-            for instant, value, threshold, (data_bit, edge_bit, data) in zip(bins, noise[at + 16:at + 32], net_list,
+            for instant, value, net_level, (data_bit, edge_bit, data) in zip(bins, noise[at + 16:at + 32], net_list,
                                                                           self.slots):
                 turn, position = divmod(instant, period)
-                if levels[position] + sigma_float * value + threshold > 0:
+                if levels[position] + sigma_float * value + net_level > 0:
                     d |= data_bit
                     e |= edge_bit
                 if data:
