@@ -2,6 +2,7 @@ import json
 import math
 import re
 import sys
+from array import array
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -382,7 +383,7 @@ class Sampler:
             if len(self.list_cache) >= 4:
                 self.list_cache.pop(next(iter(self.list_cache)))
             level = with_victim if self.victim_on else without_victim
-            entry = self.list_cache[key] = (level.tolist(), taken.tolist())
+            entry = self.list_cache[key] = (array("d", level.tobytes()), array("q", taken.astype(np.int64).tobytes()))
         return entry
 
     def __call__(self, bins, tap, dly):
