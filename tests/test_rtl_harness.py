@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches" / "rtl"))
 import logic_bench  # noqa: E402
 from harness import decode_codes, interpolate_trim, interpolator_word  # noqa: E402
 from logic_cases import dither  # noqa: E402
-from runner import run  # noqa: E402
+from runner import run, run_session  # noqa: E402
 
 
 def vector(data, edge, tap=0, dly=0, off=(0, 0, 0, 0)):
@@ -93,3 +93,8 @@ def test_bench_refuses_missing_parameters(tmp_path):
 def test_runner_raises_without_a_result(tmp_path):
     with pytest.raises(RuntimeError):
         run("unit_cases", "absent", None, {}, tmp_path)
+
+
+def test_session_raises_when_a_case_is_missing(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_session("unit_cases", [("absent", {}), ("also_absent", {})], None, tmp_path)

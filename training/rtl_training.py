@@ -74,7 +74,7 @@ async def start_link(dut, link):
 
 @cocotb.test()
 async def exercise_logic(dut):
-    options = load_options()
+    options = load_options("exercise_logic")
     link = Recorder(make_link(options["params"], seed=options["seed"], light="dc"))
     harness = await start_link(dut, link)
     read, write, wait = resume(harness.read), resume(harness.write), resume(harness.wait)
@@ -87,12 +87,12 @@ async def exercise_logic(dut):
         return exercise(read, write, wait, set_light)
 
     log = await run()
-    save_result({"log": log, "calls": link.calls})
+    save_result("exercise_logic", {"log": log, "calls": link.calls})
 
 
 @cocotb.test()
 async def train(dut):
-    options = load_options()
+    options = load_options("train")
     library = load_library()
     link = make_link(options["params"], seed=options["seed"], light="dc", **options.get("link", {}))
 
@@ -115,4 +115,4 @@ async def train(dut):
         result["error"] = str(error)
     result["cycles"] = harness.cycle - start
     result["slips"] = link.slips
-    save_result(result)
+    save_result("train", result)

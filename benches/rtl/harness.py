@@ -243,13 +243,14 @@ def interpolate_trim(found, tap):
 
 
 # options in, results out, both as JSON files named by the runner
-def load_options():
+def load_options(testcase):
     with open(os.environ["RTL_OPTIONS"]) as handle:
-        return json.load(handle)
+        options = json.load(handle)
+    return {"params": options["params"], **options["tests"][testcase]}
 
 
-def save_result(result):
-    with open(os.environ["RTL_RESULT"], "w") as handle:
+def save_result(testcase, result):
+    with open(Path(os.environ["RTL_RESULTS"]) / f"{testcase}.result.json", "w") as handle:
         json.dump(result, handle, indent=1)
 
 

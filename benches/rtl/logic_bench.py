@@ -7,7 +7,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
-from runner import run  # noqa: E402
+from runner import run_session  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "link_tt.json"
 TAP, DLY = 12, 3
@@ -95,9 +95,9 @@ def main(argv=None):
         chosen = set(arguments.only.split(","))
         cases = [case for case in cases if case["name"] in chosen]
 
-    reset = run("logic_cases", "reset", None, {"seed": 7, "registers": REGISTERS}, arguments.workdir)
-    outcomes = run("logic_cases", "cases", arguments.params, {"cases": cases}, arguments.workdir)["cases"]
-    print("\n".join(report(cases, outcomes, reset)))
+    results = run_session("logic_cases", [("reset", {"seed": 7, "registers": REGISTERS}), ("cases", {"cases": cases})],
+                          arguments.params, arguments.workdir)
+    print("\n".join(report(cases, results["cases"]["cases"], results["reset"])))
 
 
 if __name__ == "__main__":

@@ -123,28 +123,6 @@ async def rail_case(harness, params, case):
     return {**result, "passed": not problems, "reason": "; ".join(problems)}
 
 
-KINDS = {"lock": lock_case, "dark": dark_case, "rail": rail_case}
-
-
-@cocotb.test()
-async def cases(dut):
-    options = load_options()
-    harness = Harness(dut)
-    await harness.start()
-    outcomes = []
-    for case in options["cases"]:
-        begin = harness.cycle
-        try:
-            outcome = await KINDS[case["kind"]](harness, options["params"], case)
-        except Exception as error:  # noqa: BLE001
-            # a failing case stays in the list; the harness recovers at the next reset
-            outcome = {"passed": False, "reason": f"{type(error).__name__}: {error}"}
-            harness.failure = None
-        outcome.update(name=case["name"], kind=case["kind"], cycles=harness.cycle - begin)
-        outcomes.append(outcome)
-    save_result({"cases": outcomes})
-
-
 def unknown_bits(dut):
     return sum(sum(1 for level in str(handle.value) if level not in "01")
                for handle in (dut.rdata, dut.codes, dut.word, dut.word_valid))
@@ -171,9 +149,10 @@ async def read_register(dut, address):
     return dut.rdata.value.to_unsigned()
 
 
+# defined first, so that it meets the simulator's power-up state when the cases share its launch
 @cocotb.test()
 async def reset(dut):
-    options = load_options()
+    options = load_options("reset")
     rng = random.Random(options.get("seed", 1))
     Clock(dut.clk_div4, PERIOD_NS, unit="ns").start()
     unknown = 0
@@ -213,4 +192,26 @@ async def reset(dut):
                 read = await read_register(dut, address)
                 if read != value:
                     mismatches.append(f"{name} reads {read:#06x}, reset value {value:#06x}")
-    save_result({"reset_unknown": unknown, "checks": checks, "register_mismatches": mismatches})
+    save_result("reset", {"reset_unknown": unknown, "checks": checks, "register_mismatches": mismatches})
+
+
+KINDS = {"lock": lock_case, "dark": dark_case, "rail": rail_case}
+
+
+@cocotb.test()
+async def cases(dut):
+    options = load_options("cases")
+    harness = Harness(dut)
+    await harness.start()
+    outcomes = []
+    for case in options["cases"]:
+        begin = harness.cycle
+        try:
+            outcome = await KINDS[case["kind"]](harness, options["params"], case)
+        except Exception as error:  # noqa: BLE001
+            # a failing case stays in the list; the harness recovers at the next reset
+            outcome = {"passed": False, "reason": f"{type(error).__name__}: {error}"}
+            harness.failure = None
+        outcome.update(name=case["name"], kind=case["kind"], cycles=harness.cycle - begin)
+        outcomes.append(outcome)
+    save_result("cases", {"cases": outcomes})

@@ -30,19 +30,31 @@ def build(workdir):
 
 def run(test_module, testcase, params_path, options, workdir):
     """Run one cocotb test case on rx_logic and return the JSON result it wrote."""
+    return run_session(test_module, [(testcase, options)], params_path, workdir)[testcase]
+
+
+def run_session(test_module, tests, params_path, workdir):
+    """Run test cases of one module in one simulator launch and return their results by name.
+
+    tests is a list of (testcase, options) in the order the module defines them, which is the
+    order cocotb runs them in.
+    """
     workdir = Path(workdir).resolve()
     simulator = build(workdir)
-    options_path = workdir / f"{testcase}.options.json"
-    result_path = workdir / f"{testcase}.result.json"
-    results_xml = workdir / f"{testcase}.results.xml"
-    log_path = workdir / f"{testcase}.log"
-    result_path.unlink(missing_ok=True)
+    names = [name for name, _ in tests]
+    session = "+".join(names)
+    options_path = workdir / f"{session}.options.json"
+    results_xml = workdir / f"{session}.results.xml"
+    log_path = workdir / f"{session}.log"
+    for name in names:
+        (workdir / f"{name}.result.json").unlink(missing_ok=True)
     with open(options_path, "w") as handle:
-        json.dump({"params": str(Path(params_path).resolve()) if params_path else None, **options}, handle, indent=1)
+        json.dump({"params": str(Path(params_path).resolve()) if params_path else None,
+                   "tests": dict(tests)}, handle, indent=1)
 
     environment = {
         "RTL_OPTIONS": str(options_path),
-        "RTL_RESULT": str(result_path),
+        "RTL_RESULTS": str(workdir),
         "COCOTB_LOG_LEVEL": "WARNING",
         # no assertion rewriting: its import hook recompiles every module imported after it
         # (numpy, scipy, the model) in each simulator launch, about 12 CPU s a run
@@ -53,18 +65,23 @@ def run(test_module, testcase, params_path, options, workdir):
     saved_path = list(sys.path)
     sys.path[:0] = [str(ROOT), str(HERE)]
     try:
-        simulator.test(test_module=test_module, testcase=testcase, hdl_toplevel=TOP,
+        simulator.test(test_module=test_module, testcase=names, hdl_toplevel=TOP,
                        build_dir=workdir / "sim_build", test_dir=workdir, extra_env=environment,
                        results_xml=str(results_xml), log_file=log_path)
     except (RuntimeError, SystemExit) as error:
-        raise RuntimeError(f"simulation of {testcase} failed, see {log_path}") from error
+        raise RuntimeError(f"simulation of {session} failed, see {log_path}") from error
     finally:
         sys.path[:] = saved_path
 
-    tests, failed = get_results(results_xml)
-    if tests == 0 or failed:
-        raise RuntimeError(f"{testcase}: {failed} of {tests} cocotb tests failed, see {log_path}")
-    if not result_path.exists():
-        raise RuntimeError(f"{testcase} wrote no result, see {log_path}")
-    with open(result_path) as handle:
-        return json.load(handle)
+    count, failed = get_results(results_xml)
+    if count != len(names) or failed:
+        raise RuntimeError(f"{session}: {failed} of {count} cocotb tests failed "
+                           f"({len(names)} asked for), see {log_path}")
+    results = {}
+    for name in names:
+        result_path = workdir / f"{name}.result.json"
+        if not result_path.exists():
+            raise RuntimeError(f"{name} wrote no result, see {log_path}")
+        with open(result_path) as handle:
+            results[name] = json.load(handle)
+    return results

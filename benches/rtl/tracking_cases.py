@@ -6,7 +6,7 @@ from logic_cases import dither
 
 @cocotb.test()
 async def tracking(dut):
-    options = load_options()
+    options = load_options("tracking")
     codes = options["codes"]
     harness = Harness(dut)
     await harness.start()
@@ -28,4 +28,4 @@ async def tracking(dut):
                        slips=link.slips - slips_at_lock, dither_steps=round(dither(harness.history), 2))
             harness.history = None
         runs.append(run)
-    save_result({"runs": runs})
+    save_result("tracking", {"runs": runs})

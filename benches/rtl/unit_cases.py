@@ -148,7 +148,7 @@ async def word_cases(harness):
 async def units(dut):
     harness = Harness(dut)
     await harness.start()
-    save_result({
+    save_result("units", {
         "checker": await checker_cases(harness),
         "ones": await ones_cases(harness),
         "detector": await detector_cases(harness),
@@ -170,4 +170,4 @@ async def decoder(dut):
         vector = harness.dut.codes.value.to_unsigned()
         found.append({"code": code, "pid_th": vector & 0xFFFF, "pid_quad": (vector >> 16) & 3,
                       "pie_th": (vector >> 18) & 0xFFFF, "pie_quad": (vector >> 34) & 3})
-    save_result({"codes": found})
+    save_result("decoder", {"codes": found})
