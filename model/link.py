@@ -282,7 +282,7 @@ class Sampler:
         self.steady_bin = None
         self.victim_on = False
         self.periodic_cache = {}
-        self.list_cache = {}
+        self.table_cache = {}
         self.steady_wander = None
 
     def modulate(self, first_bit, on):
@@ -364,7 +364,7 @@ class Sampler:
         return entry
 
     def wander_terms(self):
-        """Steady wander of the repeating pattern by bin, from the bit before each window, and its decay."""
+        """Decay weight and steady wander of the repeating pattern by bin, the wander from the bit before each window."""
         if self.steady_wander is None:
             bins = np.arange(self.PERIOD)
             decay = self.pulses.decay
@@ -374,16 +374,16 @@ class Sampler:
                                   steady[(bins // PHASE_BINS - self.span) % 127])
         return self.steady_wander
 
-    def periodic_lists(self, tap, dly):
-        """The periodic levels for the present light and the bits taken, as lists for one instant at a time."""
+    def periodic_tables(self, tap, dly):
+        """Periodic levels for the present light and the bits taken, as flat arrays to index one instant at a time."""
         key = (tap, dly, self.victim_on)
-        entry = self.list_cache.get(key)
+        entry = self.table_cache.get(key)
         if entry is None:
             with_victim, without_victim, taken = self.periodic(tap, dly)
-            if len(self.list_cache) >= 4:
-                self.list_cache.pop(next(iter(self.list_cache)))
+            if len(self.table_cache) >= 4:
+                self.table_cache.pop(next(iter(self.table_cache)))
             level = with_victim if self.victim_on else without_victim
-            entry = self.list_cache[key] = (array("d", level.tobytes()), array("q", taken.astype(np.int64).tobytes()))
+            entry = self.table_cache[key] = (array("d", level.tobytes()), array("q", taken.astype(np.int64).tobytes()))
         return entry
 
     def __call__(self, bins, tap, dly):
@@ -560,7 +560,7 @@ class Link:
                     self.slips += 1
                 previous = bit
         else:
-            levels, taken = sampler.periodic_lists(tap, dly)
+            levels, taken = sampler.periodic_tables(tap, dly)
             period = Sampler.PERIOD
             for instant, value, net_level, (data_bit, edge_bit, data) in zip(bins, noise[at + 16:at + 32], net_list,
                                                                           self.slots):
