@@ -364,7 +364,7 @@ class Sampler:
         return entry
 
     def wander_terms(self):
-        """Decay weight and steady wander of the repeating pattern by bin, the wander from the bit before each window."""
+        """Decay weight and steady wander of the repeating pattern by bin, from the bit before each window."""
         if self.steady_wander is None:
             bins = np.arange(self.PERIOD)
             decay = self.pulses.decay
