@@ -14,11 +14,18 @@ vdd vdd 0 {vdd}
 iref vdd vbn 20u
 xmref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* quadrature clock sources through 50 ohm, q lags i by 250 ps
-vsip sip 0 pulse(1.1 1.7 1n 50p 50p 450p 1n)
-vsin sin 0 pulse(1.7 1.1 1n 50p 50p 450p 1n)
-vsqp sqp 0 pulse(1.1 1.7 1.25n 50p 50p 450p 1n)
-vsqn sqn 0 pulse(1.7 1.1 1.25n 50p 50p 450p 1n)
+* quadrature clock sources through 50 ohm, q lags i by 250 ps, each the waveform of
+* pulse(low high delay 50p 50p 450p 1n) written out as a function of time. A pulse source
+* sets a breakpoint at each of its corners, and every breakpoint restarts the step at 1 ps;
+* these corners fall on the 10 ps grid of the maximum step instead, which saves a fifth of
+* the timepoints and lands nearer a run at a 2.5 ps maximum step.
+.func clockphase(delay) {time - delay - floor((time - delay)/1n)*1n}
+.func clockwave(low, high, delay) {low + (high - low)*u(time - delay)
++ *max(0, min(1, min(clockphase(delay)/50p, (550p - clockphase(delay))/50p)))}
+bsip sip 0 v={clockwave(1.1, 1.7, 1n)}
+bsin sin 0 v={clockwave(1.7, 1.1, 1n)}
+bsqp sqp 0 v={clockwave(1.1, 1.7, 1.25n)}
+bsqn sqn 0 v={clockwave(1.7, 1.1, 1.25n)}
 rcki_p sip cki_p 50
 rcki_n sin cki_n 50
 rckq_p sqp ckq_p 50

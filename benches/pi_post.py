@@ -5,7 +5,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lanemeas  # noqa: E402
-from lanemeas import crossings  # noqa: E402
 
 CODES = 64
 STEP_DEG = 360.0 / CODES
@@ -13,6 +12,50 @@ EDGE_OFFSET_CODES = 16
 
 
 MeasurementError = lanemeas.MeasurementError
+BISECTIONS = 40
+
+
+def crossings(time, value, level, direction=1):
+    """Level crossings, rising for a positive direction, falling for a negative one, both for zero.
+
+    Each crossing lies on the cubic through the two samples either side of it, which follows a
+    curved edge sampled at the maximum step far better than a straight line through two samples
+    does. The first and last intervals of the record keep the straight line."""
+    found = lanemeas.crossings(time, value, level, direction)
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    inner = (index >= 1) & (index + 2 < len(time))
+    start = index[inner]
+    if len(start) == 0:
+        return found
+    times = np.stack([time[start + k] for k in (-1, 0, 1, 2)])
+    values = np.stack([value[start + k] for k in (-1, 0, 1, 2)]) - level
+
+    def cubic(at):
+        total = np.zeros_like(at)
+        for j in range(4):
+            term = values[j].copy()
+            for m in range(4):
+                if m != j:
+                    term *= (at - times[m]) / (times[j] - times[m])
+            total += term
+        return total
+
+    # the cubic meets both samples of the interval, so it changes sign inside it
+    low, high = times[1].copy(), times[2].copy()
+    sign = np.sign(values[1])
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        same = np.sign(cubic(middle)) == sign
+        low = np.where(same, middle, low)
+        high = np.where(same, high, middle)
+    found = found.copy()
+    found[inner] = 0.5 * (low + high)
+    return found
 
 
 def read_timing(path):

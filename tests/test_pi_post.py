@@ -241,3 +241,46 @@ def test_table_written(tmp_path):
     assert len(rows) == 65
     assert abs(float(rows[17].split(",")[2]) - (100 + 16 * 5.625) / 360 * 1000) < 2
     assert abs(float(rows[17].split(",")[6]) - (100 + 90) / 360 * 1000) < 2
+
+
+def sine_crossings(step):
+    time = np.arange(0, 4 * PERIOD, step)
+    wave = 0.9 + 0.6 * np.sin(2 * np.pi * time / PERIOD)
+    return time, wave
+
+
+def test_crossings_on_a_ramp_are_exact():
+    time = np.arange(0, 100e-12, 10e-12)
+    found = pi_post.crossings(time, 0.02e12 * time, 0.9, 1)
+    assert found == pytest.approx([45e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("direction, first", [(1, PERIOD / 12), (-1, 5 * PERIOD / 12)])
+def test_crossings_of_a_sine_known_answer(direction, first):
+    # 10 ps samples of a 1 GHz sine crossing where it bends: the cubic lands within 10 fs,
+    # a straight line through two samples ten times farther off
+    time, wave = sine_crossings(10e-12)
+    found = pi_post.crossings(time, wave, 1.2, direction)
+    expected = first + PERIOD * np.arange(4)
+    assert len(found) == 4
+    assert np.max(np.abs(found - expected)) < 10e-15
+    linear = pi_post.lanemeas.crossings(time, wave, 1.2, direction)
+    assert np.max(np.abs(linear - expected)) > 10 * np.max(np.abs(found - expected))
+
+
+def test_crossings_both_ways_interleave():
+    time, wave = sine_crossings(7e-12)
+    found = pi_post.crossings(time, wave, 0.9, 0)
+    assert np.all(np.diff(found) > 0)
+    assert np.diff(found) == pytest.approx(0.5e-9, abs=1e-14)
+
+
+def test_crossing_in_the_first_interval_keeps_the_line():
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12])
+    wave = np.array([0.0, 1.8, 1.8, 1.8])
+    assert pi_post.crossings(time, wave, 0.9, 1) == pytest.approx([5e-12], abs=1e-18)
+
+
+def test_no_crossing_gives_none():
+    time = np.arange(0, 100e-12, 10e-12)
+    assert len(pi_post.crossings(time, np.full_like(time, 1.8), 0.9, 1)) == 0
