@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Demultiplexer bench: the flip-flop's own setup and hold need from a small deck of
-characterisation flops, then the demultiplexer driven by the four slicers at 5 mV, and the
-margin of every stage beyond that need.
+characterisation flops, the slicer threshold from a deck of the slicers and their first loads,
+then the demultiplexer driven by the four slicers at 5 mV beyond that threshold, and the
+margin of every stage beyond the flop's need.
 
-The two decks are plain ngspice decks that run on this corner's models and cells: their own
+The three decks are plain ngspice decks that run on this corner's models and cells: their own
 .lib line and the includes of cells that the run's netlist holds give way to the run's
 header and netlist, and every other include is taken from the project.
 """
@@ -18,8 +19,8 @@ sys.path.insert(0, str(ROOT))
 import demux_margin  # noqa: E402
 from model.measure import MeasurementError, read_figures, run_deck  # noqa: E402
 
-DECKS = ["demux_flops", "demux"]
-FIGURES = {"demux": ["slicer_threshold_mv"]}
+DECKS = ["demux_flops", "demux_threshold", "demux"]
+FIGURES = {"demux_threshold": ["slicer_threshold_mv", "slicer_threshold_v"]}
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -57,6 +58,12 @@ def on_run(text, header, netlist_text, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def with_threshold(text, threshold):
+    """The demultiplexer deck with the slicer threshold, in volts, that its decisions are set against."""
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.param slicer_threshold={threshold!r}\n{rest}"
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -65,6 +72,8 @@ def main():
     for name in DECKS:
         deck = on_run((ROOT / "benches" / f"{name}.sp").read_text(), env["SIGNOFF_HEADER"], netlist_text,
                       env["SIGNOFF_NETLIST"])
+        if name == "demux":
+            deck = with_threshold(deck, figures.pop("slicer_threshold_v"))
         log, cpu[name] = run_deck(folder, name, deck)
         figures.update(read_figures(log, FIGURES.get(name, [])))
     for name, value in figures.items():

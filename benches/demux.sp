@@ -120,6 +120,8 @@ ce5 e5 0 10f
 ce6 e6 0 10f
 ce7 e7 0 10f
 
+.csparam slicer_threshold={slicer_threshold}
+
 .control
 set num_threads=1
 option klu noinit noopiter
@@ -132,15 +134,11 @@ save v(xdut.sde) v(xdut.sdo) v(xdut.see) v(xdut.seo) v(xdut.ude0) v(xdut.ude1) v
 
 * results live in the constant plot, so create them before the first run
 let vh = 0
-let step = 0
 let rdd = 0
 let rde = 0
 let vid = 0
 let vide = 0
-let lo = 0
-let hi = 0
 let thr = 0
-let one = 0
 let amps = 0
 let gain = 0
 let value = 0
@@ -166,40 +164,9 @@ if rde le 100
   quit 1
 end
 
-* slicer threshold at code 0 from the first decision of ee, with only its clock
-* running so the demultiplexer stays quiet. At code 0 the first decision after the
-* operating point differs from a running slicer's by about 0.1 mV.
+* demux run, every decision 5 mV beyond the slicer threshold, which the threshold deck finds
+let thr = slicer_threshold
 alter @vcke[pulse] = [ 0 $&vh 0.7n 40p 40p 460p 1n ]
-let lo = -4e-3
-let hi = 4e-3
-let step = 0
-while step lt 5
-  let vid = (lo + hi)/2
-  let amps = vid/rde
-  alter ioffe dc = $&amps
-  tran 50p 1.3n 0 100p
-  let one = v(q_ee)[length(v(q_ee)) - 1] gt v(qb_ee)[length(v(q_ee)) - 1]
-  destroy all
-  if one
-    let hi = vid
-  else
-    let lo = vid
-  end
-  let step = step + 1
-end
-let thr = (lo + hi)/2
-if lo le -4e-3
-  echo error: slicer threshold below its search window
-  quit 1
-end
-if hi ge 4e-3
-  echo error: slicer threshold above its search window
-  quit 1
-end
-let value = 1e3*thr
-echo "slicer_threshold_mv = $&value"
-
-* demux run, every decision 5 mV beyond the threshold
 alter @vckd[pulse] = [ 0 $&vh 0.45n 40p 40p 460p 1n ]
 alter @vckdb[pulse] = [ 0 $&vh 0.95n 40p 40p 460p 1n ]
 alter @vckeb[pulse] = [ 0 $&vh 1.2n 40p 40p 460p 1n ]

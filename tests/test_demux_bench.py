@@ -53,3 +53,17 @@ def test_a_clean_run_gives_its_figure(tmp_path):
     log, cpu = demux_bench.run_deck(tmp_path, "deck", deck)
     assert demux_bench.read_figures(log, ["tx_ps"])["tx_ps"] == pytest.approx(0.15e-9, rel=0.05)
     assert cpu >= 0
+
+
+def test_threshold_goes_in_after_the_title_at_full_precision():
+    text = demux_bench.with_threshold("title\n.include /run/header.spice\n", 1 / 3 * 1e-3)
+    lines = text.splitlines()
+    assert lines[0] == "title" and lines[2] == ".include /run/header.spice"
+    name, value = lines[1].split("=")
+    assert name == ".param slicer_threshold" and float(value) == 1 / 3 * 1e-3
+
+
+def test_threshold_deck_holds_no_demultiplexer():
+    text = (ROOT / "benches" / "demux_threshold.sp").read_text()
+    assert "circuits/demux.sp" not in text and "\nxdut " not in text
+    assert 'echo "slicer_threshold_v = $&thr"' in text
