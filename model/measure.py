@@ -91,9 +91,13 @@ def alter_codes(tap, dly, vdd):
     return lines
 
 
-def path_netlist(header, netlist, vdd, corner, title, light=None):
+def path_netlist(header, netlist, vdd, corner, title, light=None, ffe_current=None):
     """Channel, package and the three channels' front ends and FFEs; the victim's four slicers, clocks
-    held low, load its FFE, and the neighbours' FFEs carry the lane's codes and load estimate."""
+    held low, load its FFE, and the neighbours' FFEs carry the lane's codes and load estimate.
+
+    With ffe_current (A, by neighbour) the neighbours are dark: their FFEs are left out and a DC
+    source draws each one's supply current through the shared ground bond instead.
+    """
     light = light or {"vic": "", "ag1": "", "ag2": ""}
     text = [f"boulder-rx link model terms, {title} at {corner}"]
     text += includes(header, netlist, ["frontend", "ffe"])
@@ -122,16 +126,21 @@ def path_netlist(header, netlist, vdd, corner, title, light=None):
     for channel in ["ag1", "ag2"]:
         text.append(f"x{channel}_bias ibias_{channel} {channel}_vbn {channel}_vbnffe {channel}_vcm vdd_ag vss bias")
         text.append(f"x{channel}_fe pad_{channel} {channel}_tp {channel}_tn vdd_ag vss frontend")
-        # the tia inverts, so the replica drives the positive ffe input, as in rx_slice
-        text.append(f"x{channel}_ffe {channel}_tn {channel}_tp {channel}_op {channel}_on {' '.join(rails)} "
-                    f"{channel}_vbnffe {channel}_vcm vdd_ag vss ffe")
-        text.append(f"c{channel}_lp {channel}_op vss 40f")
-        text.append(f"c{channel}_ln {channel}_on vss 40f")
+        if ffe_current is None:
+            # the tia inverts, so the replica drives the positive ffe input, as in rx_slice
+            text.append(f"vffe_{channel} vdd_ag {channel}_vdd_ffe 0")
+            text.append(f"x{channel}_ffe {channel}_tn {channel}_tp {channel}_op {channel}_on {' '.join(rails)} "
+                        f"{channel}_vbnffe {channel}_vcm {channel}_vdd_ffe vss ffe")
+            text.append(f"c{channel}_lp {channel}_op vss 40f")
+            text.append(f"c{channel}_ln {channel}_on vss 40f")
+        else:
+            text.append(f"iffe_{channel} vdd_ag vss {ffe_current[channel]:.6e}")
         text.append(f"x{channel}_decap vdd_ag vss decap")
     return text
 
 
 OUT = "v(ffe_p)-v(ffe_n)"
+GRID_AC = f"lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_POINTS * FREQ_STEP:g}"
 INTO = "v(tia_rep)-v(tia_main)"
 
 
@@ -142,10 +151,41 @@ def write_transfer(name):
             "destroy all"]
 
 
-def path_deck(header, netlist, vdd, corner):
-    text = path_netlist(header, netlist, vdd, corner, "path")
+LARGE_BITS = 72
+LARGE_FROM = 12e-9
+LARGE_STEP = 5e-12
+# a 15 ps limit left the fitted gain, post-tap scale and delay ratio within 0.05 % of a 10 ps one
+# at a third of the cost; at 20 ps the delay ratio moved by one step of the fit's search
+LARGE_MAX_STEP = 15e-12
+
+
+def crosstalk_deck(header, netlist, vdd, corner):
+    """Each neighbour's light to the victim, victim at tap 0, and the neighbours' FFE supply currents."""
+    text = path_netlist(header, netlist, vdd, corner, "crosstalk")
     # the first direct newton attempt never converges on this deck and costs a third of every
     # operating point, so each one starts with gmin stepping
+    control = [".control", "set num_threads=1", "option noopiter", "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=7", *alter_codes(0, SWEEP_DLY, vdd)]
+    control += ["op", "let current = i(vffe_ag1)", "echo ffe_current_ag1 = $&current",
+                "let current = i(vffe_ag2)", "echo ffe_current_ag2 = $&current", "destroy all"]
+    for channel in ["ag1", "ag2"]:
+        control += ["alter @vemf_vic[acmag] = 0", "alter @vemf_ag1[acmag] = 0", "alter @vemf_ag2[acmag] = 0",
+                    f"alter @vemf_{channel}[acmag] = 1", f"ac {GRID_AC}"] + write_transfer(f"ac_{channel}.txt")
+    control += [".endc", ".end"]
+    return "\n".join(text + control) + "\n"
+
+
+def path_deck(header, netlist, vdd, corner, ffe_current):
+    """Victim terms with the neighbours dark, then the lane's PRBS7 through the victim at the top tap code.
+
+    Only the victim is lit, so the neighbours' FFEs carry no signal and are left out for half the
+    cost. Their DC supply currents still flow in the shared ground bond, and the victim's transfers
+    stayed within 3e-5 of a deck with the FFEs in place at tt.
+    """
+    bits = lane.lanemeas.prbs7(LARGE_BITS)
+    light = {"vic": f"pwl({lane.emf_pwl(bits, 0.0)})", "ag1": "", "ag2": ""}
+    text = path_netlist(header, netlist, vdd, corner, "path", light, ffe_current)
+    # operating points start with gmin stepping, as in the crosstalk deck
     control = [".control", "set num_threads=1", "option noopiter", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=7"]
 
@@ -155,34 +195,34 @@ def path_deck(header, netlist, vdd, corner):
         control += ["op", f"let offset = {OUT}", "let common = (v(ffe_p)+v(ffe_n))/2",
                     f"echo offset_tap{tap} = $&offset", f"echo common_tap{tap} = $&common", "destroy all"]
 
-    grid = f"lin {FREQ_POINTS} {FREQ_STEP:g} {FREQ_POINTS * FREQ_STEP:g}"
     control.append("* victim light to the slicer input, tap 0 and the top tap code at every delay code")
     for tap, dly in [(0, SWEEP_DLY)] + [(TAPS - 1, dly) for dly in range(DELAYS)]:
         control += alter_codes(tap, dly, vdd)
-        control += [f"ac {grid}"] + write_transfer(f"ac_tap{tap}_dly{dly}.txt")
+        control += [f"ac {GRID_AC}"] + write_transfer(f"ac_tap{tap}_dly{dly}.txt")
 
     control.append("* single post-tap bits, lowest bin only; the dac is binary, so the other codes add up")
     for tap in TAP_BITS:
         control += alter_codes(tap, SWEEP_DLY, vdd)
         control += [f"ac lin 1 {FREQ_STEP:g} {FREQ_STEP:g}"] + write_transfer(f"ac_tap{tap}_low.txt")
 
-    control.append("* each neighbour's light to the victim, victim at tap 0")
-    control += alter_codes(0, SWEEP_DLY, vdd)
-    for channel in ["ag1", "ag2"]:
-        control += ["alter @vemf_vic[acmag] = 0", "alter @vemf_ag1[acmag] = 0", "alter @vemf_ag2[acmag] = 0",
-                    f"alter @vemf_{channel}[acmag] = 1", f"ac {grid}"] + write_transfer(f"ac_{channel}.txt")
-    control += ["alter @vemf_ag2[acmag] = 0", "alter @vemf_vic[acmag] = 1"]
-
     control.append("* noise at the FFE input and at the slicer input, lowest and highest tap codes, no klu")
     noise_grid = f"dec {NOISE_POINTS} {NOISE_START:g} {1.005 * FREQ_POINTS * FREQ_STEP:g}"
+    control += alter_codes(0, SWEEP_DLY, vdd)
     control += [f"noise v(tia_rep,tia_main) vemf_vic {noise_grid}", "setplot previous",
                 "wrdata noise_in.txt onoise_spectrum", "destroy all"]
     for tap in (0, TAPS - 1):
         control += alter_codes(tap, SWEEP_DLY, vdd)
         control += [f"noise v(ffe_p,ffe_n) vemf_vic {noise_grid}", "setplot previous",
                     f"wrdata noise_tap{tap}.txt onoise_spectrum", "destroy all"]
-    control += [".endc", ".end"]
-    return "\n".join(text + control) + "\n"
+
+    # the victim's source holds the mean for the analyses above and runs the PRBS in the transient.
+    # KLU is taken up again at the transient's own setup.
+    control.append("* large signal, top tap code")
+    tstop = lane.DATA_START + LARGE_BITS * lane.UI
+    control += ["option klu", *alter_codes(TAPS - 1, SWEEP_DLY, vdd), "save v(ffe_p) v(ffe_n)",
+                f"tran 5p {tstop * 1e9:.3f}n 0 {LARGE_MAX_STEP * 1e12:.0f}p", "wrdata large.txt v(ffe_p) v(ffe_n)",
+                ".endc", ".end"]
+    return "\n".join(text + control) + "\n", tstop
 
 
 def check_deck(header, netlist, vdd, corner, tap, dly):
@@ -198,23 +238,6 @@ def check_deck(header, netlist, vdd, corner, tap, dly):
                "option klu", *alter_codes(tap, dly, vdd), f"save {probes}", f"tran 5p {TSTOP * 1e9:.3f}n 0 10p",
                f"wrdata pulses.txt {probes}", ".endc", ".end"]
     return "\n".join(text + control) + "\n"
-
-
-LARGE_BITS = 72
-LARGE_FROM = 12e-9
-LARGE_STEP = 5e-12
-
-
-def large_signal_deck(header, netlist, vdd, corner):
-    """The lane's PRBS7 through the victim at the top tap code, to scale the small-signal terms."""
-    bits = lane.lanemeas.prbs7(LARGE_BITS)
-    text = path_netlist(header, netlist, vdd, corner, "large signal", {"vic": f"pwl({lane.emf_pwl(bits, 0.0)})",
-                                                                     "ag1": "", "ag2": ""})
-    tstop = lane.DATA_START + LARGE_BITS * lane.UI
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-               "option klu", *alter_codes(TAPS - 1, SWEEP_DLY, vdd), "save v(ffe_p) v(ffe_n)",
-               f"tran 5p {tstop * 1e9:.3f}n 0 10p", "wrdata large.txt v(ffe_p) v(ffe_n)", ".endc", ".end"]
-    return "\n".join(text + control) + "\n", tstop
 
 
 def large_signal_scale(params, time, out, tstop):
@@ -550,7 +573,13 @@ def measure(header, netlist, folder, vdd, corner, clock=None):
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
-    log, cpu["path"] = run_deck(folder, "path", path_deck(header, netlist, vdd, corner))
+    log, cpu["crosstalk"] = run_deck(folder, "crosstalk", crosstalk_deck(header, netlist, vdd, corner))
+    ffe_current = read_figures(log, ["ffe_current_ag1", "ffe_current_ag2"])
+    ffe_current = {channel: ffe_current[f"ffe_current_{channel}"] for channel in ["ag1", "ag2"]}
+    if not all(0 < value < 0.1 for value in ffe_current.values()):
+        raise MeasurementError(f"neighbour FFE supply currents out of range: {ffe_current}")
+    text, tstop = path_deck(header, netlist, vdd, corner, ffe_current)
+    log, cpu["path"] = run_deck(folder, "path", text)
     path = path_terms(folder, log)
     _, cpu["slicer"] = run_deck(folder, "slicer", slicer_deck(header, netlist, vdd, corner, round(path["common"], 4)))
     slicer = slicer_terms(folder)
@@ -560,8 +589,6 @@ def measure(header, netlist, folder, vdd, corner, clock=None):
     params = link_params(path, slicer, clock, corner, temperature(header), vdd)
 
     # the small-signal terms scaled to the lane's swing
-    text, tstop = large_signal_deck(header, netlist, vdd, corner)
-    _, cpu["large"] = run_deck(folder, "large", text)
     rows = read_table(folder / "large.txt", ["v(ffe_p)", "v(ffe_n)"])
     gain, scale, ratio, residual = large_signal_scale(params, rows[:, 0], rows[:, 1] - rows[:, 2], tstop)
     dt = params.dt_ps * 1e-12
