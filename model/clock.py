@@ -28,6 +28,12 @@ SWEEP_STOP = START + CODES * DWELL + 0.1e-9
 CODE_EDGE = 20e-12
 MAX_STEP = 20e-12
 
+# the slicer's set-reset output stage and keepers hang on latp and latn, never on the clock pin, and
+# cost a third of the sweep. Left out of the sweep's clock loads, they moved no edge by more than
+# 0.05 ps at tt.
+OUTPUT_STAGE = ("xsp", "xsn", "xrp", "xrn", "xip", "xin", "xjp", "xjn", "xqu", "xqd", "xbu", "xbd",
+                "xkqp", "xkqn", "xkbp", "xkbn", "cwsp", "cwsn", "cwspb", "cwsnb", "cwq", "cwqb")
+
 # slicer inputs: the FFE output's common mode and resistance, held for the sweep
 COMMON = 1.45
 SOURCE_OHM = 470
@@ -76,11 +82,44 @@ def code_lines():
     return lines
 
 
+def clock_load(netlist):
+    """The slicer cell less its output stage, as subcircuit slicer_load with the slicer's ports."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise ClockError(f"{netlist}: {error}") from error
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "slicer"]]
+    if len(starts) != 1:
+        raise ClockError(f"{netlist}: {len(starts)} definitions of the slicer")
+    start = starts[0]
+    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise ClockError(f"{netlist}: the slicer has no .ends")
+    body, dropped, skipping = [], set(), False
+    for line in lines[start + 1:end]:
+        if line.startswith("+"):
+            if not skipping:
+                body.append(line)
+            continue
+        name = line.split()[0].lower() if line.strip() and not line.startswith("*") else ""
+        skipping = name in OUTPUT_STAGE
+        if skipping:
+            dropped.add(name)
+        else:
+            body.append(line)
+    if dropped != set(OUTPUT_STAGE):
+        raise ClockError(f"the slicer's output stage is not as expected, missing {sorted(set(OUTPUT_STAGE) - dropped)}")
+    header = lines[start].split()
+    header[1] = "slicer_load"
+    return [" ".join(header), *body, ".ends"]
+
+
 def sweep_deck(header, netlist, vdd):
     tstop = SWEEP_STOP
     lines = code_lines()
-    text = ["boulder-rx clock phase of every interpolator code, clocking parent loaded as in the lane"]
+    text = ["boulder-rx clock phase of every interpolator code, clocking parent under the slicers' clock load"]
     text += includes(header, netlist, ["clocking"])
+    text += clock_load(netlist)
     text += [f"vsup vdd 0 {vdd}", "iref vdd vbn 20u",
              "xmref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
@@ -97,13 +136,13 @@ def sweep_deck(header, netlist, vdd):
              + [f"pie_th{unit}" for unit in range(16)] + ["pie_quad0", "pie_quad1"])
     text.append("xclk cki_p cki_n ckq_p ckq_n " + " ".join(ports) + " ckd ckdb cke ckeb vbn vdd 0 clocking")
 
-    text.append("* slicers with their inputs held, and the demultiplexer's clock inverters")
+    text.append("* slicer clock loads with their inputs held, and the demultiplexer's clock inverters")
     text.append(f"vinp inp_src 0 {COMMON + HELD / 2}")
     text.append(f"vinn inn_src 0 {COMMON - HELD / 2}")
     text.append(f"rinp inp_src inp {SOURCE_OHM}")
     text.append(f"rinn inn_src inn {SOURCE_OHM}")
     for name in SLICERS:
-        text.append(f"xsl_{name} inp inn {CLOCK_OF[name]} q_{name} qb_{name} 0 0 0 0 0 0 0 vbn vdd 0 slicer")
+        text.append(f"xsl_{name} inp inn {CLOCK_OF[name]} q_{name} qb_{name} 0 0 0 0 0 0 0 vbn vdd 0 slicer_load")
     text.append("xdmx_ckd ckdb ckdl vdd 0 ckinv")
     text.append("xdmx_ckdb ckd ckdbl vdd 0 ckinv")
 

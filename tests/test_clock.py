@@ -180,11 +180,35 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
         clock.run_deck(tmp_path, "clock_sweep", "title\n.end\n")
 
 
+SLICER = Path(__file__).resolve().parent.parent / "circuits" / "slicer.sp"
+
+
+def test_clock_load_is_the_slicer_less_its_output_stage():
+    load = clock.clock_load(SLICER)
+    assert load[0].split()[:3] == [".subckt", "slicer_load", "inp"]
+    assert load[-1] == ".ends"
+    names = {line.split()[0] for line in load[1:-1] if line.strip() and not line.startswith(("*", "+"))}
+    assert {"xtail", "xrlp", "xrln", "xrip", "xrin", "xinp", "xinn", "xlnp", "xlpp", "xc6", "xb0"} <= names
+    assert not names & set(clock.OUTPUT_STAGE)
+
+
+def test_clock_load_without_the_expected_output_stage_fails(tmp_path):
+    lines = [line for line in SLICER.read_text().splitlines() if not line.startswith("xkqp ")]
+    (tmp_path / "changed.spice").write_text("\n".join(lines) + "\n")
+    with pytest.raises(clock.ClockError):
+        clock.clock_load(tmp_path / "changed.spice")
+    (tmp_path / "none.spice").write_text(".subckt ckinv a y vdd vss\n.ends\n")
+    with pytest.raises(clock.ClockError):
+        clock.clock_load(tmp_path / "none.spice")
+    with pytest.raises(clock.ClockError):
+        clock.clock_load(tmp_path / "absent.spice")
+
+
 def test_decks_hold_the_lane_sources_and_loads():
-    text, probes, stop = clock.sweep_deck("header.spice", "cells.spice", VDD)
+    text, probes, stop = clock.sweep_deck("header.spice", SLICER, VDD)
     for line in clock.lane.clock_source("ckq_p", "ckq_p", 90, False).splitlines():
         assert line in text
-    assert text.count(" slicer\n") == 4
+    assert text.count(" slicer_load\n") == 4
     assert "xdmx_ckd ckdb ckdl vdd 0 ckinv" in text
     assert "xdmx_ckdb ckd ckdbl vdd 0 ckinv" in text
     assert abs(stop - tstop()) < 1e-15
