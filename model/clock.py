@@ -28,9 +28,9 @@ SWEEP_STOP = START + CODES * DWELL + 0.1e-9
 CODE_EDGE = 20e-12
 MAX_STEP = 20e-12
 
-# the slicer's set-reset output stage and keepers hang on latp and latn, never on the clock pin, and
-# cost a third of the sweep. Left out of the sweep's clock loads, they moved no edge by more than
-# 0.05 ps at tt.
+# The slicer's set-reset output stage and keepers hang on latp and latn, never on the clock pin or the
+# inputs, and cost a third of the sweep. Left out of the sweep's clock loads, they moved the clock
+# times by 0.02 ps at tt, and by 0.4 ps at most at the quadrant changes, where the edges still settle.
 OUTPUT_STAGE = ("xsp", "xsn", "xrp", "xrn", "xip", "xin", "xjp", "xjn", "xqu", "xqd", "xbu", "xbd",
                 "xkqp", "xkqn", "xkbp", "xkbn", "cwsp", "cwsn", "cwspb", "cwsnb", "cwq", "cwqb")
 
@@ -82,7 +82,7 @@ def code_lines():
     return lines
 
 
-def clock_load(netlist):
+def slicer_load(netlist):
     """The slicer cell less its output stage, as subcircuit slicer_load with the slicer's ports."""
     try:
         lines = Path(netlist).read_text().splitlines()
@@ -119,7 +119,7 @@ def sweep_deck(header, netlist, vdd):
     lines = code_lines()
     text = ["boulder-rx clock phase of every interpolator code, clocking parent under the slicers' clock load"]
     text += includes(header, netlist, ["clocking"])
-    text += clock_load(netlist)
+    text += slicer_load(netlist)
     text += [f"vsup vdd 0 {vdd}", "iref vdd vbn 20u",
              "xmref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .clock import ClockError, measure_clock, slicer_load
 from .link import DELAYS, DATA_START, SLICERS, TAPS, UI, LinkParams, ParamsError, lane
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,12 +96,16 @@ def path_netlist(header, netlist, vdd, corner, title, light=None, ffe_current=No
     """Channel, package and the three channels' front ends and FFEs; the victim's four slicers, clocks
     held low, load its FFE, and the neighbours' FFEs carry the lane's codes and load estimate.
 
+    With its clock held low a slicer's output stage holds still, so the slicers are placed without
+    it (slicer_load). This moved the victim's transfers by 2e-6 and the crosstalk by 2e-4 at tt.
+
     With ffe_current (A, by neighbour) the neighbours are dark: their FFEs are left out and a DC
     source draws each one's supply current through the shared ground bond instead.
     """
     light = light or {"vic": "", "ag1": "", "ag2": ""}
     text = [f"boulder-rx link model terms, {title} at {corner}"]
     text += includes(header, netlist, ["frontend", "ffe"])
+    text += slicer_load(netlist)
     text += [f".include {ROOT / 'benches' / 'parts' / (part + '.sp')}" for part in PARTS]
 
     text.append("* light at the mean, ac on the victim")
@@ -118,7 +123,7 @@ def path_netlist(header, netlist, vdd, corner, title, light=None, ffe_current=No
     text.append("xffe tia_rep tia_main ffe_p ffe_n tap0 tap1 tap2 tap3 dly0 dly1 dly2 vbn_ffe vcm_ffe vdd_vic vss ffe")
     for slicer in SLICERS:
         offsets = " ".join(["vss"] * 7)
-        text.append(f"xsl_{slicer} ffe_p ffe_n vss q_{slicer} qb_{slicer} {offsets} vbn vdd_vic vss slicer")
+        text.append(f"xsl_{slicer} ffe_p ffe_n vss q_{slicer} qb_{slicer} {offsets} vbn vdd_vic vss slicer_load")
     text.append("xdecap vdd_vic vss decap")
 
     text.append("* neighbours on the lane's codes")
@@ -584,7 +589,6 @@ def measure(header, netlist, folder, vdd, corner, clock=None):
     _, cpu["slicer"] = run_deck(folder, "slicer", slicer_deck(header, netlist, vdd, corner, round(path["common"], 4)))
     slicer = slicer_terms(folder)
     if clock is None:
-        from .clock import measure_clock
         clock = measure_clock(str(header), str(netlist), str(folder / "clock"), vdd)
     params = link_params(path, slicer, clock, corner, temperature(header), vdd)
 
@@ -683,7 +687,7 @@ def main():
     try:
         params = measure(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "terms", float(env["SIGNOFF_VDD"]),
                          env["SIGNOFF_CORNER"])
-    except (MeasurementError, ParamsError) as error:
+    except (MeasurementError, ParamsError, ClockError) as error:
         raise SystemExit(f"model.measure: {error}")
     params.figures["cpu_s"]["measure"] = round(cpu_seconds() - start, 1)
     command = "python -m model.measure" + (" --standalone-tt" if args.standalone_tt else "")
