@@ -220,8 +220,8 @@ def path_deck(header, netlist, vdd, corner, ffe_current):
         control += [f"noise v(ffe_p,ffe_n) vemf_vic {noise_grid}", "setplot previous",
                     f"wrdata noise_tap{tap}.txt onoise_spectrum", "destroy all"]
 
-    # the victim's source holds the mean for the analyses above and runs the PRBS in the transient.
-    # KLU is taken up again at the transient's own setup.
+    # the victim's source holds the mean in the runs above and plays the PRBS in the transient, which
+    # alone runs on KLU
     control.append("* large signal, top tap code")
     tstop = lane.DATA_START + LARGE_BITS * lane.UI
     control += ["option klu", *alter_codes(TAPS - 1, SWEEP_DLY, vdd), "save v(ffe_p) v(ffe_n)",
