@@ -29,7 +29,7 @@ CODE_EDGE = 20e-12
 MAX_STEP = 20e-12
 
 # The slicer's set-reset output stage and keepers hang on latp and latn, never on the clock pin or the
-# inputs, and cost a third of the sweep. Left out of the sweep's clock loads, they moved the clock
+# inputs, and took 30 % of the sweep's CPU. Left out of the sweep's clock loads, they moved the clock
 # times by 0.02 ps at tt, and by 0.4 ps at most at the quadrant changes, where the edges still settle.
 OUTPUT_STAGE = ("xsp", "xsn", "xrp", "xrn", "xip", "xin", "xjp", "xjn", "xqu", "xqd", "xbu", "xbd",
                 "xkqp", "xkqn", "xkbp", "xkbn", "cwsp", "cwsn", "cwspb", "cwsnb", "cwq", "cwqb")
