@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -172,21 +173,34 @@ def circuit(env, chosen, clocked):
     return text
 
 
-def control(runs):
+def settings():
     # only the probes are kept, and each run's are dropped once written
-    text = [".control", "set num_threads=1", "option method=trap klu", "set wr_singlescale",
+    return ["set num_threads=1", "option method=trap klu", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=7", f"save {' '.join(PROBES)}"]
+
+
+def commands(runs):
+    text = []
     for run in runs:
         text.append(f"option temp={run['temp']}")
         text += [alter(f"vemf_{channel}", run["light"][channel]) for channel in CHANNELS]
         text.append(f"tran 2p {run['stop'] * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p")
         text.append(f"wrdata {run['name']}.txt {' '.join(PROBES)}")
         text.append("destroy all")
-    text += [".endc", ".end"]
     return text
 
 
+def control(runs):
+    return [".control"] + settings() + commands(runs) + [".endc", ".end"]
+
+
 SESSION_CPU = {}
+
+
+def failures(log):
+    return [line for line in log.splitlines()
+            if line.lower().startswith("error") or "timestep too small" in line.lower()
+            or "no such command" in line.lower()]
 
 
 def ngspice(folder, name, lines):
@@ -197,12 +211,74 @@ def ngspice(folder, name, lines):
     SESSION_CPU[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if run.returncode != 0 or errors:
+    if run.returncode != 0 or failures(log):
         print(log[-3000:])
         raise SystemExit(f"aggressor: ngspice failed on {name}.sp, see {name}.log")
     return log
+
+
+# one ngspice on one deck, fed through its pipe, so that runs which wait for an earlier result
+# skip a second parse and subcircuit expansion
+class Session:
+    def __init__(self, folder, name, lines):
+        self.folder, self.name = folder, name
+        (folder / f"{name}.sp").write_text("\n".join(lines + [".control"] + settings() + [".endc", ".end"]) + "\n")
+        self.log = []
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.batches = 0
+
+    def fail(self, reason):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        log = "".join(self.log)
+        (self.folder / f"{self.name}.log").write_text(log)
+        print(log[-3000:])
+        raise SystemExit(f"aggressor: ngspice {reason} on {self.name}.sp, see {self.name}.log")
+
+    def run(self, runs):
+        # the writer has its own thread because ngspice fills its output pipe while it reads
+        self.batches += 1
+        marker = f"end of batch {self.batches}"
+        text = "\n".join(commands(runs) + [f"echo {marker}"]) + "\n"
+        writer = threading.Thread(target=self.write, args=(text,))
+        writer.start()
+        output = []
+        for line in self.process.stdout:
+            output.append(line)
+            if line.strip() == marker:
+                break
+        writer.join()
+        self.log += output
+        if not output or output[-1].strip() != marker:
+            self.fail("stopped")
+        if failures("".join(output)):
+            self.fail("failed")
+
+    def write(self, text):
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log += self.process.stdout.readlines()
+        code = self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        SESSION_CPU[self.name] = (after.ru_utime - self.before.ru_utime + after.ru_stime - self.before.ru_stime)
+        log = "".join(self.log)
+        (self.folder / f"{self.name}.log").write_text(log)
+        if code != 0 or failures(log):
+            print(log[-3000:])
+            raise SystemExit(f"aggressor: ngspice failed on {self.name}.sp, see {self.name}.log")
 
 
 def waveform(folder, name, stop):
@@ -342,6 +418,12 @@ def main():
 
     tia = read_figures(ngspice(folder, "tia", tia_deck(env)), TIA_FIGURES)
 
+    # neighbours' clocking, every light steady; it ends before the quiet session starts, so that
+    # each session's CPU is counted apart
+    runs = [{"name": f"ripple_{tag}", "temp": temp, "stop": RIPPLE_STOP,
+             "light": {channel: steady() for channel in CHANNELS}} for tag, temp in tags.items()]
+    ngspice(folder, "ripple", ["aggressor clock ripple"] + circuit(env, chosen, True) + control(runs))
+
     # quiet and step runs, no clocking
     quiet_light = {"vic": light(victim, 0.0), "ag1": steady(), "ag2": steady()}
     step_light = {"vic": steady(), "ag1": step_at(STEP_FIRST), "ag2": step_at(STEP_FIRST + SPAN)}
@@ -349,12 +431,8 @@ def main():
     for tag, temp in tags.items():
         runs.append({"name": f"quiet_{tag}", "temp": temp, "stop": TSTOP, "light": quiet_light})
         runs.append({"name": f"steps_{tag}", "temp": temp, "stop": STEP_STOP, "light": step_light})
-    ngspice(folder, "quiet", ["aggressor quiet and step runs"] + circuit(env, chosen, False) + control(runs))
-
-    # neighbours' clocking, every light steady
-    runs = [{"name": f"ripple_{tag}", "temp": temp, "stop": RIPPLE_STOP,
-             "light": {channel: steady() for channel in CHANNELS}} for tag, temp in tags.items()]
-    ngspice(folder, "ripple", ["aggressor clock ripple"] + circuit(env, chosen, True) + control(runs))
+    session = Session(folder, "quiet", ["aggressor quiet, step and direct runs"] + circuit(env, chosen, False))
+    session.run(runs)
 
     results = {}
     for tag in tags:
@@ -389,12 +467,15 @@ def main():
         skews = results[tag]["skews"]
         direct_light = {"vic": light(victim, 0.0)}
         direct_light.update({name: light(neighbours[name], skew) for name, skew in zip(NEIGHBOURS, skews)})
-        runs.append({"name": f"direct_{tag}", "temp": temp, "stop": TSTOP, "light": direct_light})
-    ngspice(folder, "direct", ["aggressor direct runs"] + circuit(env, chosen, False) + control(runs))
+        # nothing after the last eye instant can reach it
+        stop = results[tag]["start"] + WINDOW * UI
+        runs.append({"name": f"direct_{tag}", "temp": temp, "stop": stop, "light": direct_light})
+    session.run(runs)
+    session.close()
 
     for tag in tags:
         result = results[tag]
-        time, direct = waveform(folder, f"direct_{tag}", TSTOP)
+        time, direct = waveform(folder, f"direct_{tag}", result["start"] + WINDOW * UI)
         instants = sample_times(result["start"])
         direct_values = np.interp(instants, time, direct)
         ripple = ripple_at(instants, *result["ripple"][:2])

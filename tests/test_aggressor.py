@@ -175,3 +175,48 @@ def test_circuit_variants():
 def test_ngspice_failure_stops_the_bench(tmp_path):
     with pytest.raises(SystemExit):
         aggressor.ngspice(tmp_path, "broken", ["broken", "r1 a 0 1k", "xnothing a b missing_cell", ".end"])
+
+
+def divider():
+    # the light straight onto the probes, so a run's waveform is its own PWL
+    text = ["divider"]
+    for channel in aggressor.CHANNELS:
+        text.append(f"vemf_{channel} emf_{channel} 0 pwl(0 {aggressor.MEAN} 1 {aggressor.MEAN})")
+        text.append(f"r{channel} emf_{channel} 0 1k")
+    return text + ["rop emf_vic vic_op 1", "cop vic_op 0 1f", "ron vic_on 0 1k"]
+
+
+def test_session_keeps_one_ngspice_for_later_runs(tmp_path):
+    session = aggressor.Session(tmp_path, "divider", divider())
+    first = {"name": "first", "temp": 27.0, "stop": 2e-9,
+             "light": {"vic": aggressor.step_at(1e-9), "ag1": aggressor.steady(), "ag2": aggressor.steady()}}
+    session.run([first])
+    second = dict(first, name="second", temp=85.0, light=dict(first["light"], vic=aggressor.steady()))
+    session.run([second])
+    session.close()
+    time, wave = aggressor.waveform(tmp_path, "first", 2e-9)
+    assert wave[0] == pytest.approx(aggressor.MEAN, abs=1e-6)
+    assert wave[-1] == pytest.approx(aggressor.MEAN + aggressor.STEP, abs=1e-6)
+    time, wave = aggressor.waveform(tmp_path, "second", 2e-9)
+    assert np.allclose(wave, aggressor.MEAN, atol=1e-6)
+    assert (tmp_path / "divider.log").read_text().count("end of batch") >= 2
+    assert aggressor.SESSION_CPU["divider"] > 0
+
+
+def test_session_stops_the_bench_on_an_ngspice_error(tmp_path):
+    session = aggressor.Session(tmp_path, "broken", divider()[:-1])
+    run = {"name": "broken", "temp": 27.0, "stop": 1e-9, "light": {channel: aggressor.steady()
+                                                                    for channel in aggressor.CHANNELS}}
+    with pytest.raises(SystemExit):
+        session.run([run])
+    assert "no such vector" in (tmp_path / "broken.log").read_text().lower()
+
+
+def test_session_stops_the_bench_when_ngspice_dies(tmp_path):
+    session = aggressor.Session(tmp_path, "killed", divider())
+    session.process.kill()
+    session.process.wait()
+    run = {"name": "killed", "temp": 27.0, "stop": 1e-9, "light": {channel: aggressor.steady()
+                                                                    for channel in aggressor.CHANNELS}}
+    with pytest.raises(SystemExit):
+        session.run([run])
