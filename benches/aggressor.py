@@ -8,6 +8,7 @@ import threading
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
@@ -51,9 +52,10 @@ RIPPLE_SETTLE = 6e-9
 RIPPLE_PERIODS = 2
 RIPPLE_STOP = RIPPLE_SETTLE + RIPPLE_PERIODS * CLOCK
 
-# a 50 ps step read the quiet eye 18 % high at ss with low res and cap; 20 ps agrees with 5 ps
-# within 0.2 mV there
-MAX_STEP = 20e-12
+# the eyes are read from a cubic spline through the time points; at 40 ps that keeps them within
+# 0.5 % of a 5 ps run and the sampling phase on its 5 ps grid point, where straight lines between
+# 50 ps points read the eye 1 to 2 % low
+MAX_STEP = 40e-12
 
 # quiet plus superposed crosstalk must match the direct run this closely, or the worst skew
 # that the sweep picked cannot be trusted
@@ -315,16 +317,29 @@ def read_figures(log, names):
     return found
 
 
+def resample(time, wave, instants):
+    # cubic spline through the simulator's own time points; a repeated time keeps its last value
+    instants = np.asarray(instants, dtype=float)
+    if len(time) != len(wave) or len(time) < 4 or np.any(np.diff(time) < 0):
+        raise MeasurementError("a waveform needs at least four points in rising time")
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError("instants outside the waveform")
+    last = np.append(np.diff(time) > 0, True)
+    return CubicSpline(time[last], wave[last])(instants)
+
+
 def eye_grid(time, wave, bits, first, count, latencies, phases):
     # eye height for every latency in whole bits and every phase after the source's bit edges
     index = np.arange(first, first + count)
+    instants = (lane.DATA_START + (index[None, None, :] + np.array(latencies)[:, None, None]) * UI
+                + np.array(phases)[None, :, None])
+    if instants.max() > time[-1] or instants.min() < time[0]:
+        raise MeasurementError("eye instants outside the waveform")
+    values = resample(time, wave, instants)
     heights = np.empty((len(latencies), len(phases)))
-    for row, latency in enumerate(latencies):
-        for column, phase in enumerate(phases):
-            instants = lane.DATA_START + (index + latency) * UI + phase
-            if instants[-1] > time[-1] or instants[0] < time[0]:
-                raise MeasurementError("eye instants outside the waveform")
-            heights[row, column] = lanemeas.eye_height(np.interp(instants, time, wave), bits[index % len(bits)])
+    for row in range(len(latencies)):
+        for column in range(len(phases)):
+            heights[row, column] = lanemeas.eye_height(values[row, column], bits[index % len(bits)])
     return heights
 
 
@@ -361,8 +376,8 @@ def step_response(time, wave, start, span, resolution=1e-12):
     grid = np.arange(0, span + resolution / 2, resolution)
     if start + span > time[-1] or start < time[0]:
         raise MeasurementError("step window outside the waveform")
-    before = np.interp(start, time, wave)
-    return grid, np.interp(start + grid, time, wave) - before
+    values = resample(time, wave, np.append(start, start + grid))
+    return grid, values[1:] - values[0]
 
 
 def crosstalk(times, starts, heights, grid, response):
@@ -380,7 +395,7 @@ def periodic_ripple(time, wave, start, periods, period=CLOCK, resolution=1e-12):
     grid = start + np.arange(periods * points) * resolution
     if periods < 2 or grid[-1] > time[-1] or start < time[0]:
         raise MeasurementError("the ripple needs two whole periods inside the waveform")
-    folded = np.interp(grid, time, wave).reshape(periods, points)
+    folded = resample(time, wave, grid).reshape(periods, points)
     centres = start + (np.arange(periods) + 0.5) * period
     slope = np.polyfit(centres, folded.mean(axis=1), 1)[0]
     folded = folded - slope * (grid.reshape(periods, points) - start)
@@ -439,7 +454,7 @@ def main():
         time, quiet = waveform(folder, f"quiet_{tag}", TSTOP)
         start = centre(time, quiet, victim)
         instants = sample_times(start)
-        quiet_values = np.interp(instants, time, quiet)
+        quiet_values = resample(time, quiet, instants)
         quiet_eye, _ = best_height(quiet_values, window_bits)
 
         step_time, step_wave = waveform(folder, f"steps_{tag}", STEP_STOP)
@@ -477,7 +492,7 @@ def main():
         result = results[tag]
         time, direct = waveform(folder, f"direct_{tag}", result["start"] + WINDOW * UI)
         instants = sample_times(result["start"])
-        direct_values = np.interp(instants, time, direct)
+        direct_values = resample(time, direct, instants)
         ripple = ripple_at(instants, *result["ripple"][:2])
         result["direct_eye"], result["offset"] = best_height(direct_values + ripple, window_bits)
         result["unclocked_eye"], _ = best_height(direct_values, window_bits)
