@@ -176,8 +176,9 @@ def circuit(env, chosen, clocked):
 
 
 def settings():
-    # only the probes are kept, and each run's are dropped once written
-    return ["set num_threads=1", "option method=trap klu", "set wr_singlescale",
+    # only the probes are kept, and each run's are dropped once written. The operating point never
+    # converges by plain Newton within its 100 iterations, so noopiter goes straight to gmin stepping.
+    return ["set num_threads=1", "option method=trap klu noopiter", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=7", f"save {' '.join(PROBES)}"]
 
 
