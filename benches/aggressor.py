@@ -175,10 +175,12 @@ def circuit(env, chosen, clocked):
     return text
 
 
-def settings():
-    # only the probes are kept, and each run's are dropped once written. The operating point never
-    # converges by plain Newton within its 100 iterations, so noopiter goes straight to gmin stepping.
-    return ["set num_threads=1", "option method=trap klu noopiter", "set wr_singlescale",
+def settings(clocked):
+    # only the probes are kept, and each run's are dropped once written. The unclocked deck's
+    # operating point never converges by plain Newton within its 100 iterations, so noopiter sends
+    # it straight to gmin stepping; the clocked deck needs more iterations without the first attempt.
+    method = "option method=trap klu" if clocked else "option method=trap klu noopiter"
+    return ["set num_threads=1", method, "set wr_singlescale",
             "set wr_vecnames", "option numdgt=7", f"save {' '.join(PROBES)}"]
 
 
@@ -193,8 +195,8 @@ def commands(runs):
     return text
 
 
-def control(runs):
-    return [".control"] + settings() + commands(runs) + [".endc", ".end"]
+def control(runs, clocked):
+    return [".control"] + settings(clocked) + commands(runs) + [".endc", ".end"]
 
 
 SESSION_CPU = {}
@@ -225,7 +227,7 @@ def ngspice(folder, name, lines):
 class Session:
     def __init__(self, folder, name, lines):
         self.folder, self.name = folder, name
-        (folder / f"{name}.sp").write_text("\n".join(lines + [".control"] + settings() + [".endc", ".end"]) + "\n")
+        (folder / f"{name}.sp").write_text("\n".join(lines + [".control"] + settings(False) + [".endc", ".end"]) + "\n")
         self.log = []
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
@@ -438,7 +440,7 @@ def main():
     # each session's CPU is counted apart
     runs = [{"name": f"ripple_{tag}", "temp": temp, "stop": RIPPLE_STOP,
              "light": {channel: steady() for channel in CHANNELS}} for tag, temp in tags.items()]
-    ngspice(folder, "ripple", ["aggressor clock ripple"] + circuit(env, chosen, True) + control(runs))
+    ngspice(folder, "ripple", ["aggressor clock ripple"] + circuit(env, chosen, True) + control(runs, True))
 
     # quiet and step runs, no clocking
     quiet_light = {"vic": light(victim, 0.0), "ag1": steady(), "ag2": steady()}
