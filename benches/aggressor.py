@@ -227,7 +227,8 @@ def ngspice(folder, name, lines):
 class Session:
     def __init__(self, folder, name, lines):
         self.folder, self.name = folder, name
-        (folder / f"{name}.sp").write_text("\n".join(lines + [".control"] + settings(False) + [".endc", ".end"]) + "\n")
+        deck = lines + [".control"] + settings(False) + [".endc", ".end"]
+        (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
         self.log = []
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
