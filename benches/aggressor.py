@@ -4,9 +4,11 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
@@ -50,9 +52,10 @@ RIPPLE_SETTLE = 6e-9
 RIPPLE_PERIODS = 2
 RIPPLE_STOP = RIPPLE_SETTLE + RIPPLE_PERIODS * CLOCK
 
-# a 50 ps step read the quiet eye 18 % high at ss with low res and cap; 20 ps agrees with 5 ps
-# within 0.2 mV there
-MAX_STEP = 20e-12
+# the eyes are read from a cubic spline through the time points; at 40 ps that keeps them within
+# 0.5 % of a 5 ps run and the sampling phase on its 5 ps grid point, where straight lines between
+# 50 ps points read the eye 1 to 2 % low
+MAX_STEP = 40e-12
 
 # quiet plus superposed crosstalk must match the direct run this closely, or the worst skew
 # that the sweep picked cannot be trusted
@@ -172,21 +175,37 @@ def circuit(env, chosen, clocked):
     return text
 
 
-def control(runs):
-    # only the probes are kept, and each run's are dropped once written
-    text = [".control", "set num_threads=1", "option method=trap klu", "set wr_singlescale",
+def settings(clocked):
+    # only the probes are kept, and each run's are dropped once written. The unclocked deck's
+    # operating point never converges by plain Newton within its 100 iterations, so noopiter sends
+    # it straight to gmin stepping; the clocked deck needs more iterations without the first attempt.
+    method = "option method=trap klu" if clocked else "option method=trap klu noopiter"
+    return ["set num_threads=1", method, "set wr_singlescale",
             "set wr_vecnames", "option numdgt=7", f"save {' '.join(PROBES)}"]
+
+
+def commands(runs):
+    text = []
     for run in runs:
         text.append(f"option temp={run['temp']}")
         text += [alter(f"vemf_{channel}", run["light"][channel]) for channel in CHANNELS]
         text.append(f"tran 2p {run['stop'] * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p")
         text.append(f"wrdata {run['name']}.txt {' '.join(PROBES)}")
         text.append("destroy all")
-    text += [".endc", ".end"]
     return text
 
 
+def control(runs, clocked):
+    return [".control"] + settings(clocked) + commands(runs) + [".endc", ".end"]
+
+
 SESSION_CPU = {}
+
+
+def failures(log):
+    return [line for line in log.splitlines()
+            if line.lower().startswith("error") or "timestep too small" in line.lower()
+            or "no such command" in line.lower()]
 
 
 def ngspice(folder, name, lines):
@@ -197,12 +216,75 @@ def ngspice(folder, name, lines):
     SESSION_CPU[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()]
-    if run.returncode != 0 or errors:
+    if run.returncode != 0 or failures(log):
         print(log[-3000:])
         raise SystemExit(f"aggressor: ngspice failed on {name}.sp, see {name}.log")
     return log
+
+
+# one ngspice on one deck, fed through its pipe, so that runs which wait for an earlier result
+# skip a second parse and subcircuit expansion
+class Session:
+    def __init__(self, folder, name, lines):
+        self.folder, self.name = folder, name
+        deck = lines + [".control"] + settings(False) + [".endc", ".end"]
+        (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+        self.log = []
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.batches = 0
+
+    def fail(self, reason):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        log = "".join(self.log)
+        (self.folder / f"{self.name}.log").write_text(log)
+        print(log[-3000:])
+        raise SystemExit(f"aggressor: ngspice {reason} on {self.name}.sp, see {self.name}.log")
+
+    def run(self, runs):
+        # the writer has its own thread because ngspice fills its output pipe while it reads
+        self.batches += 1
+        marker = f"end of batch {self.batches}"
+        text = "\n".join(commands(runs) + [f"echo {marker}"]) + "\n"
+        writer = threading.Thread(target=self.write, args=(text,))
+        writer.start()
+        output = []
+        for line in self.process.stdout:
+            output.append(line)
+            if line.strip() == marker:
+                break
+        writer.join()
+        self.log += output
+        if not output or output[-1].strip() != marker:
+            self.fail("stopped")
+        if failures("".join(output)):
+            self.fail("failed")
+
+    def write(self, text):
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log += self.process.stdout.readlines()
+        code = self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        SESSION_CPU[self.name] = (after.ru_utime - self.before.ru_utime + after.ru_stime - self.before.ru_stime)
+        log = "".join(self.log)
+        (self.folder / f"{self.name}.log").write_text(log)
+        if code != 0 or failures(log):
+            print(log[-3000:])
+            raise SystemExit(f"aggressor: ngspice failed on {self.name}.sp, see {self.name}.log")
 
 
 def waveform(folder, name, stop):
@@ -239,16 +321,29 @@ def read_figures(log, names):
     return found
 
 
+def resample(time, wave, instants):
+    # cubic spline through the simulator's own time points; a repeated time keeps its last value
+    instants = np.asarray(instants, dtype=float)
+    if len(time) != len(wave) or len(time) < 4 or np.any(np.diff(time) < 0):
+        raise MeasurementError("a waveform needs at least four points in rising time")
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError("instants outside the waveform")
+    last = np.append(np.diff(time) > 0, True)
+    return CubicSpline(time[last], wave[last])(instants)
+
+
 def eye_grid(time, wave, bits, first, count, latencies, phases):
     # eye height for every latency in whole bits and every phase after the source's bit edges
     index = np.arange(first, first + count)
+    instants = (lane.DATA_START + (index[None, None, :] + np.array(latencies)[:, None, None]) * UI
+                + np.array(phases)[None, :, None])
+    if instants.max() > time[-1] or instants.min() < time[0]:
+        raise MeasurementError("eye instants outside the waveform")
+    values = resample(time, wave, instants)
     heights = np.empty((len(latencies), len(phases)))
-    for row, latency in enumerate(latencies):
-        for column, phase in enumerate(phases):
-            instants = lane.DATA_START + (index + latency) * UI + phase
-            if instants[-1] > time[-1] or instants[0] < time[0]:
-                raise MeasurementError("eye instants outside the waveform")
-            heights[row, column] = lanemeas.eye_height(np.interp(instants, time, wave), bits[index % len(bits)])
+    for row in range(len(latencies)):
+        for column in range(len(phases)):
+            heights[row, column] = lanemeas.eye_height(values[row, column], bits[index % len(bits)])
     return heights
 
 
@@ -285,8 +380,8 @@ def step_response(time, wave, start, span, resolution=1e-12):
     grid = np.arange(0, span + resolution / 2, resolution)
     if start + span > time[-1] or start < time[0]:
         raise MeasurementError("step window outside the waveform")
-    before = np.interp(start, time, wave)
-    return grid, np.interp(start + grid, time, wave) - before
+    values = resample(time, wave, np.append(start, start + grid))
+    return grid, values[1:] - values[0]
 
 
 def crosstalk(times, starts, heights, grid, response):
@@ -304,7 +399,7 @@ def periodic_ripple(time, wave, start, periods, period=CLOCK, resolution=1e-12):
     grid = start + np.arange(periods * points) * resolution
     if periods < 2 or grid[-1] > time[-1] or start < time[0]:
         raise MeasurementError("the ripple needs two whole periods inside the waveform")
-    folded = np.interp(grid, time, wave).reshape(periods, points)
+    folded = resample(time, wave, grid).reshape(periods, points)
     centres = start + (np.arange(periods) + 0.5) * period
     slope = np.polyfit(centres, folded.mean(axis=1), 1)[0]
     folded = folded - slope * (grid.reshape(periods, points) - start)
@@ -342,6 +437,12 @@ def main():
 
     tia = read_figures(ngspice(folder, "tia", tia_deck(env)), TIA_FIGURES)
 
+    # neighbours' clocking, every light steady; it ends before the quiet session starts, so that
+    # each session's CPU is counted apart
+    runs = [{"name": f"ripple_{tag}", "temp": temp, "stop": RIPPLE_STOP,
+             "light": {channel: steady() for channel in CHANNELS}} for tag, temp in tags.items()]
+    ngspice(folder, "ripple", ["aggressor clock ripple"] + circuit(env, chosen, True) + control(runs, True))
+
     # quiet and step runs, no clocking
     quiet_light = {"vic": light(victim, 0.0), "ag1": steady(), "ag2": steady()}
     step_light = {"vic": steady(), "ag1": step_at(STEP_FIRST), "ag2": step_at(STEP_FIRST + SPAN)}
@@ -349,19 +450,15 @@ def main():
     for tag, temp in tags.items():
         runs.append({"name": f"quiet_{tag}", "temp": temp, "stop": TSTOP, "light": quiet_light})
         runs.append({"name": f"steps_{tag}", "temp": temp, "stop": STEP_STOP, "light": step_light})
-    ngspice(folder, "quiet", ["aggressor quiet and step runs"] + circuit(env, chosen, False) + control(runs))
-
-    # neighbours' clocking, every light steady
-    runs = [{"name": f"ripple_{tag}", "temp": temp, "stop": RIPPLE_STOP,
-             "light": {channel: steady() for channel in CHANNELS}} for tag, temp in tags.items()]
-    ngspice(folder, "ripple", ["aggressor clock ripple"] + circuit(env, chosen, True) + control(runs))
+    session = Session(folder, "quiet", ["aggressor quiet, step and direct runs"] + circuit(env, chosen, False))
+    session.run(runs)
 
     results = {}
     for tag in tags:
         time, quiet = waveform(folder, f"quiet_{tag}", TSTOP)
         start = centre(time, quiet, victim)
         instants = sample_times(start)
-        quiet_values = np.interp(instants, time, quiet)
+        quiet_values = resample(time, quiet, instants)
         quiet_eye, _ = best_height(quiet_values, window_bits)
 
         step_time, step_wave = waveform(folder, f"steps_{tag}", STEP_STOP)
@@ -389,14 +486,17 @@ def main():
         skews = results[tag]["skews"]
         direct_light = {"vic": light(victim, 0.0)}
         direct_light.update({name: light(neighbours[name], skew) for name, skew in zip(NEIGHBOURS, skews)})
-        runs.append({"name": f"direct_{tag}", "temp": temp, "stop": TSTOP, "light": direct_light})
-    ngspice(folder, "direct", ["aggressor direct runs"] + circuit(env, chosen, False) + control(runs))
+        # nothing after the last eye instant can reach it
+        stop = results[tag]["start"] + WINDOW * UI
+        runs.append({"name": f"direct_{tag}", "temp": temp, "stop": stop, "light": direct_light})
+    session.run(runs)
+    session.close()
 
     for tag in tags:
         result = results[tag]
-        time, direct = waveform(folder, f"direct_{tag}", TSTOP)
+        time, direct = waveform(folder, f"direct_{tag}", result["start"] + WINDOW * UI)
         instants = sample_times(result["start"])
-        direct_values = np.interp(instants, time, direct)
+        direct_values = resample(time, direct, instants)
         ripple = ripple_at(instants, *result["ripple"][:2])
         result["direct_eye"], result["offset"] = best_height(direct_values + ripple, window_bits)
         result["unclocked_eye"], _ = best_height(direct_values, window_bits)
