@@ -55,10 +55,12 @@ cwqb qb 0 2f
 set num_threads=1
 * decisions run with a 10 ps maximum step, because at 20 ps the threshold of a
 * mismatched slicer moves by up to 5 mV
-option klu noinit noopiter
+option klu noinit
 
 * vectors made before the first analysis live in the constant plot
 let vs = 0
+let high = 0
+let low = 0
 let vid0 = 0
 let rd = 0
 let code = 0
@@ -69,11 +71,15 @@ let lo = 0
 let hi = 0
 let winlo = 0
 let winhi = 0
+let steps = 0
 let step = 0
+let pass = 0
 let vid = 0
 let amps = 0
 let condamps = 0
 let one = 0
+let known = 0
+let last = 0
 let u = 0
 let trial = 0
 let bitweight = 0
@@ -81,6 +87,8 @@ let bitweight = 0
 * probe gain, so every input below is the differential voltage at the slicer pins
 op
 let vs = v(vdd)
+let high = 0.9*vs
+let low = 0.1*vs
 let vid0 = v(inp) - v(inn)
 alter @iprobe[pulse] = [ 20e-6 20e-6 0 2e-11 2e-11 1e-8 2e-8 ]
 op
@@ -92,25 +100,47 @@ if rd le 100
 end
 echo "start" > trim.txt
 
-* threshold at code 0 by bisection. Each decision is the second of two clock cycles,
-* the first 50 mV below the probe, so a decision too slow to finish reads as zero.
-let lo = -128e-3
-let hi = 128e-3
-let step = 0
-while step lt 9
-  let vid = (lo + hi)/2
-  let amps = (vid - vid0)/rd
-  let condamps = (vid - 50e-3 - vid0)/rd
-  alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
-  tran 10p 1.5n 0 10p
-  let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
-  destroy all
-  if one
-    let hi = vid
-  else
-    let lo = vid
+* a decision stops early once, in the second cycle, sp and q (or sn and qb) are above
+* 90 % of the supply and the other two below 10 %. The strongarm has then regenerated
+* and the sr latch holds until the clock falls, so q and qb read as at the end; a slow
+* or metastable decision still runs to the end.
+save q qb xdut.sp xdut.sn
+stop when time > 1e-9 when v(xdut.sp) > $&high when v(xdut.sn) < $&low when v(q) > $&high when v(qb) < $&low
+stop when time > 1e-9 when v(xdut.sn) > $&high when v(xdut.sp) < $&low when v(qb) > $&high when v(q) < $&low
+
+* threshold at code 0 by bisection over 128 mV either side. Each decision is the second
+* of two clock cycles, the first 50 mV below the probe, so a decision too slow to finish
+* reads as zero. The search starts on the inner half, whose probes are those of the
+* whole window, and takes the whole window only when it ends on an edge of the half.
+let lo = -64e-3
+let hi = 64e-3
+let steps = 8
+while pass lt 2
+  let step = 0
+  while step lt steps
+    let vid = (lo + hi)/2
+    let amps = (vid - vid0)/rd
+    let condamps = (vid - 50e-3 - vid0)/rd
+    alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
+    tran 10p 1.5n 0 10p
+    let last = length(time) - 1
+    let one = v(q)[last] gt v(qb)[last]
+    destroy all
+    if one
+      let hi = vid
+    else
+      let lo = vid
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let pass = pass + 1
+  if (pass eq 1) & ((lo le -64e-3) | (hi ge 64e-3))
+    let lo = -128e-3
+    let hi = 128e-3
+    let steps = 9
+  else
+    let pass = 2
+  end
 end
 echo "threshold untrimmed 0 $&lo $&hi -128e-3 128e-3" >> trim.txt
 
@@ -134,9 +164,16 @@ while bitweight ge 0.5
     alter voff$bit dc = $&lvl
     let weight = 2*weight
   end
-  tran 10p 1.5n 0 10p
-  let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
-  destroy all
+  * the final code is one that a trial kept, so it decided one there already; only the
+  * bottom rail, which no trial reaches, is decided anew
+  if (bitweight lt 1) & (u gt 0)
+    let one = 1
+  else
+    tran 10p 1.5n 0 10p
+    let last = length(time) - 1
+    let one = v(q)[last] gt v(qb)[last]
+    destroy all
+  end
   if bitweight lt 1
     echo "final trim $&trial $&one" >> trim.txt
   else
@@ -159,14 +196,20 @@ end
 let lo = winlo
 let hi = winhi
 let step = 0
+let known = one
 while step lt 5
   let vid = (lo + hi)/2
-  let amps = (vid - vid0)/rd
-  let condamps = (vid - 50e-3 - vid0)/rd
-  alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
-  tran 10p 1.5n 0 10p
-  let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
-  destroy all
+  * a probe of zero repeats the final decision of the search
+  let one = known
+  if abs(vid) gt 1e-12
+    let amps = (vid - vid0)/rd
+    let condamps = (vid - 50e-3 - vid0)/rd
+    alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
+    tran 10p 1.5n 0 10p
+    let last = length(time) - 1
+    let one = v(q)[last] gt v(qb)[last]
+    destroy all
+  end
   if one
     let hi = vid
   else
