@@ -41,8 +41,11 @@ vd2 dly2 0 0
 xffe tia_rep tia_main inp inn tap0 tap1 tap2 tap3 dly0 dly1 dly2 vbn_ffe vcm_ffe vdd 0 ffe
 
 * a start near the typical operating point, which saves most of the operating-point
-* iterations that every decision's transient would spend in gmin stepping
+* iterations that every decision's transient would spend in gmin stepping. The bias core
+* and the trim gates are included because plain iteration fails on them at the larger
+* trim codes and, in some mismatch samples, at every operating point.
 .nodeset v(vbn)=0.83 v(vbn_ffe)=0.8 v(vcm_ffe)=1.35 v(tia_main)=0.85 v(tia_rep)=0.85 v(inp)=1.53 v(inn)=1.53
++ v(xbias.vn)=0.73 v(xbias.vx)=0.53 v(xbias.x1)=0.3 v(xbias.x2)=0.3 v(xbias.vc)=1.0 v(xdut.tp)=1.68 v(xdut.tn)=1.68
 
 * three more slicer inputs and wire
 cslp inp 0 30f
@@ -103,10 +106,16 @@ let one = 0
 let u = 0
 let trial = 0
 let bitweight = 0
+let high = 0
+let low = 0
+let last = 0
+let known = 0
 
 * what reaches the slicer: the tia pair's own offset stops at the coupling capacitors
 op
 let vs = v(vdd)
+let high = 0.9*vs
+let low = 0.1*vs
 let value = 1e3*(v(tia_rep) - v(tia_main))
 echo "tia_offset_mv = $&value"
 let value = 1e3*(v(xffe.xp) - v(xffe.xn))
@@ -132,6 +141,7 @@ foreach tapcode 15 0
     alter vt$bit dc = $&tapbit
   end
   alter @iprobe[pulse] = [ 0 0 0 2e-11 2e-11 1e-8 2e-8 ]
+  delete all
   op
   let value = 1e3*(v(inp) - v(inn))
   echo "ffe_offset_{$label}_mv = $&value"
@@ -146,6 +156,16 @@ foreach tapcode 15 0
   end
   let condamps = -50e-3/rd
   alter @iprobe[pulse] = [ $&condamps 0 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
+
+  * a decision stops early once, in the second cycle, sp and q (or sn and qb) are above
+  * 90 % of the supply and the other two below 10 %. The strongarm has then regenerated
+  * and the sr latch holds until the clock falls, so q and qb read as at the end; a slow
+  * or metastable decision still runs to the end.
+  * The stops and the saved vectors are cleared before every operating point, which
+  * has no time vector.
+  save q qb xdut.sp xdut.sn
+  stop when time > 1e-9 when v(xdut.sp) > $&high when v(xdut.sn) < $&low when v(q) > $&high when v(qb) < $&low
+  stop when time > 1e-9 when v(xdut.sn) > $&high when v(xdut.sp) < $&low when v(qb) > $&high when v(q) < $&low
 
   let u = 0
   let bitweight = 64
@@ -168,7 +188,8 @@ foreach tapcode 15 0
       let one = 1
     else
       tran 10p 1.5n 0 10p
-      let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
+      let last = length(time) - 1
+      let one = v(q)[last] gt v(qb)[last]
       destroy all
     end
     if bitweight lt 1
@@ -193,14 +214,20 @@ foreach tapcode 15 0
   let lo = winlo
   let hi = winhi
   let step = 0
+  let known = one
   while step lt 3
     let vid = (lo + hi)/2
-    let amps = vid/rd
-    let condamps = (vid - 50e-3)/rd
-    alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
-    tran 10p 1.5n 0 10p
-    let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
-    destroy all
+    * a probe of zero repeats the final decision of the search
+    let one = known
+    if abs(vid) gt 1e-12
+      let amps = vid/rd
+      let condamps = (vid - 50e-3)/rd
+      alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
+      tran 10p 1.5n 0 10p
+      let last = length(time) - 1
+      let one = v(q)[last] gt v(qb)[last]
+      destroy all
+    end
     if one
       let hi = vid
     else
