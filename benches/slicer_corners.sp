@@ -33,6 +33,12 @@ xacc fip fin xp xn vcm_ffe vdd 0 ffe_acc
 xdly xp xn dp dn dly0 dly1 dly2 vbn_ffe vdd 0 ffe_buf
 xsum xp xn dp dn inp inn tap0 tap1 tap2 tap3 vbn_ffe vdd 0 ffe_sum
 
+* a start near the typical operating point: without it the operating point of every
+* decision fails plain iteration on the bias core, or on the trim gates at the larger
+* codes, and falls back to gmin stepping
+.nodeset v(xbias.vn)=0.73 v(xbias.vx)=0.53 v(xbias.x1)=0.3 v(xbias.x2)=0.3 v(xbias.vc)=1.0
++ v(vbn_ffe)=0.8 v(vbn)=0.83 v(dp)=1.64 v(dn)=1.64 v(inp)=1.53 v(inn)=1.53 v(xdut.tp)=1.68 v(xdut.tn)=1.68
+
 * three more slicer inputs and wire
 cslp inp 0 30f
 csln inn 0 30f
@@ -70,12 +76,14 @@ cwqb qb 0 2f
 set num_threads=1
 * decisions run with a 10 ps maximum step, because at 20 ps the threshold of a
 * mismatched slicer moves by up to 5 mV
-option klu noinit noopiter
+option klu noinit
 
 * vectors made before the first analysis live in the constant plot; vector(n)
 * holds 0 to n-1, so every entry used is set below
 let vs = 0
 let half = 0
+let high = 0
+let low = 0
 let cm = 0
 let cm0 = 0
 let vid0 = 0
@@ -110,6 +118,9 @@ let ahigh = 0
 let tdrise = 0
 let tdfall = 0
 let idd = 0
+let last = 0
+let below = 0
+let above = 0
 
 * code order 0, 1 to 8, -1 to -8 and the two ends, each searched from the
 * threshold of the code before it
@@ -147,6 +158,8 @@ let counts[18] = 9
 op
 let vs = v(vdd)
 let half = vs/2
+let high = 0.9*vs
+let low = 0.1*vs
 let cm = (v(inp) + v(inn))/2
 let vid0 = v(inp) - v(inn)
 alter @iprobe[pulse] = [ 20e-6 20e-6 0 2e-11 2e-11 1e-8 2e-8 ]
@@ -169,6 +182,14 @@ if rd le 100
   quit 1
 end
 echo "start" > slicer_corners.txt
+
+* a decision stops early once, in the second cycle, sp and q (or sn and qb) are above
+* 90 % of the supply and the other two below 10 %. The strongarm has then regenerated
+* and the sr latch holds until the clock falls, so q and qb read as at the end; a slow
+* or metastable decision still runs to the end.
+save q qb xdut.sp xdut.sn
+stop when time > 1e-9 when v(xdut.sp) > $&high when v(xdut.sn) < $&low when v(q) > $&high when v(qb) < $&low
+stop when time > 1e-9 when v(xdut.sn) > $&high when v(xdut.sp) < $&low when v(qb) > $&high when v(q) < $&low
 
 * threshold of every code by bisection. Each decision is the second of two clock
 * cycles, so the dac and latch start from a running state, and the first cycle sits
@@ -202,7 +223,8 @@ while index lt 19
     let condamps = (vid - 50e-3 - vid0)/rd
     alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
     tran 10p 1.65n 0 10p
-    let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
+    let last = length(time) - 1
+    let one = v(q)[last] gt v(qb)[last]
     destroy all
     if one
       let hi = vid
@@ -212,11 +234,23 @@ while index lt 19
     let step = step + 1
   end
   let thr[index] = (lo + hi)/2
+  if index eq 0
+    let below = -1
+    let above = 1
+    if lo gt winlo
+      let below = lo
+    end
+    if hi lt winhi
+      let above = hi
+    end
+  end
   echo "threshold dac $&code $&lo $&hi $&winlo $&winhi" >> slicer_corners.txt
   let index = index + 1
 end
 
-* hysteresis at code 0: the first cycle sets the latch 50 mV beyond the probe
+* hysteresis at code 0: the first cycle sets the latch 50 mV beyond the probe. With the
+* first cycle below, a decision is that of the code 0 search, so outside its final
+* bracket the answer is already known.
 foreach bit 0 1 2 3 4 5 6
   alter voff$bit dc = 0
 end
@@ -226,12 +260,24 @@ foreach sense -1 1
   let step = 0
   while step lt 6
     let vid = (lo + hi)/2
-    let amps = (vid - vid0)/rd
-    let condamps = (vid + $sense*50e-3 - vid0)/rd
-    alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
-    tran 10p 1.65n 0 10p
-    let one = v(q)[length(v(q)) - 1] gt v(qb)[length(v(q)) - 1]
-    destroy all
+    let one = -1
+    if $sense lt 0
+      if vid le below
+        let one = 0
+      end
+      if vid ge above
+        let one = 1
+      end
+    end
+    if one lt 0
+      let amps = (vid - vid0)/rd
+      let condamps = (vid + $sense*50e-3 - vid0)/rd
+      alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
+      tran 10p 1.65n 0 10p
+      let last = length(time) - 1
+      let one = v(q)[last] gt v(qb)[last]
+      destroy all
+    end
     if one
       let hi = vid
     else
@@ -254,8 +300,10 @@ let vhigh = rise + 5e-3
 let vlow = fall - 5e-3
 let ahigh = (vhigh - vid0)/rd
 let alow = (vlow - vid0)/rd
+delete all
 alter @iprobe[pulse] = [ $&alow $&ahigh 0.6e-9 2e-11 2e-11 0.98e-9 2e-9 ]
-tran 2p 7.1n
+* a 5 ps step times both edges within 0.3 ps of a 1 ps step
+tran 5p 7.1n
 meas tran tck3 when v(clk)=$&half rise=3
 meas tran tck6 when v(clk)=$&half rise=6
 meas tran tck7 when v(clk)=$&half rise=7
