@@ -186,10 +186,12 @@ echo "start" > slicer_corners.txt
 * a decision stops early once, in the second cycle, sp and q (or sn and qb) are above
 * 90 % of the supply and the other two below 10 %. The strongarm has then regenerated
 * and the sr latch holds until the clock falls, so q and qb read as at the end; a slow
-* or metastable decision still runs to the end.
+* or metastable decision still runs to the end. No stop is taken at the last time
+* points, because a stop on the final point leaves its pause pending and halts the
+* next transient at its first point.
 save q qb xdut.sp xdut.sn
-stop when time > 1e-9 when v(xdut.sp) > $&high when v(xdut.sn) < $&low when v(q) > $&high when v(qb) < $&low
-stop when time > 1e-9 when v(xdut.sn) > $&high when v(xdut.sp) < $&low when v(qb) > $&high when v(q) < $&low
+stop when time > 1e-9 when time < 1.49e-9 when v(xdut.sp) > $&high when v(xdut.sn) < $&low when v(q) > $&high when v(qb) < $&low
+stop when time > 1e-9 when time < 1.49e-9 when v(xdut.sn) > $&high when v(xdut.sp) < $&low when v(qb) > $&high when v(q) < $&low
 
 * threshold of every code by bisection. Each decision is the second of two clock
 * cycles, so the dac and latch start from a running state, and the first cycle sits
@@ -224,6 +226,10 @@ while index lt 19
     alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
     tran 10p 1.65n 0 10p
     let last = length(time) - 1
+    if last lt 100
+      echo error: a decision ended before its second clock cycle
+      quit 1
+    end
     let one = v(q)[last] gt v(qb)[last]
     destroy all
     if one
@@ -275,6 +281,10 @@ foreach sense -1 1
       alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
       tran 10p 1.65n 0 10p
       let last = length(time) - 1
+      if last lt 100
+        echo error: a decision ended before its second clock cycle
+        quit 1
+      end
       let one = v(q)[last] gt v(qb)[last]
       destroy all
     end
