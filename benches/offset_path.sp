@@ -160,12 +160,14 @@ foreach tapcode 15 0
   * a decision stops early once, in the second cycle, sp and q (or sn and qb) are above
   * 90 % of the supply and the other two below 10 %. The strongarm has then regenerated
   * and the sr latch holds until the clock falls, so q and qb read as at the end; a slow
-  * or metastable decision still runs to the end.
+  * or metastable decision still runs to the end. No stop is taken at the last time
+  * points, because a stop on the final point leaves its pause pending and halts the
+  * next transient at its first point.
   * The stops and the saved vectors are cleared before every operating point, which
   * has no time vector.
   save q qb xdut.sp xdut.sn
-  stop when time > 1e-9 when v(xdut.sp) > $&high when v(xdut.sn) < $&low when v(q) > $&high when v(qb) < $&low
-  stop when time > 1e-9 when v(xdut.sn) > $&high when v(xdut.sp) < $&low when v(qb) > $&high when v(q) < $&low
+  stop when time > 1e-9 when time < 1.49e-9 when v(xdut.sp) > $&high when v(xdut.sn) < $&low when v(q) > $&high when v(qb) < $&low
+  stop when time > 1e-9 when time < 1.49e-9 when v(xdut.sn) > $&high when v(xdut.sp) < $&low when v(qb) > $&high when v(q) < $&low
 
   let u = 0
   let bitweight = 64
@@ -189,6 +191,10 @@ foreach tapcode 15 0
     else
       tran 10p 1.5n 0 10p
       let last = length(time) - 1
+      if last lt 100
+        echo error: a decision ended before its second clock cycle
+        quit 1
+      end
       let one = v(q)[last] gt v(qb)[last]
       destroy all
     end
@@ -225,6 +231,10 @@ foreach tapcode 15 0
       alter @iprobe[pulse] = [ $&condamps $&amps 0.6e-9 2e-11 2e-11 1e-8 2e-8 ]
       tran 10p 1.5n 0 10p
       let last = length(time) - 1
+      if last lt 100
+        echo error: a decision ended before its second clock cycle
+        quit 1
+      end
       let one = v(q)[last] gt v(qb)[last]
       destroy all
     end
