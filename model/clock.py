@@ -29,8 +29,9 @@ CODE_EDGE = 20e-12
 MAX_STEP = 20e-12
 
 # The slicer's set-reset output stage and keepers hang on latp and latn, never on the clock pin or the
-# inputs, and took 30 % of the sweep's CPU. Left out of the sweep's clock loads, they moved the clock
-# times by 0.02 ps at tt, and by 0.4 ps at most at the quadrant changes, where the edges still settle.
+# inputs, and the path decks leave them out of the slicers that load the FFE. The sweep keeps them:
+# left out there, they saved 30 % of its CPU but moved the clock times by up to 0.4 ps at the quadrant
+# changes, which turned the trained tap code at ff from 10 to 11.
 OUTPUT_STAGE = ("xsp", "xsn", "xrp", "xrn", "xip", "xin", "xjp", "xjn", "xqu", "xqd", "xbu", "xbd",
                 "xkqp", "xkqn", "xkbp", "xkbn", "cwsp", "cwsn", "cwspb", "cwsnb", "cwq", "cwqb")
 
@@ -117,9 +118,8 @@ def slicer_load(netlist):
 def sweep_deck(header, netlist, vdd):
     tstop = SWEEP_STOP
     lines = code_lines()
-    text = ["boulder-rx clock phase of every interpolator code, clocking parent under the slicers' clock load"]
+    text = ["boulder-rx clock phase of every interpolator code, clocking parent loaded as in the lane"]
     text += includes(header, netlist, ["clocking"])
-    text += slicer_load(netlist)
     text += [f"vsup vdd 0 {vdd}", "iref vdd vbn 20u",
              "xmref vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
 
@@ -136,13 +136,13 @@ def sweep_deck(header, netlist, vdd):
              + [f"pie_th{unit}" for unit in range(16)] + ["pie_quad0", "pie_quad1"])
     text.append("xclk cki_p cki_n ckq_p ckq_n " + " ".join(ports) + " ckd ckdb cke ckeb vbn vdd 0 clocking")
 
-    text.append("* slicer clock loads with their inputs held, and the demultiplexer's clock inverters")
+    text.append("* slicers with their inputs held, and the demultiplexer's clock inverters")
     text.append(f"vinp inp_src 0 {COMMON + HELD / 2}")
     text.append(f"vinn inn_src 0 {COMMON - HELD / 2}")
     text.append(f"rinp inp_src inp {SOURCE_OHM}")
     text.append(f"rinn inn_src inn {SOURCE_OHM}")
     for name in SLICERS:
-        text.append(f"xsl_{name} inp inn {CLOCK_OF[name]} q_{name} qb_{name} 0 0 0 0 0 0 0 vbn vdd 0 slicer_load")
+        text.append(f"xsl_{name} inp inn {CLOCK_OF[name]} q_{name} qb_{name} 0 0 0 0 0 0 0 vbn vdd 0 slicer")
     text.append("xdmx_ckd ckdb ckdl vdd 0 ckinv")
     text.append("xdmx_ckdb ckd ckdbl vdd 0 ckinv")
 

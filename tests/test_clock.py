@@ -208,7 +208,7 @@ def test_decks_hold_the_lane_sources_and_loads():
     text, probes, stop = clock.sweep_deck("header.spice", SLICER, VDD)
     for line in clock.lane.clock_source("ckq_p", "ckq_p", 90, False).splitlines():
         assert line in text
-    assert text.count(" slicer_load\n") == 4
+    assert text.count(" slicer\n") == 4 and "slicer_load" not in text
     assert "xdmx_ckd ckdb ckdl vdd 0 ckinv" in text
     assert "xdmx_ckdb ckd ckdbl vdd 0 ckinv" in text
     assert abs(stop - tstop()) < 1e-15
