@@ -499,3 +499,192 @@ Phase window took an unsettled edge
    code change. It now takes exactly the last two edges, which moves the INL at tt and 27 °C from
    4.27° to 4.03° on the same waves.
 
+
+Simulation cost
+---------------
+
+The entries below record every trial made to bring CI within its CPU budget on two cores, taken or
+not. Unless an entry says otherwise, CPU figures are user plus system seconds on the 8-core
+development machine shared with other runs (load 2 to 13), so only runs made side by side are
+compared as ratios, and ngspice's own counts of time points and Newton iterations (``rusage``),
+which do not depend on the load, are quoted beside them. Decks run outside sign-off used its
+start-up file; without ``ngbehavior=hsa`` the large-signal deck moved by 1.2 mV and the aggressor
+bench's quiet eye by 0.4 mV, so such runs cannot be compared with sign-off's.
+
+Where the lane's time goes
+   The tt lane deck of the sign-off run on the trained codes (tap 11, delay 2, interpolator 2,
+   offsets −1), 148 ns at a 10 ps maximum step, rerun with ``rusage``: 20,323 time points (202
+   rejected), 74,957 Newton iterations (3.7 a point), device load 75 % of the analysis time,
+   factorisation 9.5 %, truncation-error checks 3.5 %, solves 2.6 %, and 7.6 s of parsing and
+   subcircuit expansion. It gave every figure of the sign-off run exactly (eye 103.5 mV, width
+   0.92 UI, 15.47 pJ/bit, ``ckd_decision_ps`` 588.4, ``ckdb_decision_ps`` 88.2). The floor set by
+   the maximum step is 100 points a nanosecond; the other 37 a nanosecond followed the breakpoints
+   of the four pulse clocks and the three light PWL sources (about fourteen a nanosecond), after
+   each of which ngspice cuts the step to a tenth and the integration order to one.
+
+Lane trials
+   Each trial changed the deck above and nothing else; the figures are the lane's own at tt, all
+   with 0 errors in 256 bits and the same trained codes, which the deck does not change.
+
+   ==============================  ======  =========  =====  ======  =====  =====  =====
+   trial                           points  Newton it  CPU s  eye mV  width  pJ/bit  ckdb
+   ==============================  ======  =========  =====  ======  =====  =====  =====
+   deck as signed off              20,323  74,957     992.6  103.50  0.92   15.47  88.2
+   15 ps maximum step              16,671  65,308     891.5  104.01  0.92   15.47  88.6
+   20 ps maximum step              15,480  61,820     837.5  103.95  0.91   15.47  88.9
+   15 ps and ``trtol=20``          15,050  60,154     843.3  104.39  0.92   15.47  89.0
+   settle 10 ns instead of 18      19,224  70,903     1001.0 103.50  0.92   15.47  88.2
+   15 ps, settle 10 ns             15,763  61,760     862.1  104.01  0.92   15.47  88.6
+   light as B sources              18,562  70,195     983.4  103.43  0.92   15.47  88.3
+   light and clocks as B sources   14,812  60,106     815.7  103.44  0.92   15.47  88.2
+   B sources, settle 10 ns         14,012  56,849     838.8  103.44  0.92   15.47  88.3
+   the same, 12.5 ps step          11,213  48,217     757.8  104.50  0.92   15.47  88.7
+   the same, 15 ps step            9,779   43,348     656.7  104.48  0.92   15.48  89.0
+   the same, ``trtol=20``          14,010  56,889     832.4  103.93  0.92   15.47  88.2
+   the same, ``reltol=2e-3``       14,011  55,344     760.7  103.98  0.92   15.47  88.2
+   ==============================  ======  =========  =====  ======  =====  =====  =====
+
+   The light and the quadrature clocks are now behavioural (B) sources whose ``pwl`` of time holds
+   exactly the waveforms of the PWL and pulse sources they replace; a B source hands no corners to
+   the time-step control, which now finds the edges by the truncation error alone. With the settle
+   cut from 18 to 10 ns (the 32 compared words then start at 13.2 ns, 11 ns after the first bit;
+   ``pattern_shift`` reads 5 instead of 21 because the same alignment is counted two words later)
+   the deck needs 24 % fewer Newton iterations, and the eye moved by 0.06 %, the decision instants
+   by 0.1 ps, width and energy not at all. This is taken. On top of it, a 12.5 or 15 ps maximum step
+   moved the eye by 1.03 % and 1.01 %, past the 1 % the lane allows a change, and ``trtol=20`` and
+   ``reltol=2e-3`` saved at most 2.6 % of the iterations for a 0.5 % move of the eye; none is taken.
+   The 20 ps step alone narrowed the eye by one 5 ps step of its width grid. CPU seconds in the
+   table come from single runs at loads between 2 and 11 and scatter by about 15 % for the same
+   work. Run side by side at a load of 2 to 4, the signed-off deck took 1,080.4 CPU s and the new
+   deck 852.2 s (0.79), 3.3 CPU s for each of the 256 compared bits, with the figures of the table.
+
+Block measurement for the model
+   The path deck's victim runs and the large-signal transient now share one ngspice session, with
+   the two crosstalk AC runs in a deck of their own where the neighbours are lit and whole. Lighting
+   a neighbour matters: leaving its FFE out of the crosstalk runs moved the crosstalk by 8 %,
+   because a lit neighbour's FFE couples into the victim through the shared ground bond. In the
+   session where the neighbours are dark, each neighbour FFE is a DC source of the supply current
+   that the crosstalk deck reads at its operating point (3.14 mA at tt); this moved the victim's
+   large-signal output by 0.036 mV of its 96 mV swing. The large-signal step went from 10 to 15 ps
+   (output within 0.13 mV; 20 ps moved the fitted delay ratio by one step of its search and was not
+   taken). The victim's slicers load the FFE without their set-reset output stage, which hangs on
+   the latch nodes and holds still with the clocks low (transfers moved by 2e-6). The same reduced
+   load in the clock sweep saved 30 % of the sweep but was taken back (entry below); without the
+   slicers at all the clock edges moved by 14 ps. KLU was three times slower on the
+   path deck's complex AC solves, node sets from an operating point gained nothing, and in the
+   clock sweep a 40 ps step (edges moved by up to 5.1 ps), ``bypass=1`` (2.05 ps), a 5 ns start-up
+   (0.72 ps), slicers without their offset DAC (0.9 ps) and looser Newton tolerances (3 % gain)
+   were not taken. The quadrature clocks of the sweep as B sources saved 23 % of its iterations
+   but moved its edges by up to 3.1 ps (1.06 ps rms) at its 20 ps step, so they were not taken
+   there. Side by side at tt the measurement with the reduced sweep load took 205.7 CPU s against
+   342.4 (path, crosstalk and large-signal decks 58.1 against 174.3 s, clock part 140.0 against
+   160.7 s), the trained codes at tt and ss unchanged, the model eye 109.55 to 109.54 mV, and the
+   clock times within 0.38 ps (0.02 ps at the trained codes). The sweep's edges at a 2 ns dwell lie 1.2 ps rms (2.3 ps
+   at most) from those after a 3 ns dwell, which is more than any change here; the dwell was not
+   cut.
+
+RTL runs of the model bench and the logic bench
+   A cycle of the RTL in Icarus around the model cost about 375 µs, against 96 µs for the Python
+   copy of the logic: Icarus about 95 µs, cocotb's scheduling 20 µs, the code read 10 µs, the sample
+   write with its read-write callback 10 µs and the link model 120 to 200 µs. The link model now
+   takes a steady cycle's 16 decisions one at a time from flat tables instead of about 20 NumPy
+   calls on 16-element arrays, draws its normals in blocks that give the same stream, and computes
+   the steady baseline wander once a sampler instead of for each of the 131 tap and delay pairs
+   that training visits (67 ms each). The harness writes the samples immediately, which is exact
+   because ``d`` and ``e`` feed only the sample registers two nanoseconds later, and the logic bench
+   runs its reset test and its cases in one simulator launch, the reset test first so that it
+   still meets the power-up state. The RTL steps of the model bench on the saved tt parameters
+   took 76.8 CPU s against 139.8 (median of two pairs) and the logic bench 56.0 against 85.0, with
+   every result file equal byte for byte, also under both planted faults. Trusting cocotb's
+   inertial writes saved another 10 % but relies on VPI behaviour that Icarus documents as
+   unreliable, and was not taken.
+
+Demultiplexer and interpolator benches
+   The demultiplexer bench's slicer threshold search (five short transients, each after an
+   operating point of the whole demultiplexer) now runs in a deck of its own holding the slicers,
+   their FFE and bias and the retiming flops and clock inverters that load them; both decks give
+   1065.43 µV at tt and −20 °C when run to 12 steps, every printed figure at every corner and
+   temperature is unchanged, and the bench took 212.1 CPU s against 240.8 side by side. The 34 ns
+   retiming run was left as it is: ``reltol=2e-3``, bypass, a 100 ps step and Gear moved stage
+   margins by 7 to 18 ps, and a run at ``reltol=1e-4`` differs from it by up to 7.6 ps, because
+   slicers regenerating from 5 mV amplify solver error. Source stepping for its operating point
+   landed in another state. In the interpolator bench a third of the time points sat after the
+   pulse corners of the quadrature sources; the sources are now B sources of the same waveform
+   (iterations 87,666 to 75,355) and the crossings are read on a cubic through two samples either
+   side. Against a 2.5 ps reference, INL at −20 °C reads 4.744° (was 4.814°, reference 4.751°) and
+   DNL 3.059° (3.166°, 3.057°); the duty error at 85 °C moved from 0.563 to 0.555 % against a
+   reference of 0.578 %, the one figure that moved away from it, by 0.08 ps of the period, and no row
+   reads it. 196.4 CPU s against 221.7 side by side. Larger steps, ``trtol``, Gear, bypass and a
+   shorter dwell moved INL by 2 to 28 %, and ``trtol=1`` was slower. The ``ffe`` and ``ffe_mismatch`` benches (24 and 36 CPU s
+   at tt) were not changed.
+
+Aggressor bench
+   The quiet and step runs and the direct runs at the worst skews now share one ngspice session fed
+   through its pipe, and the direct runs stop half a UI after the last eye instant. The waveforms
+   are now read through a cubic spline: thinned from a 5 ps run to 50 ps points, straight lines read
+   the quiet eye 0.7 % low and the spline exactly. With the spline a 40 ps maximum step (was 20 ps)
+   keeps every figure within 0.2 % and moved ``superposition_error_pct`` from 0.06 to 0.01 towards
+   a 5 ps reference's −0.00. A 50 ps step moved the sampling phase from 140 to 135 ps and was not
+   taken; coarser steps for the step runs alone read the neighbour step 2 to 6 % high. The unclocked
+   deck's operating points go straight to gmin stepping (``noopiter``), because plain Newton failed
+   there every time after 100 iterations; on the clocked ripple deck the same option doubled the
+   iterations and was removed. The ripple runs are bound by the clock edges: Gear, ``trtol=10``,
+   ``reltol=2e-3`` and a 5 ns settle moved the ripple by 2 to 60 %, and bypass read the neighbour
+   step four times too large. At tt the bench took 262.4 CPU s against 445.9 in one pair (0.59 to
+   0.67 over three pairs), and every row passed at ss (ratios 0.9897 and 0.9891) and ff (0.9961
+   and 0.9947).
+
+Slicer, slicer corners and offset path benches
+   Every decision of these trim and threshold searches is a transient of two clock cycles after
+   its own operating point. A decision now stops once the strongarm has regenerated and the
+   set-reset latch holds (after 1 ns, ``sp`` and ``q`` above 90 % of the supply and ``sn`` and ``qb``
+   below 10 %, or the reverse), only the four nodes read are saved, a residual probe of zero and the
+   slicer bench's repeated final trim decision reuse the decision already made, and the untrimmed
+   search starts on the inner ±64 mV and widens only when it ends on an edge. Node sets on the bias
+   core, the trim gates and (in slicer corners) the summer and chain outputs let plain Newton solve
+   every operating point at tt, where 187 of the 750 in offset path and nearly all in slicer corners
+   had fallen back to gmin stepping; the operating-point figures of offset path moved by up to
+   89 µV, each towards a solution at ``reltol=1e-7``. The slicer corners timing run moved from a 2
+   to a 5 ps step (decision times within 0.2 ps). Every trim record of the 30 samples of slicer and
+   offset path and every DAC and hysteresis threshold at tt is unchanged, and every row passes at ss
+   and ff. Stopping on ``sp`` or ``sn`` alone at half the supply changed sample 24 of the slicer
+   bench, whose decision at code −5 and −1.75 mV is metastable until 1.45 ns. A larger step, Gear
+   or truncation control moved thresholds by 0.1 to 4 mV, because the first cycle's trim-gate kick
+   is what the step must follow, and ``bypass``, ``rshunt`` and looser tolerances gained at most
+   5 %. The Newton iterations fell to 0.63 (offset path sample 7), 0.75 (slicer sample 1) and 0.70
+   (slicer corners at −20 °C) of the unchanged decks.
+
+Decision stop on the last time point
+   The first ss run with the early stop lost 10 of 30 slicer samples ("indexing a scalar"): a slow
+   decision met the stop condition on the transient's final point, the transient ended normally,
+   and the pause it had asked for halted the next decision at its first point. The stop now applies
+   only before 1.49 ns, where ``q`` and ``qb`` already hold their final state, and a decision record
+   shorter than 100 points ends the run with an error.
+
+Whole CI on two cores
+   The clean-clone run of this design on two cores (``taskset -c 0,1 bash .ci/run``, two benches
+   at a time) was green in 85.9 minutes of wall time and took 155.4 CPU minutes, against the 120 that
+   CI must come to. Its parts, from the runs' own ``cpu_s`` lines where a bench prints them and from
+   the run folders' times otherwise (each run had a core to itself): the lane 59.9 CPU minutes at
+   three corners (1,167 to 1,219 s a corner, 254 to 266 s of it block measurement, 178 to 186 s of
+   that the clock sweep), the model bench 16.7, the interpolator fault's three reruns of the model
+   bench 14.8, the aggressor bench 12.3, the demultiplexer bench about 12.4, the interpolator bench
+   11.2, offset path 11.5, slicer corners 7.6, slicer 2.4, the FFE benches 2.5, the logic bench and
+   its fault 1.6, and the tests under one. Every bench ran 20 to 30 % slower on this machine that day
+   than in the run that gave 164 CPU minutes: the unchanged lane deck alone took 1,080 CPU s of
+   transient here, where that run's lanes spent about 830 to 980 s. The saving of each change is
+   therefore quoted from the side-by-side runs above, and the CPU budget stays open. The run still
+   had the clock sweep with its reduced slicer load, which is taken back below and adds about 45 CPU s
+   to each of the nine sweeps.
+
+Clock sweep's reduced slicer load moved a trained code
+   In that run the trained tap code at ff was 11, where the unchanged measurement had given 10 (the
+   model bench at ff: tap 10, delay 4, interpolator 10, model eye 86.3 mV, against tap 11 and
+   86.6 mV). Model runs at ff with three of the measurement changes taken back one at a time found the cause:
+   the 15 ps large-signal step and the path decks' reduced slicers left the code at 11, and the
+   clock sweep with whole slicers gave tap 10 and 86.3 mV again. The sweep's clock times had moved
+   by at most 0.4 ps at tt, at the quadrant changes, and two tap codes lie that close at ff. The sweep
+   keeps its slicers whole; the path decks keep the reduced load. The model bench then gave every
+   row's figure and trained code of the clean-clone run at tt and ss again, and the lane at ff, on
+   tap 10, 0 errors in 256 bits with an eye of 80.26 mV (80.59 mV on tap 11 in the clean-clone run,
+   80.9 mV on tap 10 before the lane's sources changed).

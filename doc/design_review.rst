@@ -141,6 +141,7 @@ The landed lane was reviewed by reading its netlists, benches, logs and waveform
 block simulations and a clean-clone CI run. Each case below names its repair and the run or row
 that now covers it. Crossed corners (C1 to C4) are the combinations that the specification's ranges
 allow beyond the locked corners; each block's shortest bench ran once at each of them, outside CI.
+D1 to D3 were met while the lane was built and are kept here with their repairs.
 Figures given for rows come from the clean-clone CI run of the present design.
 
 .. list-table::
@@ -245,7 +246,7 @@ Figures given for rows come from the clean-clone CI run of the present design.
        benches at a time: the next clean-clone run took 213.3 CPU minutes and 90 minutes of wall
        time, with every lane and model figure at every corner unchanged. The budget is met by 3 %.
      - ``.ci/run`` prints its wall and CPU time.
-   * - L12
+   * - D1
      - The model's post-tap pulse came from small-signal runs, and at tt the lane's eye was 17 %
        below the model's, because the first delay chain limited at the lane's swing and its post-tap
        pulse arrived at 0.71 of the small-signal delay.
@@ -253,7 +254,7 @@ Figures given for rows come from the clean-clone CI run of the present design.
      - The model fits the post-tap pulse's scale and delay to a PRBS7 transient of the path at each
        corner. The rebuilt chain is linear enough that the fit now gives a ratio near 1.
      - ``model_agreement`` and ``sampling_instant_error_ps`` in the lane bench.
-   * - L13
+   * - D2
      - Under mismatch the replica-loop bias set the delay chain's gain anywhere from 0.004 to 87
        (2 of 20 samples at tt within 0.8 to 1.25), because the replica's offset exceeded its step.
      - high
@@ -261,7 +262,7 @@ Figures given for rows come from the clean-clone CI run of the present design.
        multi-finger device so that the kit's mismatch sees its real area.
      - Rows ``ffe_chain_gain_mismatch``, ``ffe_alpha_g_top_mismatch`` and ``ffe_supply_mismatch``
        over 30 samples.
-   * - L14
+   * - D3
      - The loop's integral register saturated far beyond the step clamp, so false votes during a
        margin window could leave the code turning at one step a cycle.
      - medium
@@ -292,3 +293,153 @@ Figures given for rows come from the clean-clone CI run of the present design.
      - The first rebuilt FFE gave G 1.279 at −20 °C; it is now 1.188. The slicer's LSB reached
        3.1 mV at 85 °C before the same trim-load change.
      - Block benches run once outside CI.
+
+Review of the logic, model and training
+---------------------------------------
+
+The landed logic, link model, C training and the lane on trained codes at every corner were
+reviewed by reading the RTL, the behavioural copy, the training code and the benches, with short
+runs of the RTL in Icarus around the model, of the model alone and of Yosys, and three lane cases
+held back from the design. Cases that are not repaired yet name the part of the work that will
+carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L12
+     - With the data polarity inverted (TIA and replica swapped), training on the model at tt scores
+       all 128 tap and delay cells alike (1,778 to 1,800 errors), picks the grid centre and returns
+       success with 896 errors in 2,048 bits at the final codes. Neither the C code nor its hooks
+       read the final error count or PRBS sync.
+     - high
+     - Training ends in a failure outcome when the final codes count errors at zero margin, the
+       checker is out of sync, or no cell scores better than the rest.
+     - Not repaired yet; carried by the lock and training work, with a training test on an inverted
+       link on the model and on the RTL.
+   * - L13
+     - STATUS.locked counts data transitions only, with the thresholds moved each way, so it rises
+       768 cycles after start at any phase. With the interpolator held at the data crossing (code 18
+       at tt, tap 12, delay 3) the RTL reports lock and PRBS sync and then counts 5,349 errors in
+       20,504 bits.
+     - high
+     - Lock also needs the checker in sync with no errors over the window, and the early and late
+       votes balanced within a stated fraction of the transitions. The integral holds while the
+       thresholds are moved.
+     - Not repaired yet; carried by the lock and training work, with a logic-bench case that holds
+       the phase at the crossing and must not lock.
+   * - L14
+     - The CI budget of L11 (180 CPU minutes) was not met: 213.3 CPU minutes with three benches at a
+       time, and 164 CPU minutes and 92.5 minutes of wall time on two cores, 27 minutes inside CI's
+       limit before the layout, the flow and two more faults.
+     - medium
+     - The lane's light and clocks are behavioural sources that set no breakpoints and its settle
+       is 10 ns (24 % fewer Newton iterations). The block measurement runs the victim's terms and the
+       large-signal transient in one session, with the dark neighbours' FFEs drawn as their supply
+       current (0.6 of its CPU). The RTL steps and the logic, aggressor, slicer, offset-path,
+       demultiplexer and interpolator benches are cheaper with their figures kept, and CI runs one
+       bench for each core.
+     - Not met yet. The clean-clone run on two cores took 155.4 CPU minutes and 85.9 minutes of wall
+       time, on a day when every bench ran 20 to 30 % slower than in the run above; ``ci_cpu_time``
+       stays in the pending list.
+   * - L15
+     - The harness and the behavioural copy serve each word on the code registered half a cycle
+       earlier, while the demultiplexer holds each word's decisions 2 to 6 ns longer, so the model's
+       loop is faster than the chip's. Two more cycles of latency raise the dither at ±300 ppm from
+       2.4 to 3.1 to 3.3 steps, past the plan's ±3.
+     - low
+     - The demultiplexer's pipeline delay, measured by the demux bench, goes into the harness and the
+       behavioural copy, and the loop latency is printed.
+     - Not repaired yet; carried by the lock and training work, before the loop gains and the lock
+       criterion are set.
+   * - L16
+     - The lane's decision instants add the model's own aperture to the lane's clock crossings, so
+       ``sampling_instant`` cannot see the aperture, and the aperture deck holds the slicer input at
+       1.45 V at every corner (26.5 ps at tt there, 22.6 ps at 1.65 V).
+     - low
+     - The aperture is run at the corner's FFE output common mode, and the lane's decision instant is
+       read from the slicer outputs, or the row is described as clock path only.
+     - Not repaired yet; carried by the work that completes the specification.
+   * - L17
+     - At codes 15 to 16, 31 to 32, 47 to 48 and 63 to 0 a thermometer line and a quadrant line change
+       on the same edge with 180 µA of about 1.9 mA still in the switched pair, so the clock passes
+       near code 17 for an instant. The plan and the logic reference say it never does.
+     - low
+     - The quadrant changes one cycle after the thermometer reaches 0 or 16.
+     - Not repaired yet; carried by the lock and training work.
+   * - L18
+     - ``eye_height_model`` is a noise-free eye but is quoted with 1.0 mV of slicer noise and 1.5 ps of
+       jitter, and the model's crosstalk runs the neighbours at tap 12, delay 3 while the lane runs
+       them on the victim's codes.
+     - low
+     - The eye is labelled noise-free or the noise is added, and the neighbours take the codes judged.
+     - Not repaired yet; carried by the work that completes the specification.
+
+The held-back lane cases, each 256 bits, gave 0 errors: the neighbours' light edges at the victim's
+sampling instant at ss (eye 119.3 mV, model 5.0 % apart), the victim's PRBS7 started 37 bits later
+at ss (120.6 mV, 4.2 %), and 450 and 150 µA at tt (77.2 mV, 6.4 %).
+
+Review of the fixes
+-------------------
+
+The repairs planned for L12 to L18 were read once more, hunting limits, mode changes and budgets.
+Each case was checked against the RTL, the harness and the training code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A word's bit 0 is decided just after one ``clk_div4`` edge and passes the demultiplexer,
+       ``data``, ``step``, ``phase`` and the decoder: 5 to 6 cycles from slicer to interpolator
+       against the plan's 6, with 3.1 to 3.3 steps of dither at ±300 ppm. A loop stage added to
+       close timing would take it to 7 cycles and about 3.5 steps.
+     - high
+     - The loop latency is fixed first, on the chip's loop, with the gains set for it. Timing closes
+       without a loop cycle more: the saturated frequency register's sums fit in 11 or 12 bits, and
+       the candidates are formed a cycle ahead so that the vote only selects.
+     - Not repaired yet; carried by the lock and training work and by the logic's timing closure.
+   * - A2
+     - The complement of PRBS7 does not satisfy x^7 + x^6 + 1, so on an inverted link the checker
+       never syncs, the new lock criterion fails every round, and bring-up returns its lock time-out
+       before the pick, so an inverted-link test can never reach the new training outcome.
+     - medium
+     - The inverted link expects the lock time-out. Each new trigger gets a unit case against a
+       stand-in register map, and one model case inverts the data after lock.
+     - Not repaired yet; carried by the lock and training work.
+   * - A3
+     - At the aims first set for the CI work (150 CPU minutes), the lane, the model, the fault reruns
+       and the rest would already come to about 145, with nothing left for the layout, the flow and
+       two faults.
+     - medium
+     - CI must come to at most 120 CPU minutes on two cores, leaving 10 for the layout and
+       extraction, 15 for the flow and 5 for two faults under the standing 150.
+     - Not met yet: 155.4 CPU minutes in the last clean-clone run on two cores; ``ci_cpu_time`` in
+       the pending list.
+   * - A4
+     - When the second lock window ends the offsets return one edge later, and the words still in the
+       pipeline were decided at the moved threshold, so a link whose bring-up eye is just above the
+       lock margin counts errors in every round and times out.
+     - medium
+     - A gap at the trained thresholds, at least as long as the offset register, slicer,
+       demultiplexer and data register pipeline, with the integral held and its words not counted.
+     - Not repaired yet; carried by the lock and training work, with a case whose bring-up eye is
+       just above the margin and must lock.
+   * - A5
+     - Sampling at the crossing, each change gives early and late with equal odds, so the vote
+       totals balance, and with early and late swapped the crossing is the loop's stable point.
+       Vote balance cannot reject a wrong lock point.
+     - low
+     - Lock only with the checker enabled; with it off the sequencer reports tracking.
+     - Not repaired yet; carried by the lock and training work, with a crossing case with the
+       checker off that must not lock.

@@ -32,31 +32,40 @@ logic. The training code runs against either.
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a clean clone of this design (`signoff run
-signoff/rx.toml`, all on the schematic); where a row gives a corner, the figure is the worst over
-the corners and temperatures it runs at.
+The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of this design
+(`signoff run signoff/rx.toml`, all on the schematic). That run's clock sweep still left the
+slicers' output stage out of its load, which turned the trained tap code at ff from 10 to 11; the
+sweep now loads the clock path with whole slicers, so the figures of the model bench and of the
+lane at ff come from `signoff sim signoff/rx.toml model --corner ff` and `signoff sim
+signoff/rx.toml lane --corner ff` on the present design, and the model bench was run again at tt
+and ss the same way, with every row's figure and every trained code as in the clean-clone run (the
+clock's duty and data-edge figures moved by one printed count). The trained codes at tt
+and ss were the same in both, so the lane's figures there stand; only their sampling-instant figures
+were read against the clock times of the reduced load, which differ by about 0.02 ps at the trained
+codes. Where a row gives a corner, the figure is the worst over the corners
+and temperatures it runs at.
 
 | row | limit | figure | source |
 |---|---|---|---|
 | prbs_typical: PRBS7 errors, aggressors on | 0 at tt | 0 errors in 256 bits | lane, tt, on the RTL's trained codes (tap 11, delay 2, interpolator 2, offsets −1) |
 | prbs_corners: the same, front end extracted | 0 at every corner | met at tt; ss and ff unmet until the front end is extracted (their schematic runs gave 0 errors in 256 bits on their own codes) | lane |
 | prbs_bits | ≥ 254 at every corner | 256 at tt; ss and ff as for prbs_corners (256 on the schematic) | lane |
-| eye_height at the slicer input | ≥ 40 mV at every corner | 103.5 mV at tt; ss and ff as for prbs_corners (119.3 and 80.9 mV on the schematic) | lane |
-| eye_width (stretch) | ≥ 0.5 UI | 0.92 UI at tt (0.91 at ss and ff on the schematic) | lane |
+| eye_height at the slicer input | ≥ 40 mV at every corner | 103.44 mV at tt; ss and ff as for prbs_corners (119.19 and 80.26 mV on the schematic) | lane |
+| eye_width (stretch) | ≥ 0.5 UI | 0.92 UI at tt (0.91 at ss and 0.91 at ff on the schematic) | lane |
 | energy, clock buffers included | ≤ 50 pJ/bit at tt | 15.47 pJ/bit (30.95 mW) | lane, tt |
-| model_agreement: model eye against the lane's | ≤ 20 % | 6.7 % worst (ff); 5.8 % at tt, 4.9 % at ss | lane and model |
-| sampling_instant (project row) | ±25 ps | +1.5 to +2.7 ps | lane and model |
+| model_agreement: model eye against the lane's | ≤ 20 % | 7.5 % worst (ff); 5.9 % at tt, 4.9 % at ss | lane and model |
+| sampling_instant (project row) | ±25 ps | +1.3 ps at ss, +2.6 ps at tt, +2.0 ps at ff | lane and model |
 | edge_pairing (project row) | 0 | 0 errors in 127 checked edges at every corner | lane |
-| eye_height_model | ≥ 40 mV | 86.3 mV worst (ff), 109.55 mV at tt, 125.05 mV at ss | model, 1.0 mV rms slicer noise, 1.5 ps rms random jitter |
+| eye_height_model | ≥ 40 mV | 86.3 mV worst (ff), 109.54 mV at tt, 125.05 mV at ss | model, 1.0 mV rms slicer noise, 1.5 ps rms random jitter |
 | ppm_tracking, ppm_bits | 0 slips in ≥ 10^6 bits at ±300 ppm | 0 slips and 0 errors in 1,000,064 bits at each offset, every corner | model bench, RTL in Icarus around the model |
 | training_match | ≤ 1 step | 0 steps at every corner | model bench, C training on the model and on the RTL |
 | jtol (stretch) | ≥ 0.3 UIpp at 2 MHz | 0.55 UIpp worst (ff), 0.65 at tt, 0.70 at ss; 200,000 bits a point, estimate | model, 1.5 ps rms random jitter, 1.0 mV rms slicer noise |
 | logic_bench, logic_cases, reset_unknown | 0 failures, ≥ 12 cases, 0 unknown | 0 failures in 16 cases, 0 unknown outputs after reset | logic (cocotb on Icarus around the model at tt) |
 | ffe_boost at the top tap code | ≥ 7.5 dB | 10.18 dB worst (ff, 85 °C) | ffe |
-| aggressor_ratio at the worst skew | ≥ 0.8 | 0.988 worst (ss, −20 °C) | frontend |
+| aggressor_ratio at the worst skew | ≥ 0.8 | 0.989 worst (ss, −20 °C) | frontend |
 | slicer_offset after trim, 30 samples | ≤ 10 mV | 2.38 mV worst (σ 14.8 mV before trim) | slicer, tt |
 | offset_path (project row), 30 samples | ≤ 10 mV, no railed search | 2.5 mV worst, no search on a rail | offset_path, tt |
-| pi_inl | ≤ 15° | 6.04° worst (ff, −20 °C), worse of the two interpolators | pi |
+| pi_inl | ≤ 15° | 6.07° worst (ff, −20 °C), worse of the two interpolators | pi |
 | slicer_decision_time (project row), 5 mV | ≤ 350 ps | 310.6 ps worst (ss, −20 °C) | slicer_corners |
 | slicer_dac_step, slicer_dac_monotonic, slicer_reach (project rows) | ≤ 3 mV, ≥ 1 mV, ≥ 120 mV | steps 1.92 to 2.58 mV, reach 123.6 mV worst | slicer_corners |
 | demux_setup, demux_hold (project rows) | ≥ 100 ps | setup 162.4 ps, hold 290.8 ps, both worst at ss, −20 °C (the setup margin there moves by about ±13 ps with the time steps; see the design notes) | demux, real slicers deciding 5 mV |
@@ -65,8 +74,8 @@ the corners and temperatures it runs at.
 | setup_slack, hold_slack, route_violations | ≥ 0, ≥ 0, 0 | unmet: the flow is not built | none |
 
 Both planted faults are caught: the phase detector's early and late swapped fails `logic_bench` (12
-failed cases), and the interpolator's quadrant lines swapped fail `ppm_tracking` (from about
-137,000 to 298,324 slips over the three corners).
+failed cases), and the interpolator's quadrant lines swapped fail `ppm_tracking` (137,570 to
+298,061 slips over the three corners).
 
 Figures come from the schematic (kit transistors, resistors and capacitors with junction areas and
 estimated wire loads). No layout is drawn yet, so none is extracted, and the lane prints its
@@ -104,9 +113,10 @@ and the project's own tests with
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the circuit check, the
 training library, the tests, `signoff run` on every configuration in `signoff/`, and a print of
-`signoff/pending`. It prints its wall and CPU time: the last clean-clone run took 213.3 CPU minutes
-and 90 minutes of wall time with three benches at a time, against a budget of 220 CPU minutes that
-lets a 2-core machine finish inside 120 minutes.
+`signoff/pending`. It prints its wall and CPU time. CI must come to at most 120 CPU minutes and
+100 minutes of wall time on a 2-core machine; the last clean-clone run there (`taskset -c 0,1 bash
+.ci/run`, two benches at a time) was green in 85.9 minutes but took 155.4 CPU minutes, so the budget
+stays in `signoff/pending`.
 
 | target | what it runs |
 |---|---|
@@ -119,7 +129,7 @@ lets a 2-core machine finish inside 120 minutes.
 | `make training` | `build/training/librxtrain.so` from `training/rx_train.c` |
 | `make check-circuits` | fails on any element in `circuits/` that is not a kit device, a wire estimate or a subcircuit call |
 | `make test` | `pytest` on `tests/` |
-| `make signoff` | `signoff run` on each configuration, three benches at a time (fewer on a machine with fewer cores) |
+| `make signoff` | `signoff run` on each configuration, one bench for each core (`JOBS`) |
 | `make plots` | the channel-loss, training-trace and eye plots in `doc/img/` |
 
 ## Layout of the tree
