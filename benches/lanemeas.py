@@ -60,14 +60,20 @@ def read_wrdata(path, names):
     return time, {name: rows[:, column + 1] for column, name in enumerate(names)}
 
 
-def crossings(time, value, level, direction=1):
-    # rising for a positive direction, falling for a negative one, both for zero
+def crossing_index(value, level, direction=1):
+    # the sample before each crossing: rising for a positive direction, falling for a negative one,
+    # both for zero
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]
     if direction > 0:
         index = index[above[index + 1]]
     elif direction < 0:
         index = index[~above[index + 1]]
+    return index
+
+
+def crossings(time, value, level, direction=1):
+    index = crossing_index(value, level, direction)
     v0, v1 = value[index], value[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)

@@ -22,12 +22,7 @@ def crossings(time, value, level, direction=1):
     curved edge sampled at the maximum step far better than a straight line through two samples
     does. The first and last intervals of the record keep the straight line."""
     found = lanemeas.crossings(time, value, level, direction)
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        index = index[above[index + 1]]
-    elif direction < 0:
-        index = index[~above[index + 1]]
+    index = lanemeas.crossing_index(value, level, direction)
     inner = (index >= 1) & (index + 2 < len(time))
     start = index[inner]
     if len(start) == 0:
