@@ -92,15 +92,12 @@ def alter_codes(tap, dly, vdd):
     return lines
 
 
-def path_netlist(header, netlist, vdd, corner, title, light=None, ffe_current=None):
+def path_netlist(header, netlist, vdd, corner, title, light=None):
     """Channel, package and the three channels' front ends and FFEs; the victim's four slicers, clocks
     held low, load its FFE, and the neighbours' FFEs carry the lane's codes and load estimate.
 
     With its clock held low a slicer's output stage holds still, so the slicers are placed without
     it (slicer_load). This moved the victim's transfers by 2e-6 and the crosstalk by 2e-4 at tt.
-
-    With ffe_current (A, by neighbour) the neighbours are dark: their FFEs are left out and a DC
-    source draws each one's supply current through the shared ground bond instead.
     """
     light = light or {"vic": "", "ag1": "", "ag2": ""}
     text = [f"boulder-rx link model terms, {title} at {corner}"]
@@ -131,15 +128,11 @@ def path_netlist(header, netlist, vdd, corner, title, light=None, ffe_current=No
     for channel in ["ag1", "ag2"]:
         text.append(f"x{channel}_bias ibias_{channel} {channel}_vbn {channel}_vbnffe {channel}_vcm vdd_ag vss bias")
         text.append(f"x{channel}_fe pad_{channel} {channel}_tp {channel}_tn vdd_ag vss frontend")
-        if ffe_current is None:
-            # the tia inverts, so the replica drives the positive ffe input, as in rx_slice
-            text.append(f"vffe_{channel} vdd_ag {channel}_vdd_ffe 0")
-            text.append(f"x{channel}_ffe {channel}_tn {channel}_tp {channel}_op {channel}_on {' '.join(rails)} "
-                        f"{channel}_vbnffe {channel}_vcm {channel}_vdd_ffe vss ffe")
-            text.append(f"c{channel}_lp {channel}_op vss 40f")
-            text.append(f"c{channel}_ln {channel}_on vss 40f")
-        else:
-            text.append(f"iffe_{channel} vdd_ag vss {ffe_current[channel]:.6e}")
+        # the tia inverts, so the replica drives the positive ffe input, as in rx_slice
+        text.append(f"x{channel}_ffe {channel}_tn {channel}_tp {channel}_op {channel}_on {' '.join(rails)} "
+                    f"{channel}_vbnffe {channel}_vcm vdd_ag vss ffe")
+        text.append(f"c{channel}_lp {channel}_op vss 40f")
+        text.append(f"c{channel}_ln {channel}_on vss 40f")
         text.append(f"x{channel}_decap vdd_ag vss decap")
     return text
 
@@ -164,33 +157,14 @@ LARGE_STEP = 5e-12
 LARGE_MAX_STEP = 15e-12
 
 
-def crosstalk_deck(header, netlist, vdd, corner):
-    """Each neighbour's light to the victim, victim at tap 0, and the neighbours' FFE supply currents."""
-    text = path_netlist(header, netlist, vdd, corner, "crosstalk")
-    # the first direct newton attempt never converges on this deck and costs a third of every
-    # operating point, so each one starts with gmin stepping
-    control = [".control", "set num_threads=1", "option noopiter", "set wr_singlescale", "set wr_vecnames",
-               "option numdgt=7", *alter_codes(0, SWEEP_DLY, vdd)]
-    control += ["op", "let current = i(vffe_ag1)", "echo ffe_current_ag1 = $&current",
-                "let current = i(vffe_ag2)", "echo ffe_current_ag2 = $&current", "destroy all"]
-    for channel in ["ag1", "ag2"]:
-        control += ["alter @vemf_vic[acmag] = 0", "alter @vemf_ag1[acmag] = 0", "alter @vemf_ag2[acmag] = 0",
-                    f"alter @vemf_{channel}[acmag] = 1", f"ac {GRID_AC}"] + write_transfer(f"ac_{channel}.txt")
-    control += [".endc", ".end"]
-    return "\n".join(text + control) + "\n"
-
-
-def path_deck(header, netlist, vdd, corner, ffe_current):
-    """Victim terms with the neighbours dark, then the lane's PRBS7 through the victim at the top tap code.
-
-    Only the victim is lit, so the neighbours' FFEs carry no signal and are left out for half the
-    cost. Their DC supply currents still flow in the shared ground bond, and the victim's transfers
-    stayed within 3e-5 of a deck with the FFEs in place at tt.
-    """
+def path_deck(header, netlist, vdd, corner):
+    """Small-signal terms of the victim and the neighbours' crosstalk, then the lane's PRBS7 through
+    the victim at the top tap code, in one session."""
     bits = lane.lanemeas.prbs7(LARGE_BITS)
     light = {"vic": f"pwl({lane.emf_pwl(bits, 0.0)})", "ag1": "", "ag2": ""}
-    text = path_netlist(header, netlist, vdd, corner, "path", light, ffe_current)
-    # operating points start with gmin stepping, as in the crosstalk deck
+    text = path_netlist(header, netlist, vdd, corner, "path", light)
+    # the first direct newton attempt never converges on this deck and costs a third of every
+    # operating point, so each one starts with gmin stepping
     control = [".control", "set num_threads=1", "option noopiter", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=7"]
 
@@ -210,9 +184,15 @@ def path_deck(header, netlist, vdd, corner, ffe_current):
         control += alter_codes(tap, SWEEP_DLY, vdd)
         control += [f"ac lin 1 {FREQ_STEP:g} {FREQ_STEP:g}"] + write_transfer(f"ac_tap{tap}_low.txt")
 
+    control.append("* each neighbour's light to the victim, victim at tap 0")
+    control += alter_codes(0, SWEEP_DLY, vdd)
+    for channel in ["ag1", "ag2"]:
+        control += ["alter @vemf_vic[acmag] = 0", "alter @vemf_ag1[acmag] = 0", "alter @vemf_ag2[acmag] = 0",
+                    f"alter @vemf_{channel}[acmag] = 1", f"ac {GRID_AC}"] + write_transfer(f"ac_{channel}.txt")
+    control += ["alter @vemf_ag2[acmag] = 0", "alter @vemf_vic[acmag] = 1"]
+
     control.append("* noise at the FFE input and at the slicer input, lowest and highest tap codes, no klu")
     noise_grid = f"dec {NOISE_POINTS} {NOISE_START:g} {1.005 * FREQ_POINTS * FREQ_STEP:g}"
-    control += alter_codes(0, SWEEP_DLY, vdd)
     control += [f"noise v(tia_rep,tia_main) vemf_vic {noise_grid}", "setplot previous",
                 "wrdata noise_in.txt onoise_spectrum", "destroy all"]
     for tap in (0, TAPS - 1):
@@ -578,12 +558,7 @@ def measure(header, netlist, folder, vdd, corner, clock=None):
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
-    log, cpu["crosstalk"] = run_deck(folder, "crosstalk", crosstalk_deck(header, netlist, vdd, corner))
-    ffe_current = read_figures(log, ["ffe_current_ag1", "ffe_current_ag2"])
-    ffe_current = {channel: ffe_current[f"ffe_current_{channel}"] for channel in ["ag1", "ag2"]}
-    if not all(0 < value < 0.1 for value in ffe_current.values()):
-        raise MeasurementError(f"neighbour FFE supply currents out of range: {ffe_current}")
-    text, tstop = path_deck(header, netlist, vdd, corner, ffe_current)
+    text, tstop = path_deck(header, netlist, vdd, corner)
     log, cpu["path"] = run_deck(folder, "path", text)
     path = path_terms(folder, log)
     _, cpu["slicer"] = run_deck(folder, "slicer", slicer_deck(header, netlist, vdd, corner, round(path["common"], 4)))

@@ -174,17 +174,13 @@ def test_shifted_moves_a_pulse_earlier():
     assert np.argmax(late) == 43
 
 
-def test_dark_neighbours_draw_their_ffe_current():
+def test_path_deck_holds_whole_neighbours_and_ends_with_the_transient():
     netlist = ROOT / "circuits" / "slicer.sp"
-    crosstalk = measure.crosstalk_deck("header.spice", netlist, 1.8, "tt")
+    text, tstop = measure.path_deck("header.spice", netlist, 1.8, "tt")
     for channel in ["ag1", "ag2"]:
-        assert f"x{channel}_ffe {channel}_tn {channel}_tp" in crosstalk
-        assert f"vffe_{channel} vdd_ag {channel}_vdd_ffe 0" in crosstalk
-        assert f"echo ffe_current_{channel} = $&current" in crosstalk
-    text, tstop = measure.path_deck("header.spice", netlist, 1.8, "tt", {"ag1": 3.1e-3, "ag2": 3.2e-3})
-    assert "xag1_ffe " not in text and "xag2_ffe " not in text and "vffe_" not in text
-    assert "iffe_ag1 vdd_ag vss 3.100000e-03" in text
-    assert "iffe_ag2 vdd_ag vss 3.200000e-03" in text
+        assert f"x{channel}_ffe {channel}_tn {channel}_tp" in text
+        assert f"alter @vemf_{channel}[acmag] = 1" in text
+    assert "iffe_" not in text
     assert text.count(" slicer_load\n") == 4 and ".subckt slicer_load " in text
     # the transient, the only klu run, comes after every small-signal run
     assert text.index("option klu") > text.rindex("noise v(ffe_p,ffe_n)")
