@@ -559,13 +559,10 @@ Lane trials
    deck 852.2 s (0.79), 3.3 CPU s for each of the 256 compared bits, with the figures of the table.
 
 Block measurement for the model
-   The path deck's victim runs and the large-signal transient now share one ngspice session, with
-   the two crosstalk AC runs in a deck of their own where the neighbours are lit and whole. Lighting
-   a neighbour matters: leaving its FFE out of the crosstalk runs moved the crosstalk by 8 %,
-   because a lit neighbour's FFE couples into the victim through the shared ground bond. In the
-   session where the neighbours are dark, each neighbour FFE is a DC source of the supply current
-   that the crosstalk deck reads at its operating point (3.14 mA at tt); this moved the victim's
-   large-signal output by 0.036 mV of its 96 mV swing. The large-signal step went from 10 to 15 ps
+   The path deck's small-signal runs and the large-signal transient now share one ngspice session
+   on one netlist, with the neighbours whole throughout. Leaving the neighbours' FFEs out of the
+   crosstalk runs moved the crosstalk by 8 %, because a lit neighbour's FFE couples into the victim
+   through the shared ground bond. The large-signal step went from 10 to 15 ps
    (output within 0.13 mV; 20 ps moved the fitted delay ratio by one step of its search and was not
    taken). The victim's slicers load the FFE without their set-reset output stage, which hangs on
    the latch nodes and holds still with the clocks low (transfers moved by 2e-6). The same reduced
@@ -576,9 +573,9 @@ Block measurement for the model
    (0.72 ps), slicers without their offset DAC (0.9 ps) and looser Newton tolerances (3 % gain)
    were not taken. The quadrature clocks of the sweep as B sources saved 23 % of its iterations
    but moved its edges by up to 3.1 ps (1.06 ps rms) at its 20 ps step, so they were not taken
-   there. Side by side at tt the measurement with the reduced sweep load took 205.7 CPU s against
-   342.4 (path, crosstalk and large-signal decks 58.1 against 174.3 s, clock part 140.0 against
-   160.7 s), the trained codes at tt and ss unchanged, the model eye 109.55 to 109.54 mV, and the
+   there. Side by side at tt the measurement with the reduced sweep load and the dark neighbours
+   below took 205.7 CPU s against 342.4 (path, crosstalk and large-signal decks 58.1 against
+   174.3 s, clock part 140.0 against 160.7 s), the trained codes at tt and ss unchanged, the model eye 109.55 to 109.54 mV, and the
    clock times within 0.38 ps (0.02 ps at the trained codes). The sweep's edges at a 2 ns dwell lie 1.2 ps rms (2.3 ps
    at most) from those after a 3 ns dwell, which is more than any change here; the dwell was not
    cut.
@@ -674,8 +671,21 @@ Whole CI on two cores
    than in the run that gave 164 CPU minutes: the unchanged lane deck alone took 1,080 CPU s of
    transient here, where that run's lanes spent about 830 to 980 s. The saving of each change is
    therefore quoted from the side-by-side runs above, and the CPU budget stays open. The run still
-   had the clock sweep with its reduced slicer load, which is taken back below and adds about 45 CPU s
-   to each of the nine sweeps.
+   had the clock sweep with its reduced slicer load and the dark neighbours' FFEs as current
+   sources, both taken back below, which adds about 45 and 50 CPU s to each of the nine
+   measurements.
+
+An ideal source stood in for the neighbours' FFEs
+   For the clean-clone run the path session replaced each dark neighbour's FFE with a DC source of
+   the supply current that a separate crosstalk deck read at its operating point (3.14 mA at tt),
+   which halved the large-signal transient and moved the victim's output by 0.036 mV of its 96 mV
+   swing. An ideal source then stood in for a block of the IP in the runs that give the model its
+   terms, which the benches must never do. The neighbours' FFEs are whole again in every run and
+   the crosstalk runs are back in the path session, which took 112.8 CPU s at ss with four runs
+   sharing the machine, against 61.1 s for the two decks of the clean-clone run. The model bench at
+   tt, ss and ff then gave every row's figure and trained code of the runs before it (tap 11, delay
+   2, interpolator 2 at tt, 10, 2, 59 at ss and 10, 4, 10 at ff; model eye 109.54, 125.05 and
+   86.3 mV).
 
 Clock sweep's reduced slicer load moved a trained code
    In that run the trained tap code at ff was 11, where the unchanged measurement had given 10 (the

@@ -339,9 +339,8 @@ carry them.
        limit before the layout, the flow and two more faults.
      - medium
      - The lane's light and clocks are behavioural sources that set no breakpoints and its settle
-       is 10 ns (24 % fewer Newton iterations). The block measurement runs the victim's terms and the
-       large-signal transient in one session, with the dark neighbours' FFEs drawn as their supply
-       current (0.6 of its CPU). The RTL steps and the logic, aggressor, slicer, offset-path,
+       is 10 ns (24 % fewer Newton iterations). The block measurement runs its small-signal terms and the
+       large-signal transient in one session at a 15 ps step. The RTL steps and the logic, aggressor, slicer, offset-path,
        demultiplexer and interpolator benches are cheaper with their figures kept, and CI runs one
        bench for each core.
      - Not met yet. The clean-clone run on two cores took 155.4 CPU minutes and 85.9 minutes of wall

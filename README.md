@@ -35,11 +35,13 @@ logic. The training code runs against either.
 The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of this design
 (`signoff run signoff/rx.toml`, all on the schematic). That run's clock sweep still left the
 slicers' output stage out of its load, which turned the trained tap code at ff from 10 to 11; the
-sweep now loads the clock path with whole slicers, so the figures of the model bench and of the
-lane at ff come from `signoff sim signoff/rx.toml model --corner ff` and `signoff sim
-signoff/rx.toml lane --corner ff` on the present design, and the model bench was run again at tt
-and ss the same way, with every row's figure and every trained code as in the clean-clone run (the
-clock's duty and data-edge figures moved by one printed count). The trained codes at tt
+sweep now loads the clock path with whole slicers, and the neighbours' FFEs are whole in every
+measurement run. The figures of the model bench at ff come from `signoff sim signoff/rx.toml model
+--corner ff` on the present design, and the model bench was run again at tt and ss the same way,
+with every row's figure and every trained code as in the clean-clone run (the clock's duty and
+data-edge figures moved by one printed count). The lane at ff comes from `signoff sim
+signoff/rx.toml lane --corner ff` with the whole slicers in the sweep; its trained codes and
+aperture are those of the present design. The trained codes at tt
 and ss were the same in both, so the lane's figures there stand; only their sampling-instant figures
 were read against the clock times of the reduced load, which differ by about 0.02 ps at the trained
 codes. Where a row gives a corner, the figure is the worst over the corners
@@ -141,7 +143,7 @@ stays in `signoff/pending`.
 | `model/` | the link model: block measurement, pulse composition, clock phases, eye, jitter tolerance, and the behavioural copy of the logic |
 | `training/` | the C training code and its hooks to the model and to the RTL |
 | `benches/` | the lane and model bench (`link.py`), the front-end and demultiplexer benches (`aggressor.py`, `demux.py`) and the decks they run, the other block decks and their post scripts, and `benches/rtl/` with the cocotb benches |
-| `benches/parts/` | the optical channel and photodiode, and the package with bond wires, pad coupling and supplies; these are bench parts, not IP |
+| `benches/parts/` | the optical channel and photodiode, the package with bond wires, pad coupling and supplies, and the FFE, slicers and clock drivers that drive the demultiplexer benches; these are bench parts, not IP |
 | `signoff/` | `rx.toml`, the locked limits files and `pending` |
 | `tests/` | the project's own tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `doc/` | the logic and clocking references, the review table, the design notes and the plots |
