@@ -8,7 +8,6 @@ import threading
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
@@ -321,17 +320,6 @@ def read_figures(log, names):
     return found
 
 
-def resample(time, wave, instants):
-    # cubic spline through the simulator's own time points; a repeated time keeps its last value
-    instants = np.asarray(instants, dtype=float)
-    if len(time) != len(wave) or len(time) < 4 or np.any(np.diff(time) < 0):
-        raise MeasurementError("a waveform needs at least four points in rising time")
-    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
-        raise MeasurementError("instants outside the waveform")
-    last = np.append(np.diff(time) > 0, True)
-    return CubicSpline(time[last], wave[last])(instants)
-
-
 def eye_grid(time, wave, bits, first, count, latencies, phases):
     # eye height for every latency in whole bits and every phase after the source's bit edges
     index = np.arange(first, first + count)
@@ -339,7 +327,7 @@ def eye_grid(time, wave, bits, first, count, latencies, phases):
                 + np.array(phases)[None, :, None])
     if instants.max() > time[-1] or instants.min() < time[0]:
         raise MeasurementError("eye instants outside the waveform")
-    values = resample(time, wave, instants)
+    values = lanemeas.resample(time, wave, instants)
     heights = np.empty((len(latencies), len(phases)))
     for row in range(len(latencies)):
         for column in range(len(phases)):
@@ -380,7 +368,7 @@ def step_response(time, wave, start, span, resolution=1e-12):
     grid = np.arange(0, span + resolution / 2, resolution)
     if start + span > time[-1] or start < time[0]:
         raise MeasurementError("step window outside the waveform")
-    values = resample(time, wave, np.append(start, start + grid))
+    values = lanemeas.resample(time, wave, np.append(start, start + grid))
     return grid, values[1:] - values[0]
 
 
@@ -399,7 +387,7 @@ def periodic_ripple(time, wave, start, periods, period=CLOCK, resolution=1e-12):
     grid = start + np.arange(periods * points) * resolution
     if periods < 2 or grid[-1] > time[-1] or start < time[0]:
         raise MeasurementError("the ripple needs two whole periods inside the waveform")
-    folded = resample(time, wave, grid).reshape(periods, points)
+    folded = lanemeas.resample(time, wave, grid).reshape(periods, points)
     centres = start + (np.arange(periods) + 0.5) * period
     slope = np.polyfit(centres, folded.mean(axis=1), 1)[0]
     folded = folded - slope * (grid.reshape(periods, points) - start)
@@ -458,7 +446,7 @@ def main():
         time, quiet = waveform(folder, f"quiet_{tag}", TSTOP)
         start = centre(time, quiet, victim)
         instants = sample_times(start)
-        quiet_values = resample(time, quiet, instants)
+        quiet_values = lanemeas.resample(time, quiet, instants)
         quiet_eye, _ = best_height(quiet_values, window_bits)
 
         step_time, step_wave = waveform(folder, f"steps_{tag}", STEP_STOP)
@@ -496,7 +484,7 @@ def main():
         result = results[tag]
         time, direct = waveform(folder, f"direct_{tag}", result["start"] + WINDOW * UI)
         instants = sample_times(result["start"])
-        direct_values = resample(time, direct, instants)
+        direct_values = lanemeas.resample(time, direct, instants)
         ripple = ripple_at(instants, *result["ripple"][:2])
         result["direct_eye"], result["offset"] = best_height(direct_values + ripple, window_bits)
         result["unclocked_eye"], _ = best_height(direct_values, window_bits)

@@ -19,6 +19,11 @@ CLOCK_LOW, CLOCK_HIGH = 1.1, 1.7
 CLOCK_EDGE = 50e-12
 DATA_START = 2e-9
 SETTLE = 10e-9
+# maximum time step of the lane's transient. Against a 5 ps run at tt, with the eye read on the
+# cubic through the time points, 10 ps read the eye 0.26 % high and the data clocks 0.6 ps late,
+# 15 ps 1.04 % and 1.3 ps, 20 ps 1.43 % and 2.3 ps with the eye one width step narrower; 15 ps
+# needs 0.76 of the Newton iterations of 10 ps
+MAX_STEP = 15e-12
 WORDS = 32
 PARENTS = ["frontend", "ffe", "clocking", "demux", "rx_slice"]
 PARTS = ["optical", "package"]
@@ -197,7 +202,7 @@ def deck(env, chosen, tstop, probes, edge_shift=0):
     # the Newton iterations; the signals are microamps and millivolts
     text.append("option abstol=1e-10 vntol=1e-5")
     text.append(f"save {' '.join(probes)}")
-    text.append(f"tran 2p {tstop * 1e9:.3f}n 0 10p")
+    text.append(f"tran 2p {tstop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p")
     text.append("set wr_singlescale")
     text.append("set wr_vecnames")
     text.append("option numdgt=7")
@@ -271,7 +276,7 @@ def figures(time, wave, vdd, tstop, judged, aperture=0.0):
     clock_edges = {name: found[(found > window[0]) & (found < window[1] - aperture)]
                    for name, found in clock_edges.items()}
     instants = np.sort(np.concatenate(list(clock_edges.values()))) + aperture
-    values = np.interp(instants, time, diff)
+    values = lanemeas.resample(time, diff, instants)
     bits = lanemeas.label_samples(values, lanemeas.prbs7(127))
     height = lanemeas.eye_height(values, bits)
     width, heights = lanemeas.eye_width(time, diff, instants, bits, UI, 5e-12)

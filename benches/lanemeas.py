@@ -2,6 +2,7 @@ import os
 import re
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasurementError(RuntimeError):
@@ -79,6 +80,17 @@ def crossings(time, value, level, direction=1):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def resample(time, wave, instants):
+    # cubic spline through the simulator's own time points; a repeated time keeps its last value
+    instants = np.asarray(instants, dtype=float)
+    if len(time) != len(wave) or len(time) < 4 or np.any(np.diff(time) < 0):
+        raise MeasurementError("a waveform needs at least four points in rising time")
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasurementError("instants outside the waveform")
+    last = np.append(np.diff(time) > 0, True)
+    return CubicSpline(time[last], wave[last])(instants)
+
+
 def logic_at(time, value, instants, vdd):
     levels = np.interp(instants, time, value)
     undecided = np.abs(levels - vdd / 2) < 0.2 * vdd
@@ -117,10 +129,11 @@ def eye_height(values, bits):
 
 
 def eye_width(time, diff, instants, bits, ui, step):
-    # horizontal opening around the sampling instants at the zero-differential threshold
+    # horizontal opening around the sampling instants at the zero-differential threshold, read on
+    # the cubic through the time points
     offsets = np.arange(-ui / 2, ui / 2 + step / 2, step)
     centre = int(np.argmin(np.abs(offsets)))
-    heights = np.array([eye_height(np.interp(instants + offset, time, diff), bits) for offset in offsets])
+    heights = np.array([eye_height(resample(time, diff, instants + offset), bits) for offset in offsets])
     if heights[centre] <= 0:
         return 0.0, heights
     low = centre

@@ -698,3 +698,69 @@ Clock sweep's reduced slicer load moved a trained code
    row's figure and trained code of the clean-clone run at tt and ss again, and the lane at ff, on
    tap 10, 0 errors in 256 bits with an eye of 80.26 mV (80.59 mV on tap 11 in the clean-clone run,
    80.9 mV on tap 10 before the lane's sources changed).
+
+Lane step against a 5 ps reference
+   The lane's eye was read by straight lines between the simulator's time points, which at a
+   coarser step reads a curved waveform low or high between its points. The eye and the eye-width
+   scan are now read on the cubic spline through the time points that the aggressor bench already
+   used (``resample``, now shared in the lane measurement). The tt lane deck of the table above was
+   rerun at a 5 ps maximum step as a reference (28,009 time points, 92,695 Newton iterations) and
+   the same waves of each step read both ways:
+
+   ==========  =========  ===========  =====  ======  ======  =====  ==========
+   max step    eye, line  eye, cubic   width  ckd ps  ckdb    pJ/bit Newton it
+   ==========  =========  ===========  =====  ======  ======  =====  ==========
+   5 ps        103.22     103.07       0.92   587.9   87.7    15.47  92,695
+   10 ps       103.44     103.34       0.92   588.5   88.3    15.47  56,849
+   12.5 ps     104.50     104.08       0.92   588.9   88.7    15.47  48,217
+   15 ps       104.48     104.14       0.92   589.2   89.0    15.48  43,348
+   20 ps       104.77     104.54       0.91   590.2   90.0    15.48  38,664
+   ==========  =========  ===========  =====  ======  ======  =====  ==========
+
+   Every run gave 0 errors in 256 bits on the same codes. Against the 5 ps run the 10 ps deck reads
+   the eye 0.26 % high and its data clocks 0.6 ps late; the 15 ps deck 1.04 % and 1.3 ps. Against the
+   run before the change (10 ps read by straight lines, 103.44 mV) the 15 ps deck read on the cubic
+   moves the eye by 0.68 %, energy by 0.06 %, the decision instants by 0.7 ps and the width not at
+   all, inside the 1 % that a change of the lane deck may move them, for 0.76 of the Newton
+   iterations. It is taken. The decision instants come later by 0.7 ps, which moves
+   ``sampling_instant_error_ps`` (the model's instant less the lane's) by the same amount towards
+   zero. The 20 ps step moved the eye by 1.06 % and narrowed it by a width step, and is not taken.
+   The clock crossings read on a cubic (as the interpolator bench reads them) moved no decision
+   instant by more than 0.2 ps and are not used. The whole lane bench with the change (``signoff
+   sim signoff/rx.toml lane`` at each corner, three benches at a time) trained the codes of the
+   runs before it at every corner (tap 11, delay 2, interpolator 2 at tt; 10, 2, 59 at ss; 10, 4,
+   10 at ff) and gave at tt 0 errors in 256 bits, an eye of 104.1 mV, 0.92 UI and 15.48 pJ/bit, in
+   865.2 CPU s of which 268.6 s were the block measurement. ``sampling_instant_error_ps`` reads
+   −2.5 ps where it read +2.6: it is the worse of the two data slicers, and with the lane's
+   clocks 0.7 ps later the ``ckd`` slicer's error (−1.8 to −2.5 ps) now exceeds the ``ckdb``
+   slicer's (+2.6 to +1.9 ps). On the schematic the lane at ss gave 0 errors, 119.3 mV (119.19
+   before), 0.91 UI, and at ff 0 errors, 80.84 mV (80.26), 0.90 UI (0.91).
+
+Clock sweep against a 5 ps reference
+   The clock sweep's 64 codes at tt, rerun at a 5 ps maximum step (30,685 time points, 102,227
+   Newton iterations, 2.6 times the CPU), give the accuracy of the sweep as it is: at its 20 ps step
+   every edge comes 2.07 ps late on average (2.2 ps rms, 3.5 ps at most), a common delay of the
+   clock chain's integration that the lane's own clocks show too (0.6 ps at the lane's 10 ps
+   step). Against that reference ``bypass=1`` (26 % less CPU) lay 1.96 ps late on average but moved
+   single edges by up to 2.05 ps from the sweep as it is; B-source clocks at 20 ps lay 2.49 ps late
+   (22 % fewer iterations), at 30 ps 5.25 ps; a 40 ps step with pulse clocks 3.42 ps and needed
+   only 7 % fewer iterations, its breakpoints holding the step down. Cubic crossings changed none of
+   these by more than 0.3 ps, so the differences are the simulation's and not the reading's. No
+   change was taken: each moves the clock times by more than the 0.4 ps that turned a trained code
+   at ff before.
+
+Large-signal step of 30 ps moved a trained code
+   The path deck's large-signal transient took 64 CPU s of the path deck's 125 at tt. Fits of the
+   transient at 5, 10, 15, 20 and 30 ps steps against the link parameters of a finished run agreed
+   within 0.1 %, and a 30 ps step took 0.62 of the CPU of 15 ps. That check was wrong: those
+   parameters already carried the fit's own scaling, so it compared nothing that the measurement
+   compares. The model bench with the 30 ps step fitted a delay ratio of 1.0062 against 0.9959
+   (one step of the fit's search), a main gain of 0.9863 against 0.9916, and gave the model eye
+   109.09 mV at tt (109.54), 124.41 mV at ss (125.05) and the interpolator code 11 at ff instead of
+   10 (eye 87.36 mV against 86.3). It is not taken; the step stays at 15 ps.
+
+Operating points of the path deck
+   Each of the path deck's 21 ac, noise and op analyses solves its own operating point, about 2 CPU
+   s each (163 Newton iterations) with gmin stepping from the start. On the four single-bit ac runs
+   plain Newton first took 964 iterations against 653, ``gminsteps=0`` 2,536, and KLU 5,794; none is
+   taken.

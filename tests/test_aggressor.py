@@ -177,31 +177,6 @@ def test_ngspice_failure_stops_the_bench(tmp_path):
         aggressor.ngspice(tmp_path, "broken", ["broken", "r1 a 0 1k", "xnothing a b missing_cell", ".end"])
 
 
-def test_resample_follows_a_smooth_wave_between_coarse_points():
-    time = np.concatenate([[0.0, 2e-14], np.arange(1, 201) * 50e-12])
-    wave = 0.05 * np.sin(2 * np.pi * time / (4 * UI))
-    instants = np.linspace(1e-9, 9e-9, 1601)
-    exact = 0.05 * np.sin(2 * np.pi * instants / (4 * UI))
-    spline = aggressor.resample(time, wave, instants)
-    assert np.abs(spline - exact).max() < 1e-6
-    assert np.abs(np.interp(instants, time, wave) - exact).max() > 1e-4
-    assert aggressor.resample(time, wave, time[5]) == pytest.approx(wave[5])
-
-
-def test_resample_keeps_the_last_of_repeated_times_and_refuses_garbage():
-    time = np.array([0, 1, 2, 2, 3, 4, 5]) * 1e-10
-    wave = np.array([0, 1, 2, 5, 3, 4, 5]) * 1e-3
-    assert aggressor.resample(time, wave, [2e-10]) == pytest.approx([5e-3])
-    with pytest.raises(MeasurementError):
-        aggressor.resample(time, wave, [6e-10])
-    with pytest.raises(MeasurementError):
-        aggressor.resample(time[::-1], wave, [2e-10])
-    with pytest.raises(MeasurementError):
-        aggressor.resample(time[:3], wave[:3], [1e-10])
-    with pytest.raises(MeasurementError):
-        aggressor.resample(time, wave[:-1], [1e-10])
-
-
 def divider():
     # the light straight onto the probes, so a run's waveform is its own PWL
     text = ["divider"]

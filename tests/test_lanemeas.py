@@ -150,3 +150,57 @@ def test_edge_lag_errors():
     assert lanemeas.edge_lag_errors(data, data, 1) == 5
     with pytest.raises(MeasurementError):
         lanemeas.edge_lag_errors(data, data[:-1], 0)
+
+
+def test_resample_follows_a_smooth_wave_between_coarse_points():
+    time = np.concatenate([[0.0, 2e-14], np.arange(1, 201) * 50e-12])
+    wave = 0.05 * np.sin(2 * np.pi * time / (4 * UI))
+    instants = np.linspace(1e-9, 9e-9, 1601)
+    exact = 0.05 * np.sin(2 * np.pi * instants / (4 * UI))
+    spline = lanemeas.resample(time, wave, instants)
+    assert np.abs(spline - exact).max() < 1e-6
+    assert np.abs(np.interp(instants, time, wave) - exact).max() > 1e-4
+    assert lanemeas.resample(time, wave, time[5]) == pytest.approx(wave[5])
+
+
+def test_resample_keeps_the_last_of_repeated_times_and_refuses_garbage():
+    time = np.array([0, 1, 2, 2, 3, 4, 5]) * 1e-10
+    wave = np.array([0, 1, 2, 5, 3, 4, 5]) * 1e-3
+    assert lanemeas.resample(time, wave, [2e-10]) == pytest.approx([5e-3])
+    with pytest.raises(MeasurementError):
+        lanemeas.resample(time, wave, [6e-10])
+    with pytest.raises(MeasurementError):
+        lanemeas.resample(time[::-1], wave, [2e-10])
+    with pytest.raises(MeasurementError):
+        lanemeas.resample(time[:3], wave[:3], [1e-10])
+    with pytest.raises(MeasurementError):
+        lanemeas.resample(time, wave[:-1], [1e-10])
+
+
+def smooth_bits(time, bits, sigma):
+    # NRZ levels of +-50 mV whose edges are Gaussian steps of rms width sigma, smooth everywhere
+    from scipy.special import erf
+    level = np.where(bits == 1, 0.05, -0.05)
+    steps = np.diff(np.r_[0.0, level])
+    edges = np.arange(len(bits)) * UI
+    return (steps[None, :] * 0.5 * (1 + erf((time[:, None] - edges[None, :]) / (np.sqrt(2) * sigma)))).sum(axis=1)
+
+
+def test_eye_width_reads_coarse_time_points_on_the_cubic():
+    # a smooth eye sampled every 15 ps reads as the same eye sampled every 1 ps, where straight
+    # lines between the coarse points read the heights visibly off
+    bits = np.resize(lanemeas.prbs7(127), 80)
+    fine_time = np.arange(0, 80 * UI, 1e-12)
+    coarse_time = np.arange(0, 80 * UI, 15e-12)
+    instants = (np.arange(10, 70) + 0.5) * UI
+    expected = bits[10:70]
+    fine_width, fine = lanemeas.eye_width(fine_time, smooth_bits(fine_time, bits, 60e-12), instants, expected, UI, 5e-12)
+    coarse_wave = smooth_bits(coarse_time, bits, 60e-12)
+    coarse_width, coarse = lanemeas.eye_width(coarse_time, coarse_wave, instants, expected, UI, 5e-12)
+    assert fine[len(fine) // 2] == pytest.approx(0.1, rel=0.01)
+    assert coarse_width == fine_width
+    assert np.abs(coarse - fine).max() < 2e-5
+    offsets = np.arange(-UI / 2, UI / 2 + 2.5e-12, 5e-12)
+    linear = np.array([lanemeas.eye_height(np.interp(instants + offset, coarse_time, coarse_wave), expected)
+                       for offset in offsets])
+    assert np.abs(linear - fine).max() > 1e-4
