@@ -724,7 +724,8 @@ Lane step against a 5 ps reference
    all, inside the 1 % that a change of the lane deck may move them, for 0.76 of the Newton
    iterations. It is taken. The decision instants come later by 0.7 ps, which moves
    ``sampling_instant_error_ps`` (the model's instant less the lane's) by the same amount towards
-   zero. The 20 ps step moved the eye by 1.06 % and narrowed it by a width step, and is not taken.
+   zero. ``eye_best_offset_ps`` stays at 35 ps at 5, 10 and 15 ps, where 20 ps gives 40 ps. The
+   20 ps step moved the eye by 1.06 % and narrowed it by a width step, and is not taken.
    The clock crossings read on a cubic (as the interpolator bench reads them) moved no decision
    instant by more than 0.2 ps and are not used. The whole lane bench with the change (``signoff
    sim signoff/rx.toml lane`` at each corner, three benches at a time) trained the codes of the
@@ -773,3 +774,19 @@ Demultiplexer clocks as B sources
    pulse deck there (163.1 ps setup, 292.3 ps hold) the pulse deck at 40 ps reads 162.4 and
    290.8, at 10 ps 158.5 and 292.1, the B-source deck at 10 ps 157.7 and 292.3 and at 40 ps 147.0
    and 283.4: the breakpoints are what hold the 40 ps run on the clock edges. It is not taken.
+
+Second clean-clone run on two cores
+   The clean-clone run on two cores of the design with the lane at its 15 ps step, the clock sweep
+   with whole slicers and the neighbours' FFEs whole in every measurement, was green in 86.1 minutes
+   and took 151.0 CPU minutes: the lane 51.2 (1,002.6, 941.5 and 1,128.4 CPU s at tt, ss and ff, of
+   which 295.9, 260.6 and 361.6 s block measurement), the model bench 21.2, the interpolator fault's
+   three reruns of the model bench 19.8, the aggressor bench 12.2, the demultiplexer bench's decks
+   11.6, the interpolator bench 11.2, slicer corners 7.3, offset path 7.2, slicer 2.4, the FFE
+   benches 2.6, the logic bench 0.6 and its fault about as much, and the tests under one. The nine
+   block measurements alone took 47.1 CPU minutes (252 to 362 s each; 158 to 213 s of it the clock
+   sweep in the six runs that print it). Every figure and trained code of the run equals those of
+   the lane and model runs quoted above. The lane's transients fell by about a quarter against the
+   run before; the measurements, with their whole slicers and neighbours back, rose by about a
+   fifth. The parts come from the runs' own ``cpu_s`` lines where a bench prints them and from the
+   run folders' times otherwise. The total is over the 120 CPU minutes that CI must come to and
+   still 1.0 over the standing 150.

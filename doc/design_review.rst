@@ -339,13 +339,14 @@ carry them.
        limit before the layout, the flow and two more faults.
      - medium
      - The lane's light and clocks are behavioural sources that set no breakpoints and its settle
-       is 10 ns (24 % fewer Newton iterations). The block measurement runs its small-signal terms and the
-       large-signal transient in one session at a 15 ps step. The RTL steps and the logic, aggressor, slicer, offset-path,
-       demultiplexer and interpolator benches are cheaper with their figures kept, and CI runs one
-       bench for each core.
-     - Not met yet. The clean-clone run on two cores took 155.4 CPU minutes and 85.9 minutes of wall
-       time, on a day when every bench ran 20 to 30 % slower than in the run above; ``ci_cpu_time``
-       stays in the pending list.
+       is 10 ns (24 % fewer Newton iterations); its eye is read on a cubic through the time points
+       and its maximum step is 15 ps (0.76 of the iterations of 10 ps). The block measurement runs
+       its small-signal terms and the large-signal transient in one session at a 15 ps step. The
+       RTL steps and the logic, aggressor, slicer, offset-path, demultiplexer and interpolator
+       benches are cheaper with their figures kept, and CI runs one bench for each core.
+     - Not met after three recorded clean-clone runs on two cores: 164, 155.4 and 151.0 CPU minutes
+       (the last green in 86.1 minutes of wall time, its nine block measurements for the model 47.1
+       CPU minutes of it); ``ci_cpu_time`` stays in the pending list with the attempts.
    * - L15
      - The harness and the behavioural copy serve each word on the code registered half a cycle
        earlier, while the demultiplexer holds each word's decisions 2 to 6 ns longer, so the model's
@@ -423,8 +424,8 @@ Each case was checked against the RTL, the harness and the training code.
      - medium
      - CI must come to at most 120 CPU minutes on two cores, leaving 10 for the layout and
        extraction, 15 for the flow and 5 for two faults under the standing 150.
-     - Not met yet: 155.4 CPU minutes in the last clean-clone run on two cores; ``ci_cpu_time`` in
-       the pending list.
+     - Not met: 151.0 CPU minutes in the last clean-clone run on two cores; ``ci_cpu_time`` in the
+       pending list.
    * - A4
      - When the second lock window ends the offsets return one edge later, and the words still in the
        pipeline were decided at the moved threshold, so a link whose bring-up eye is just above the

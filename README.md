@@ -33,30 +33,19 @@ logic. The training code runs against either.
 ## Results
 
 The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of this design
-(`signoff run signoff/rx.toml`, all on the schematic). That run's clock sweep still left the
-slicers' output stage out of its load, which turned the trained tap code at ff from 10 to 11; the
-sweep now loads the clock path with whole slicers, and the neighbours' FFEs are whole in every
-measurement run. The figures of the model bench at ff come from `signoff sim signoff/rx.toml model
---corner ff` on the present design, and the model bench was run again at tt and ss the same way,
-with every row's figure and every trained code as in the clean-clone run (the clock's duty and
-data-edge figures moved by one printed count). The lane at ff comes from `signoff sim
-signoff/rx.toml lane --corner ff` with the whole slicers in the sweep; its trained codes and
-aperture are those of the present design. The trained codes at tt
-and ss were the same in both, so the lane's figures there stand; only their sampling-instant figures
-were read against the clock times of the reduced load, which differ by about 0.02 ps at the trained
-codes. Where a row gives a corner, the figure is the worst over the corners
-and temperatures it runs at.
+(`signoff run signoff/rx.toml`, all on the schematic, green in 86.1 minutes). Where a row gives a
+corner, the figure is the worst over the corners and temperatures it runs at.
 
 | row | limit | figure | source |
 |---|---|---|---|
 | prbs_typical: PRBS7 errors, aggressors on | 0 at tt | 0 errors in 256 bits | lane, tt, on the RTL's trained codes (tap 11, delay 2, interpolator 2, offsets −1) |
 | prbs_corners: the same, front end extracted | 0 at every corner | met at tt; ss and ff unmet until the front end is extracted (their schematic runs gave 0 errors in 256 bits on their own codes) | lane |
 | prbs_bits | ≥ 254 at every corner | 256 at tt; ss and ff as for prbs_corners (256 on the schematic) | lane |
-| eye_height at the slicer input | ≥ 40 mV at every corner | 103.44 mV at tt; ss and ff as for prbs_corners (119.19 and 80.26 mV on the schematic) | lane |
-| eye_width (stretch) | ≥ 0.5 UI | 0.92 UI at tt (0.91 at ss and 0.91 at ff on the schematic) | lane |
-| energy, clock buffers included | ≤ 50 pJ/bit at tt | 15.47 pJ/bit (30.95 mW) | lane, tt |
-| model_agreement: model eye against the lane's | ≤ 20 % | 7.5 % worst (ff); 5.9 % at tt, 4.9 % at ss | lane and model |
-| sampling_instant (project row) | ±25 ps | +1.3 ps at ss, +2.6 ps at tt, +2.0 ps at ff | lane and model |
+| eye_height at the slicer input | ≥ 40 mV at every corner | 104.1 mV at tt; ss and ff as for prbs_corners (119.3 and 80.84 mV on the schematic) | lane |
+| eye_width (stretch) | ≥ 0.5 UI | 0.92 UI at tt (0.91 at ss and 0.90 at ff on the schematic) | lane |
+| energy, clock buffers included | ≤ 50 pJ/bit at tt | 15.48 pJ/bit (30.95 mW) | lane, tt |
+| model_agreement: model eye against the lane's | ≤ 20 % | 6.8 % worst (ff); 5.2 % at tt, 4.8 % at ss | lane and model |
+| sampling_instant (project row) | ±25 ps | −2.5 ps at tt, −1.0 ps at ss, +1.3 ps at ff | lane and model |
 | edge_pairing (project row) | 0 | 0 errors in 127 checked edges at every corner | lane |
 | eye_height_model | ≥ 40 mV | 86.3 mV worst (ff), 109.54 mV at tt, 125.05 mV at ss | model, 1.0 mV rms slicer noise, 1.5 ps rms random jitter |
 | ppm_tracking, ppm_bits | 0 slips in ≥ 10^6 bits at ±300 ppm | 0 slips and 0 errors in 1,000,064 bits at each offset, every corner | model bench, RTL in Icarus around the model |
@@ -76,8 +65,8 @@ and temperatures it runs at.
 | setup_slack, hold_slack, route_violations | ≥ 0, ≥ 0, 0 | unmet: the flow is not built | none |
 
 Both planted faults are caught: the phase detector's early and late swapped fails `logic_bench` (12
-failed cases), and the interpolator's quadrant lines swapped fail `ppm_tracking` (137,570 to
-298,061 slips over the three corners).
+failed cases), and the interpolator's quadrant lines swapped fail `ppm_tracking` (137,304 to
+297,750 slips over the three corners).
 
 Figures come from the schematic (kit transistors, resistors and capacitors with junction areas and
 estimated wire loads). No layout is drawn yet, so none is extracted, and the lane prints its
@@ -92,7 +81,7 @@ The lane starts from the operating point at 300 µA mean photocurrent and compar
 FFEs, at the skew that the model finds worst for the victim. Its codes are the ones that the RTL,
 trained by the C code on the model at the same corner, settled on.
 
-![Eye at the slicer input, lane at tt](doc/img/lane_eye_tt.png)
+![Eye at the slicer input, lane at tt on the schematic, from the clean-clone run above](doc/img/lane_eye_tt.png)
 
 ![Training on the model at tt](doc/img/training_trace.png)
 
@@ -117,8 +106,8 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the cir
 training library, the tests, `signoff run` on every configuration in `signoff/`, and a print of
 `signoff/pending`. It prints its wall and CPU time. CI must come to at most 120 CPU minutes and
 100 minutes of wall time on a 2-core machine; the last clean-clone run there (`taskset -c 0,1 bash
-.ci/run`, two benches at a time) was green in 85.9 minutes but took 155.4 CPU minutes, so the budget
-stays in `signoff/pending`.
+.ci/run`, two benches at a time) was green in 86.1 minutes but took 151.0 CPU minutes, the third
+recorded run to miss it, so the budget stays in `signoff/pending`.
 
 | target | what it runs |
 |---|---|
