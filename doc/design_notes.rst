@@ -768,12 +768,13 @@ Operating points of the path deck
 
 Demultiplexer clocks as B sources
    The retiming run's four pulse clocks and two pattern PWL sources set about 24 breakpoints a
-   nanosecond against the 25 time points of its 40 ps maximum step. Written as B sources of the
-   same waveforms the run took 0.62 to 0.77 of the CPU at the six corner and temperature pairs,
-   but the worst setup margin (ss, −20 °C) read 147.0 ps against 162.4. Against a 5 ps run of the
-   pulse deck there (163.1 ps setup, 292.3 ps hold) the pulse deck at 40 ps reads 162.4 and
-   290.8, at 10 ps 158.5 and 292.1, the B-source deck at 10 ps 157.7 and 292.3 and at 40 ps 147.0
-   and 283.4: the breakpoints are what hold the 40 ps run on the clock edges. It is not taken.
+   nanosecond against the 25 time points of its 40 ps maximum step. Written as B sources of the same
+   waveforms the run took 0.63 to 0.80 of the CPU at the six corner and temperature pairs (runs side
+   by side with other work), but the worst setup margin (ss, −20 °C) read 147.0 ps against 162.4.
+   Against a 5 ps run of the pulse deck there (163.1 ps setup, 292.3 ps hold) the pulse deck at 40
+   ps reads 162.4 and 290.8, at 10 ps 158.5 and 292.1, the B-source deck at 10 ps 157.7 and 292.3
+   and at 40 ps 147.0 and 283.4: the breakpoints are what hold the 40 ps run on the clock edges. It
+   is not taken.
 
 Second clean-clone run on two cores
    The clean-clone run on two cores of the design with the lane at its 15 ps step, the clock sweep
