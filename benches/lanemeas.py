@@ -80,15 +80,24 @@ def crossings(time, value, level, direction=1):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def resample(time, wave, instants):
-    # cubic spline through the simulator's own time points; a repeated time keeps its last value
-    instants = np.asarray(instants, dtype=float)
+def cubic(time, wave):
+    """Reader of the wave at any instants inside it, on the cubic spline through the simulator's own
+    time points; a repeated time keeps its last value."""
     if len(time) != len(wave) or len(time) < 4 or np.any(np.diff(time) < 0):
         raise MeasurementError("a waveform needs at least four points in rising time")
-    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
-        raise MeasurementError("instants outside the waveform")
     last = np.append(np.diff(time) > 0, True)
-    return CubicSpline(time[last], wave[last])(instants)
+    spline = CubicSpline(time[last], wave[last])
+
+    def read(instants):
+        instants = np.asarray(instants, dtype=float)
+        if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+            raise MeasurementError("instants outside the waveform")
+        return spline(instants)
+    return read
+
+
+def resample(time, wave, instants):
+    return cubic(time, wave)(instants)
 
 
 def logic_at(time, value, instants, vdd):
@@ -133,7 +142,8 @@ def eye_width(time, diff, instants, bits, ui, step):
     # the cubic through the time points
     offsets = np.arange(-ui / 2, ui / 2 + step / 2, step)
     centre = int(np.argmin(np.abs(offsets)))
-    heights = np.array([eye_height(resample(time, diff, instants + offset), bits) for offset in offsets])
+    read = cubic(time, diff)
+    heights = np.array([eye_height(read(instants + offset), bits) for offset in offsets])
     if heights[centre] <= 0:
         return 0.0, heights
     low = centre

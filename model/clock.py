@@ -28,13 +28,6 @@ SWEEP_STOP = START + CODES * DWELL + 0.1e-9
 CODE_EDGE = 20e-12
 MAX_STEP = 20e-12
 
-# The slicer's set-reset output stage and keepers hang on latp and latn, never on the clock pin or the
-# inputs, and the path decks leave them out of the slicers that load the FFE. The sweep keeps them:
-# left out there, they saved 30 % of its CPU but moved the clock times by up to 0.4 ps at the quadrant
-# changes, which turned the trained tap code at ff from 10 to 11.
-OUTPUT_STAGE = ("xsp", "xsn", "xrp", "xrn", "xip", "xin", "xjp", "xjn", "xqu", "xqd", "xbu", "xbd",
-                "xkqp", "xkqn", "xkbp", "xkbn", "cwsp", "cwsn", "cwspb", "cwsnb", "cwq", "cwqb")
-
 # slicer inputs: the FFE output's common mode and resistance, held for the sweep
 COMMON = 1.45
 SOURCE_OHM = 470
@@ -83,38 +76,6 @@ def code_lines():
     return lines
 
 
-def slicer_load(netlist):
-    """The slicer cell less its output stage, as subcircuit slicer_load with the slicer's ports."""
-    try:
-        lines = Path(netlist).read_text().splitlines()
-    except OSError as error:
-        raise ClockError(f"{netlist}: {error}") from error
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "slicer"]]
-    if len(starts) != 1:
-        raise ClockError(f"{netlist}: {len(starts)} definitions of the slicer")
-    start = starts[0]
-    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise ClockError(f"{netlist}: the slicer has no .ends")
-    body, dropped, skipping = [], set(), False
-    for line in lines[start + 1:end]:
-        if line.startswith("+"):
-            if not skipping:
-                body.append(line)
-            continue
-        name = line.split()[0].lower() if line.strip() and not line.startswith("*") else ""
-        skipping = name in OUTPUT_STAGE
-        if skipping:
-            dropped.add(name)
-        else:
-            body.append(line)
-    if dropped != set(OUTPUT_STAGE):
-        raise ClockError(f"the slicer's output stage is not as expected, missing {sorted(set(OUTPUT_STAGE) - dropped)}")
-    header = lines[start].split()
-    header[1] = "slicer_load"
-    return [" ".join(header), *body, ".ends"]
-
-
 def sweep_deck(header, netlist, vdd):
     tstop = SWEEP_STOP
     lines = code_lines()
@@ -137,6 +98,9 @@ def sweep_deck(header, netlist, vdd):
     text.append("xclk cki_p cki_n ckq_p ckq_n " + " ".join(ports) + " ckd ckdb cke ckeb vbn vdd 0 clocking")
 
     text.append("* slicers with their inputs held, and the demultiplexer's clock inverters")
+    # whole slicers: without their set-reset output stage, which hangs on the latch nodes and not
+    # on the clock pin, the sweep took 30 % less CPU but its clock times moved by up to 0.4 ps at
+    # the quadrant changes, which turned the trained tap code at ff from 10 to 11
     text.append(f"vinp inp_src 0 {COMMON + HELD / 2}")
     text.append(f"vinn inn_src 0 {COMMON - HELD / 2}")
     text.append(f"rinp inp_src inp {SOURCE_OHM}")

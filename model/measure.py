@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .clock import ClockError, measure_clock, slicer_load
+from .clock import ClockError, measure_clock
 from .link import DELAYS, DATA_START, SLICERS, TAPS, UI, LinkParams, ParamsError, lane
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,6 +57,45 @@ SWING = (lane.EMF_ONE - lane.EMF_ZERO) / 2
 
 class MeasurementError(RuntimeError):
     pass
+
+
+# The slicer's set-reset output stage and keepers hang on latp and latn, never on the clock pin or the
+# inputs, and hold still while the clock is held low, so the path decks leave them out of the slicers
+# that load the FFE. The clock sweep keeps its slicers whole.
+OUTPUT_STAGE = ("xsp", "xsn", "xrp", "xrn", "xip", "xin", "xjp", "xjn", "xqu", "xqd", "xbu", "xbd",
+                "xkqp", "xkqn", "xkbp", "xkbn", "cwsp", "cwsn", "cwspb", "cwsnb", "cwq", "cwqb")
+
+
+def slicer_load(netlist):
+    """The slicer cell less its output stage, as subcircuit slicer_load with the slicer's ports."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: {error}") from error
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "slicer"]]
+    if len(starts) != 1:
+        raise MeasurementError(f"{netlist}: {len(starts)} definitions of the slicer")
+    start = starts[0]
+    end = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise MeasurementError(f"{netlist}: the slicer has no .ends")
+    body, dropped, skipping = [], set(), False
+    for line in lines[start + 1:end]:
+        if line.startswith("+"):
+            if not skipping:
+                body.append(line)
+            continue
+        name = line.split()[0].lower() if line.strip() and not line.startswith("*") else ""
+        skipping = name in OUTPUT_STAGE
+        if skipping:
+            dropped.add(name)
+        else:
+            body.append(line)
+    if dropped != set(OUTPUT_STAGE):
+        raise MeasurementError(f"the slicer's output stage is not as expected, missing {sorted(set(OUTPUT_STAGE) - dropped)}")
+    header = lines[start].split()
+    header[1] = "slicer_load"
+    return [" ".join(header), *body, ".ends"]
 
 
 def bus(name, value, width):

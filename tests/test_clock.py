@@ -183,27 +183,6 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 SLICER = Path(__file__).resolve().parent.parent / "circuits" / "slicer.sp"
 
 
-def test_slicer_load_is_the_slicer_less_its_output_stage():
-    load = clock.slicer_load(SLICER)
-    assert load[0].split()[:3] == [".subckt", "slicer_load", "inp"]
-    assert load[-1] == ".ends"
-    names = {line.split()[0] for line in load[1:-1] if line.strip() and not line.startswith(("*", "+"))}
-    assert {"xtail", "xrlp", "xrln", "xrip", "xrin", "xinp", "xinn", "xlnp", "xlpp", "xc6", "xb0"} <= names
-    assert not names & set(clock.OUTPUT_STAGE)
-
-
-def test_slicer_load_without_the_expected_output_stage_fails(tmp_path):
-    lines = [line for line in SLICER.read_text().splitlines() if not line.startswith("xkqp ")]
-    (tmp_path / "changed.spice").write_text("\n".join(lines) + "\n")
-    with pytest.raises(clock.ClockError):
-        clock.slicer_load(tmp_path / "changed.spice")
-    (tmp_path / "none.spice").write_text(".subckt ckinv a y vdd vss\n.ends\n")
-    with pytest.raises(clock.ClockError):
-        clock.slicer_load(tmp_path / "none.spice")
-    with pytest.raises(clock.ClockError):
-        clock.slicer_load(tmp_path / "absent.spice")
-
-
 def test_decks_hold_the_lane_sources_and_loads():
     text, probes, stop = clock.sweep_deck("header.spice", SLICER, VDD)
     for line in clock.lane.clock_source("ckq_p", "ckq_p", 90, False).splitlines():

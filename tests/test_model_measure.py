@@ -185,3 +185,27 @@ def test_path_deck_holds_whole_neighbours_and_ends_with_the_transient():
     # the transient, the only klu run, comes after every small-signal run
     assert text.index("option klu") > text.rindex("noise v(ffe_p,ffe_n)")
     assert f"tran 5p {tstop * 1e9:.3f}n 0 15p" in text
+
+
+SLICER = ROOT / "circuits" / "slicer.sp"
+
+
+def test_slicer_load_is_the_slicer_less_its_output_stage():
+    load = measure.slicer_load(SLICER)
+    assert load[0].split()[:3] == [".subckt", "slicer_load", "inp"]
+    assert load[-1] == ".ends"
+    names = {line.split()[0] for line in load[1:-1] if line.strip() and not line.startswith(("*", "+"))}
+    assert {"xtail", "xrlp", "xrln", "xrip", "xrin", "xinp", "xinn", "xlnp", "xlpp", "xc6", "xb0"} <= names
+    assert not names & set(measure.OUTPUT_STAGE)
+
+
+def test_slicer_load_without_the_expected_output_stage_fails(tmp_path):
+    lines = [line for line in SLICER.read_text().splitlines() if not line.startswith("xkqp ")]
+    (tmp_path / "changed.spice").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        measure.slicer_load(tmp_path / "changed.spice")
+    (tmp_path / "none.spice").write_text(".subckt ckinv a y vdd vss\n.ends\n")
+    with pytest.raises(MeasurementError):
+        measure.slicer_load(tmp_path / "none.spice")
+    with pytest.raises(MeasurementError):
+        measure.slicer_load(tmp_path / "absent.spice")
