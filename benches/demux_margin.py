@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from lanemeas import crossings  # noqa: E402
+from model.link import DEMUX_PIPELINE_CYCLES  # noqa: E402
 
 # bench pattern, as held by the pwl tables of the demux deck
 FIRST_DECISION = 0.55e-9
@@ -14,6 +17,7 @@ EDGE_LEAD = 0.25e-9
 BITS = 168
 EDGE_SHIFT = 50
 SKIP = 8e-9
+WORD = 8 * UI
 
 FLOPS = {
     "retime_de": [("q_de", "xdut.ckdbl")],
@@ -223,6 +227,17 @@ def check_function(words, data_pattern, edge_pattern):
     return data_errors + edge_errors, pairing, latency
 
 
+def pipeline_cycles(latency, word=WORD):
+    """Whole cycles by which a word's earliest decision is older than the cycle before its capture.
+
+    A decision made exactly on a clock edge still takes the code registered a cycle earlier."""
+    if not latency:
+        raise BenchError("no decision latency to judge")
+    if min(latency.values()) <= 0:
+        raise BenchError("a decision latency is not positive")
+    return math.floor(max(latency.values()) / word)
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     time, waves = read_waves(os.path.join(folder, "demux_waves.txt"))
@@ -259,6 +274,12 @@ def main(argv):
     print(f"pairing_errors = {pairing_errors}")
     for name, value in latency.items():
         print(f"latency_{name}_ps = {value * 1e12:.0f}")
+
+    # the link model serves words this many cycles late, and must agree with the circuit
+    pipeline = pipeline_cycles(latency)
+    print(f"pipeline_cycles = {pipeline}")
+    if pipeline != DEMUX_PIPELINE_CYCLES:
+        raise BenchError(f"the demultiplexer holds a word {pipeline} cycles, the link model {DEMUX_PIPELINE_CYCLES}")
 
 
 if __name__ == "__main__":

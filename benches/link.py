@@ -20,7 +20,8 @@ import lane  # noqa: E402
 import lanemeas  # noqa: E402
 from model import eye  # noqa: E402
 from model.jtol import jtol_scan  # noqa: E402
-from model.link import LinkParams  # noqa: E402
+from model import logic  # noqa: E402
+from model.link import DEMUX_PIPELINE_CYCLES, LinkParams  # noqa: E402
 from model.measure import measure  # noqa: E402
 from training import hooks  # noqa: E402
 from tracking import ppm_tracking  # noqa: E402
@@ -37,17 +38,6 @@ def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
-
-
-def build_training(folder):
-    # the bench compiles its own copy, so a patched or stale library elsewhere never reaches it
-    library = folder / "librxtrain.so"
-    sources = sorted(str(path) for path in (ROOT / "training").glob("*.c"))
-    run = subprocess.run(["gcc", "-std=c11", "-O2", "-fPIC", "-shared", "-o", str(library), *sources],
-                         capture_output=True, text=True)
-    if run.returncode != 0:
-        raise BenchError(f"training library did not build:\n{run.stderr}")
-    return library
 
 
 def trained_codes(result):
@@ -112,7 +102,7 @@ def main():
     start = cpu_seconds()
 
     # block runs at this corner, then the model
-    os.environ["RX_TRAINING_LIBRARY"] = str(build_training(folder))
+    os.environ["RX_TRAINING_LIBRARY"] = str(hooks.build_library(folder))
     params = measure(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "measure", float(env["SIGNOFF_VDD"]),
                      corner)
     params_path = folder / "link.json"
@@ -148,6 +138,14 @@ def main():
             raise BenchError("the RTL did not lock at one of the frequency offsets")
         print(f"ppm_slips = {sum(entry['slips'] for entry in runs)}")
         print(f"ppm_bits = {min(entry['bits'] for entry in runs)}")
+
+        # the loop as built: the demultiplexer's words two cycles late, and the slew of the
+        # proportional step with the integral at its limit
+        for entry in runs:
+            print(f"ppm_{'plus' if entry['ppm'] > 0 else 'minus'}_dither_steps = {entry['dither_steps']}")
+        print(f"dither_steps = {max(entry['dither_steps'] for entry in runs)}")
+        print(f"loop_latency_cycles = {logic.LOGIC_LATENCY_CYCLES + DEMUX_PIPELINE_CYCLES}")
+        print(f"slew_steps_per_cycle = {((1 << logic.KP_RESET) + logic.FREQ_LIMIT) / 1024:.3f}")
         tolerance = jtol_scan(params_path, codes, SEED)
         print(f"jtol_uipp = {tolerance['jtol_uipp']}")
         print(f"jtol_bits = {tolerance['bits']}")

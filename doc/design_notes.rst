@@ -464,6 +464,36 @@ Loop dither over ±3 steps
    A proportional gain of half a step a vote gave dither peaks of 2.2 to 3.2 steps with the
    model's noise. A quarter step (kp 8) gives 1.2 to 2.0 steps and still tracks ±300 ppm.
 
+Loop faster in the model than on the chip
+   The harness and the behavioural copy served each word on the code registered half a cycle
+   before, while the demultiplexer takes a word's first decision two cycles earlier than that. With
+   the words held two cycles in the link model, kp 8 and ki 2 gave 2.9 to 3.1 steps of dither at
+   ±300 ppm over 10^6 bits on the behavioural copy at tt (seeds 11 to 14), against 2.5 to 2.6 without
+   the hold. kp 7 with ki 2 gave 2.3 to 2.7 steps and 0.45 UIpp of jitter tolerance; kp 7 with ki 1
+   gave 2.2 to 2.5 steps and 0.55 UIpp, and was taken.
+
+Lock that counted transitions only
+   The lock test counted data transitions, so it passed at any phase, and with the interpolator held
+   at the data crossing the RTL reported lock and then counted errors. The trained window now also
+   needs the checker clean and the votes balanced. On the behavioural copy at tt, windows of a locked
+   loop leaned at most 0.17 of their transitions to one side over 30 starts, and a loop slipping at
+   2,600 ppm leaned 0.29 to 0.67, so the balance bound is a quarter. An eighth would have failed
+   about one first round in five on a loop that was already locked.
+
+Lock window scored the moved threshold
+   Words still in the pipeline when the offsets returned were decided at the moved threshold, so a
+   link whose eye was just above the lock margin counted errors in every trained window. A gap of
+   16 cycles at the trained thresholds, with the integral held and its words not counted, now comes
+   before that window. On the behavioural copy at tt, tap 8 and delay 4 (eye 102.7 mV), a gap of one
+   cycle timed out at margins from 20 codes (59.3 mV) on, and the gap of 16 cycles locked at every
+   margin up to 28 codes (83.0 mV).
+
+Crossing case held the wrong code
+   The first crossing case took the code half a UI from the model's largest eye but left out the
+   data's start, 1.2 ns in that case, so it held the interpolator inside the eye and its released
+   twin locked four codes away. The case now moves the eye by the start (64 codes a clock period)
+   and fails unless the model's eye at the held code is closed.
+
 Aggressor bench
 ---------------
 

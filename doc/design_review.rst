@@ -320,8 +320,12 @@ carry them.
      - high
      - Training ends in a failure outcome when the final codes count errors at zero margin, the
        checker is out of sync, or no cell scores better than the rest.
-     - Not repaired yet; carried by the lock and training work, with a training test on an inverted
-       link on the model and on the RTL.
+     - Repaired. Training returns ``link_failed`` when the final codes count errors, the checker is
+       out of sync at the end, or every cell lies in the best region with errors. A unit case for
+       each trigger runs against a stand-in register map. On the link model at tt, data inverted
+       from the start ends in the lock time-out and data inverted after lock in ``link_failed``
+       (errors and flat grid). The logic bench's ``inverted_train`` runs the training on the RTL
+       around the inverted link and ends in the lock time-out.
    * - L13
      - STATUS.locked counts data transitions only, with the thresholds moved each way, so it rises
        768 cycles after start at any phase. With the interpolator held at the data crossing (code 18
@@ -331,8 +335,11 @@ carry them.
      - Lock also needs the checker in sync with no errors over the window, and the early and late
        votes balanced within a stated fraction of the transitions. The integral holds while the
        thresholds are moved.
-     - Not repaired yet; carried by the lock and training work, with a logic-bench case that holds
-       the phase at the crossing and must not lock.
+     - Repaired. Lock needs the checker in sync with no error over the trained window and early and
+       late votes within a quarter of its transitions; the integral holds while the thresholds are
+       moved. In the logic bench, ``crossing_checked`` holds the interpolator at the crossing
+       (code 32 for its start, −19.4 mV eye in the model) and ends in the time-out, and
+       ``crossing_released`` starts there and locks at code 48 with 0 errors in 20,504 bits.
    * - L14
      - The CI budget of L11 (180 CPU minutes) was not met: 213.3 CPU minutes with three benches at a
        time, and 164 CPU minutes and 92.5 minutes of wall time on two cores, 27 minutes inside CI's
@@ -355,8 +362,10 @@ carry them.
      - low
      - The demultiplexer's pipeline delay, measured by the demux bench, goes into the harness and the
        behavioural copy, and the loop latency is printed.
-     - Not repaired yet; carried by the lock and training work, before the loop gains and the lock
-       criterion are set.
+     - Repaired. The link model holds each word for two cycles, which the demux bench checks at every
+       corner from its measured latency, so the model's loop latency is 6 cycles. The gains are now
+       kp 7 and ki 1, and the model bench prints the latency, the slew and the dither at ±300 ppm
+       over 10^6 bits each on the RTL (2.51 and 2.28 steps at tt).
    * - L16
      - The lane's decision instants add the model's own aperture to the lane's clock crossings, so
        ``sampling_instant`` cannot see the aperture, and the aperture deck holds the slicer input at
@@ -371,7 +380,9 @@ carry them.
        near code 17 for an instant. The plan and the logic reference say it never does.
      - low
      - The quadrant changes one cycle after the thermometer reaches 0 or 16.
-     - Not repaired yet; carried by the lock and training work.
+     - Repaired in the RTL and in the behavioural copy. Unit cases walk both across every quadrant
+       boundary in each direction and check that a quadrant line changes only on an edge of its own
+       while its pair is empty.
    * - L18
      - ``eye_height_model`` is a noise-free eye but is quoted with 1.0 mV of slicer noise and 1.5 ps of
        jitter, and the model's crosstalk runs the neighbours at tap 12, delay 3 while the lane runs
@@ -408,7 +419,8 @@ Each case was checked against the RTL, the harness and the training code.
      - The loop latency is fixed first, on the chip's loop, with the gains set for it. Timing closes
        without a loop cycle more: the saturated frequency register's sums fit in 11 or 12 bits, and
        the candidates are formed a cycle ahead so that the vote only selects.
-     - Not repaired yet; carried by the lock and training work and by the logic's timing closure.
+     - The latency is fixed at the chip's (L15) and the gains set for it; the timing closure is
+       still to come, without a loop cycle more.
    * - A2
      - The complement of PRBS7 does not satisfy x^7 + x^6 + 1, so on an inverted link the checker
        never syncs, the new lock criterion fails every round, and bring-up returns its lock time-out
@@ -416,7 +428,7 @@ Each case was checked against the RTL, the harness and the training code.
      - medium
      - The inverted link expects the lock time-out. Each new trigger gets a unit case against a
        stand-in register map, and one model case inverts the data after lock.
-     - Not repaired yet; carried by the lock and training work.
+     - Covered by the cases named under L12.
    * - A3
      - At the aims first set for the CI work (150 CPU minutes), the lane, the model, the fault reruns
        and the rest would already come to about 145, with nothing left for the layout, the flow and
@@ -433,13 +445,14 @@ Each case was checked against the RTL, the harness and the training code.
      - medium
      - A gap at the trained thresholds, at least as long as the offset register, slicer,
        demultiplexer and data register pipeline, with the integral held and its words not counted.
-     - Not repaired yet; carried by the lock and training work, with a case whose bring-up eye is
-       just above the margin and must lock.
+     - Repaired with a gap of 16 cycles. The logic bench's ``small_eye`` has an eye of 102.7 mV in the
+       model at the bring-up codes (tap 8, delay 4) against a lock margin of 26 codes (77.1 mV) and
+       locks in its first round; the design notes give the trial with a gap of one cycle.
    * - A5
      - Sampling at the crossing, each change gives early and late with equal odds, so the vote
        totals balance, and with early and late swapped the crossing is the loop's stable point.
        Vote balance cannot reject a wrong lock point.
      - low
      - Lock only with the checker enabled; with it off the sequencer reports tracking.
-     - Not repaired yet; carried by the lock and training work, with a crossing case with the
-       checker off that must not lock.
+     - Repaired. The logic bench's ``crossing_open`` holds the interpolator at the crossing with the
+       checker off; its votes balance, and it ends in tracking after one round, never in lock.

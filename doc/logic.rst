@@ -92,25 +92,45 @@ enabled does
 
 * P ← (P + S) mod 2^16, with the step of the previous cycle,
 * S ← clamp(p·2^kp + F, −1024, +1024), with F as it stood before this cycle,
-* F ← sat(F + p·2^ki), only while the integral path is enabled (otherwise F holds),
+* F ← sat(F + p·2^ki), only while the integral path is enabled and not held (otherwise F holds),
 
 so the code, P[15:10], moves by at most one step a cycle. F stops at half a step a cycle (about
-1,950 ppm), well inside the step clamp, so it cannot wind up while moved thresholds feed the
-detector false votes. With the loop disabled P, S and F hold.
+1,950 ppm), well inside the step clamp. The integral is held while the data thresholds are moved,
+by MARGIN outside a sequence or by the lock sequence, and over the lock sequence's gap, because a
+moved threshold misreads bits and the detector then votes late on the false transitions.
+With the loop disabled P, S and F hold.
 Under interpolator override, P is loaded with the PI_CODE register's value and a zero fraction. The
-shifts are decoded into registers, so a LOOP_GAIN write takes effect one cycle later. At ±300 ppm
-the code must move about 0.077 steps a cycle. The default gains (kp 8, ki 2) move the code a quarter
-step a cycle on the proportional path, which keeps the dither within ±2 steps on the link model,
-and the integral path adds up to half a step more, for at most three quarters of a step a cycle.
+shifts are decoded into registers, so a LOOP_GAIN write takes effect one cycle later.
+
+A word's decisions reach the sample register late. Its earliest decision, e[0], is taken 8.3 to
+8.7 ns before the rising edge that registers the word, and its last, d[7], 4.5 to 4.9 ns before
+(demux bench at tt, ss and ff, −20 and 85 °C, schematic), so they were decided on the codes
+registered three and two cycles before that edge. The sample register, S, P and the interpolator
+register then take four edges, so the loop latency from a code to the code that its decisions move
+is 6 cycles for a word's earliest decision and 5 for its latest. The link model serves every
+decision of a word on the code of its earliest one, two cycles later than the half cycle that the
+sample register alone would allow, which errs on the slow side. The demux bench fails when its
+measured latency gives another count.
+
+At ±300 ppm the code must move about 0.077 steps a cycle. The reset gains (kp 7, ki 1) move the code
+an eighth of a step a cycle on the proportional path, and the integral adds up to half a step, so
+the loop slews at up to 0.62 steps a cycle. The model bench prints the latency, the slew and the
+dither at ±300 ppm on the RTL around the link model at every corner.
 
 Interpolator decoder
 --------------------
 
-The data code c and the edge code (c + 16) mod 64 are decoded alike. With the quadrant q = c[5:4] and
-k = c[3:0], the number of ones is k in even quadrants and 16 − k in odd ones, th[u] is high for
-u < ones, and the quadrant lines carry the Gray code q XOR (q >> 1). This is the map that the lane
-bench applies, and every step changes one thermometer line or one quadrant line while that
-quadrant's pair carries no current.
+The interpolator lines are registered from an applied code A and an applied quarter Q. A follows
+the loop's code P[15:10] one step a cycle, the short way round. At codes 0, 16, 32 and 48 one pair
+of the interpolator carries no current, and only there does Q change, on an edge on which no
+thermometer line changes: moving up from such a code Q first takes the code's own quarter, and
+moving down it first takes the quarter below. At these codes the interpolators therefore wait one
+cycle, and after a jump under override they walk one step a cycle. With k = A[3:0], the number of
+ones is k where A[4] is 0 and 16 − k where it is 1, th[u] is high for u < ones, and the quadrant
+lines carry the Gray code Q XOR (Q >> 1). The edge interpolator takes A + 16 and Q + 1 alike. Every
+edge thus changes one thermometer line or one quadrant line, and a quadrant line only while its
+pair is empty. With Q equal to A[5:4] this is the map that the lane bench applies, and with Q one
+quarter below at those four codes the phase is the same because the switched pair is empty.
 
 PRBS7 checker
 -------------
@@ -158,16 +178,30 @@ are raised on the same edge that clears busy.
 Lock sequence
 -------------
 
-Writing CTRL with start set and seq = 2 sets loop_en and int_en and then repeats a test of three
-windows of 256 cycles (2048 bits each) until it passes or TIMEOUT·256 cycles have passed since the
-start. A round of three windows always runs to its end, and the time-out is checked at the end of
-each window against the present TIMEOUT value (a TIMEOUT of zero times out after the first window). The first window counts transitions between successive data bits with the thresholds where
-training left them, and needs at least 512. The second and third count them with the data
-thresholds moved by +LOCK_MARGIN and −LOCK_MARGIN codes, and each needs at least 256. A pass sets
-STATUS.locked and ends the sequence. Running out of time sets STATUS.timeout and ends it. The loop
-keeps running in both cases, until CTRL clears loop_en. LOCK_MARGIN must lie beyond the noise and
-crosstalk that a dark input leaves at the slicers and inside half of the data eye, because a dark
-input toggles the slicers at zero threshold but not at ±LOCK_MARGIN.
+Writing CTRL with start set and seq = 2 sets loop_en and int_en and then runs rounds of a raised
+window, a lowered window, a gap and a trained window. The windows are 256 cycles (2048 bits) long.
+The raised and lowered windows count transitions between successive data bits with the data
+thresholds moved by +LOCK_MARGIN and −LOCK_MARGIN codes, and each needs at least 256. The thresholds
+then return to their trained values for a gap of 16 cycles, which is longer than the offset
+register, slicer, demultiplexer and sample register pipeline (5 cycles), and the gap's words are
+not counted. The integral is held from the start of the raised window to the end of the gap.
+
+The trained window decides the round. It needs at least 512 transitions, early and late votes over
+its bits that differ by at most a quarter of its transitions, and, with check_en set, the checker
+in PRBS sync with no error in any of its cycles. Such a round sets STATUS.locked and ends the
+sequence. With check_en clear the data cannot be confirmed, so a round that passes the transition
+and balance tests sets STATUS.tracking instead and locked is never set. Otherwise the rounds go on
+until TIMEOUT windows have ended (gaps are not counted), which sets STATUS.timeout. The time-out is
+checked at the end of each window against the present TIMEOUT value, and a TIMEOUT of zero times
+out after the first window. The loop keeps running after the sequence ends, until CTRL clears
+loop_en.
+
+The balance test rejects a loop that is still pulling in or slipping, whose votes lean one way. It
+cannot reject a wrong lock point, because at a data crossing early and late votes come with equal
+odds, and only the checker rejects that. LOCK_MARGIN must lie beyond the noise and crosstalk that a
+dark input leaves at the slicers, because a dark input toggles the slicers at zero threshold but
+not at ±LOCK_MARGIN. It must also stay below the data eye, so that the moved windows still count
+transitions.
 
 Registers
 ---------
@@ -193,13 +227,13 @@ clears the counters.
      - STATUS
      - ro
      - 0000
-     - [0] locked, [1] timeout, [2] prbs_sync, [3] busy, [4] trim_rail; locked, timeout and
-       trim_rail clear when a sequence starts
+     - [0] locked, [1] timeout, [2] prbs_sync, [3] busy, [4] trim_rail, [5] tracking; locked,
+       timeout, trim_rail and tracking clear when a sequence starts
    * - 02
      - PI_CODE
      - rw
      - 0000
-     - [5:0] reads the data interpolator code; the written value is used under pi_override
+     - [5:0] reads the loop's data code P[15:10]; the written value is used under pi_override
    * - 03
      - FFE
      - rw
@@ -213,13 +247,13 @@ clears the counters.
    * - 08
      - LOOP_GAIN
      - rw
-     - 0028
+     - 0017
      - [3:0] kp, [7:4] ki
    * - 09
      - TIMEOUT
      - rw
      - 0040
-     - lock time-out in units of 256 cycles
+     - lock time-out in windows of 256 cycles
    * - 0A
      - ERRORS
      - ro, write clears

@@ -1,3 +1,4 @@
+import collections
 import json
 import math
 import re
@@ -27,6 +28,11 @@ NEIGHBOUR_ROLLS = (43, 86)
 PHASE_BINS = 500
 LIGHTS = ("data", "dc", "dark")
 NOISE_CYCLES = 1024
+
+# cycles by which the demultiplexer holds a word beyond the half cycle before the logic's sample
+# register: its earliest decision, e[0], is taken 8.3 to 8.7 ns before the rising edge that captures
+# it (demux bench, every corner), so it falls in the cycle two before the one the logic would assume
+DEMUX_PIPELINE_CYCLES = 2
 
 
 def _clock_origin():
@@ -407,7 +413,8 @@ def unwrapped_phase(table_s):
 
 class Link:
     def __init__(self, params, seed=1, ppm=0.0, sj_uipp=0.0, sj_hz=2e6, neighbours=True, light="data",
-                 start_ps=0.0, extra_offset_mv=None, skew_ps=(0.0, 0.0)):
+                 start_ps=0.0, extra_offset_mv=None, skew_ps=(0.0, 0.0), pipeline=DEMUX_PIPELINE_CYCLES,
+                 inverted=False):
         self.params = params
         self.ui = UI * (1 - ppm * 1e-6)
         self.start = DATA_START + start_ps * 1e-12
@@ -462,6 +469,11 @@ class Link:
         self.noise = []
         self.noise_array = None
         self.noise_at = 0
+
+        # words in the demultiplexer, and the polarity of the signal at the slicers (a swapped TIA and
+        # replica inverts it, offsets and noise stay)
+        self.pipeline = collections.deque([(0, 0)] * pipeline)
+        self.inverted = inverted
 
         self.code = None
         self.clock_periods = 0
@@ -552,6 +564,8 @@ class Link:
         d = e = 0
         if min(bins) < sampler.steady_bin:
             level, taken = sampler.general(np.array(bins, dtype=np.int64), tap, dly)
+            if self.inverted:
+                level = -level
             level = level + sigma * self.noise_array[at + 16:at + 32]
             level += net
             d, e = ((level > 0) @ self.pack).tolist()
@@ -561,11 +575,12 @@ class Link:
                 previous = bit
         else:
             levels, taken = sampler.periodic_tables(tap, dly)
+            polarity = -1.0 if self.inverted else 1.0
             period = Sampler.PERIOD
             for instant, value, net_level, (data_bit, edge_bit, data) in zip(bins, noise[at + 16:at + 32], net_list,
                                                                           self.slots):
                 turn, position = divmod(instant, period)
-                if levels[position] + sigma_float * value + net_level > 0:
+                if polarity * levels[position] + sigma_float * value + net_level > 0:
                     d |= data_bit
                     e |= edge_bit
                 if data:
@@ -576,7 +591,9 @@ class Link:
         self.last_taken = previous
         self.bits += 8
         self.clock_periods += 4
-        return d, e
+        pipeline = self.pipeline
+        pipeline.append((d, e))
+        return pipeline.popleft()
 
 
 def synthetic_params():

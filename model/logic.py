@@ -5,10 +5,18 @@ ONES, ONES_SEL, FREQ, MARGIN, LOCK_MARGIN = 0x0D, 0x0E, 0x0F, 0x10, 0x11
 
 LOOP_EN, INT_EN, CHECK_EN, START, PI_OVERRIDE = 0x01, 0x02, 0x04, 0x08, 0x40
 SEQ_TRIM, SEQ_LOCK = 1, 2
-LOCKED, TIMED_OUT, PRBS_SYNC, BUSY, TRIM_RAIL = 0x01, 0x02, 0x04, 0x08, 0x10
+LOCKED, TIMED_OUT, PRBS_SYNC, BUSY, TRIM_RAIL, TRACKING = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
 
 SLICERS = ("de", "do", "ee", "eo")
 IDLE, TRIM_SETTLE, TRIM_COUNT, LOCK_COUNT = range(4)
+TRAINED, RAISED, LOWERED, GAP = range(4)
+GAP_CYCLES = 16
+
+# loop gains at reset, the integral's limit, and the cycles from one interpolator code to the next
+# code that the words decided on it move: sample register, step, phase, interpolator register
+KP_RESET, KI_RESET = 7, 1
+FREQ_LIMIT = 511
+LOGIC_LATENCY_CYCLES = 4
 
 
 
@@ -77,12 +85,12 @@ class RxModel:
         self.pi_code_set = 0
         self.tap = self.dly = 0
         self.offset = [0, 0, 0, 0]
-        self.kp, self.ki = 8, 2
+        self.kp, self.ki = KP_RESET, KI_RESET
         self.timeout = 0x40
         self.ones_select = 0
         self.margin = 0
         self.lock_margin = 0x0C
-        self.locked = self.timed_out = self.trim_rail = 0
+        self.locked = self.tracking = self.timed_out = self.trim_rail = 0
         self.off_out = [0, 0, 0, 0]
         self.off_dict = dict(zip(SLICERS, self.off_out))
         self.rdata = 0
@@ -96,6 +104,8 @@ class RxModel:
         self.phase = 0
         self.freq = 0
         self.code = 0
+        self.applied = 0
+        self.quarter = 0
 
         # checker, its run history reset to alternating bits so that no run starts at reset
         self.sync = 0
@@ -123,9 +133,11 @@ class RxModel:
         self.seq_restart = 0
         self.lock_window = 0
         self.transition_total = 0
+        self.imbalance_total = 0
+        self.clean = 1
         self.round_pass = 0
         self.windows_done = 0
-        self.set_locked = self.set_timeout = self.set_rail = 0
+        self.set_locked = self.set_tracking = self.set_timeout = self.set_rail = 0
 
     # register port, timed like the harness's hooks: an idle cycle, then the access edge
 
@@ -144,7 +156,7 @@ class RxModel:
 
     def status(self):
         return (self.locked * LOCKED | self.timed_out * TIMED_OUT | self.sync * PRBS_SYNC
-                | (self.state != IDLE) * BUSY | self.trim_rail * TRIM_RAIL)
+                | (self.state != IDLE) * BUSY | self.trim_rail * TRIM_RAIL | self.tracking * TRACKING)
 
     def _register(self, addr):
         if addr == CTRL:
@@ -209,11 +221,11 @@ class RxModel:
 
     # sequencer, from the values before the edge
 
-    def _sequence(self, start_trim, start_lock, transitions):
+    def _sequence(self, start_trim, start_lock, transitions, imbalance, clean_cycle):
         state = self.state
         self.trim_write = 0
         self.seq_restart = 0
-        self.set_locked = self.set_timeout = self.set_rail = 0
+        self.set_locked = self.set_tracking = self.set_timeout = self.set_rail = 0
 
         if state == IDLE:
             if start_trim:
@@ -228,8 +240,10 @@ class RxModel:
             elif start_lock:
                 self.state = LOCK_COUNT
                 self.seq_cycle = 0
-                self.lock_window = 0
+                self.lock_window = RAISED
                 self.transition_total = 0
+                self.imbalance_total = 0
+                self.clean = 1
                 self.round_pass = 0
                 self.windows_done = 0
 
@@ -261,24 +275,54 @@ class RxModel:
                         self.bit_index -= 1
 
         elif state == LOCK_COUNT:
+            window = self.lock_window
+            cycle = self.seq_cycle
+            self.seq_cycle = (cycle + 1) & 255
+            if window == GAP:
+                if cycle == GAP_CYCLES - 1:
+                    self.seq_cycle = 0
+                    self.lock_window = TRAINED
+                return
             total = self.transition_total + transitions
-            self.transition_total = total
-            if self.seq_cycle == 255:
-                window = self.lock_window
-                passed = total >= (512 if window == 0 else 256)
+            imbalance = self.imbalance_total + imbalance
+            clean = self.clean and clean_cycle
+            self.transition_total, self.imbalance_total, self.clean = total, imbalance, int(clean)
+            if cycle == 255:
+                passed = total >= (512 if window == TRAINED else 256)
                 self.transition_total = 0
+                self.imbalance_total = 0
+                self.clean = 1
                 done = self.windows_done
                 self.windows_done = (done + 1) & 0xFFFF
-                self.round_pass = passed if window == 0 else self.round_pass and passed
-                if window == 2 and self.round_pass and passed:
+                round_pass = self.round_pass
+                self.round_pass = passed if window == RAISED else round_pass and passed
+                if window == TRAINED and round_pass and passed and 4 * abs(imbalance) <= total:
+                    if clean:
+                        self.set_locked = 1
+                    elif not self.check_en:
+                        self.set_tracking = 1
+                if self.set_locked or self.set_tracking:
                     self.state = IDLE
-                    self.set_locked = 1
                 elif ((done + 1) & 0xFFFF) >= self.timeout:
                     self.state = IDLE
                     self.set_timeout = 1
                 else:
-                    self.lock_window = 0 if window == 2 else window + 1
-            self.seq_cycle = (self.seq_cycle + 1) & 255
+                    self.lock_window = RAISED if window == TRAINED else window + 1
+
+    # interpolator lines: the applied code follows the loop's code one step a cycle, and at codes 0,
+    # 16, 32 and 48, where one pair is empty, its quadrant line changes on an edge of its own
+
+    def _step_interpolators(self, code):
+        applied, quarter = self.applied, self.quarter
+        difference = (code - applied) & 63
+        down = difference >= 32
+        if applied & 15 == 0 and (quarter == applied >> 4) == down:
+            self.quarter = ((applied >> 4) - down) & 3
+        elif down:
+            self.applied = (applied - 1) & 63
+        elif difference:
+            self.applied = (applied + 1) & 63
+        self.code = self.applied
 
     # one rising edge of clk_div4, then the link's samples for the next one, taken with the new
     # outputs as the harness takes them on the falling edge
@@ -298,6 +342,12 @@ class RxModel:
         if read is not None:
             self.rdata = self._register(read)
 
+        # the integral holds while the data thresholds are moved and over the lock sequence's gap
+        if locking:
+            hold = self.lock_window != TRAINED
+        else:
+            hold = not trimming and self.margin != 0
+
         # detector and loop
         data, edges = self.data, self.edges
         changed = (((data << 1) | self.data_last) & 0xFF) ^ data
@@ -306,13 +356,13 @@ class RxModel:
         early = transitions - late
         vote = (early > late) - (early < late)
         freq = self.freq
-        self.code = self.phase >> 10
+        self._step_interpolators(self.phase >> 10)
         if self.pi_override:
             self.phase = self.pi_code_set << 10
         elif self.loop_en:
             self.phase = (self.phase + self.step) & 0xFFFF
-            if self.int_en:
-                self.freq = saturate(freq + vote * self.integral, -512, 511)
+            if self.int_en and not hold:
+                self.freq = saturate(freq + vote * self.integral, -FREQ_LIMIT - 1, FREQ_LIMIT)
 
         # the step is registered from the vote and the integral before its update, and the gains
         # take effect a cycle after they are written
@@ -321,8 +371,9 @@ class RxModel:
         self.integral = 1 << self.ki
 
         # checker
+        in_sync = self.sync
         mask, self.run_bit, self.run_length = RUNS[(self.run_bit * 9 + self.run_length) << 8 | data]
-        if self.sync:
+        if in_sync:
             wrong = PREDICTED[self.generator] ^ data
             mask |= wrong
             self.generator = FOLLOWING[self.generator]
@@ -354,7 +405,8 @@ class RxModel:
         restart = ones_restart or self.seq_restart
         trim_write, trim_slicer, trim_code = self.trim_write, self.trim_slicer, self.trim_code
         source, ones_mask = ONES_MASKS[trim_slicer if trimming else self.ones_select]
-        self._sequence(start_trim, start_lock, transitions)
+        clean = self.check_en and in_sync and not mask
+        self._sequence(start_trim, start_lock, transitions, early - late, clean)
 
         count = ((edges if source else data) & ones_mask).bit_count()
         if restart:
@@ -376,9 +428,10 @@ class RxModel:
             offset[trim_slicer] = signed(trim_code, 7)
         # the flags rise on the edge that ends the sequence
         if start:
-            self.locked = self.timed_out = self.trim_rail = 0
+            self.locked = self.tracking = self.timed_out = self.trim_rail = 0
         else:
             self.locked |= self.set_locked
+            self.tracking |= self.set_tracking
             self.timed_out |= self.set_timeout
             self.trim_rail |= self.set_rail
 

@@ -5,15 +5,15 @@ module phase_detector (
     input  logic [7:0] edges,
     input  logic       data_last,
     output logic       up,
-    output logic       down
+    output logic       down,
+    output logic [3:0] early_count,
+    output logic [3:0] late_count
 );
 
     logic [7:0] previous;
     logic [7:0] change;
     logic [7:0] early;
     logic [7:0] late;
-    logic [3:0] early_count;
-    logic [3:0] late_count;
 
     assign previous = {data[6:0], data_last};
 

@@ -2,19 +2,18 @@
 
 module pi_decoder (
     input  logic [5:0]  code,
+    input  logic [1:0]  quarter,
     output logic [15:0] thermometer,
     output logic [1:0]  quadrant
 );
 
-    logic [1:0] quarter;
     logic [3:0] step;
     logic [4:0] ones;
 
-    assign quarter = code[5:4];
     assign step = code[3:0];
 
     // odd quadrants count down so that every step moves one unit
-    assign ones = quarter[0] ? 5'd16 - {1'b0, step} : {1'b0, step};
+    assign ones = code[4] ? 5'd16 - {1'b0, step} : {1'b0, step};
 
     for (genvar unit = 0; unit < 16; unit++) begin : units
         assign thermometer[unit] = unit < ones;

@@ -7,6 +7,7 @@ module prbs7_checker (
     input  logic        enable,
     input  logic        clear,
     output logic        sync,
+    output logic        error,
     output logic [15:0] errors,
     output logic [31:0] bits
 );
@@ -46,6 +47,7 @@ module prbs7_checker (
     assign bit_error = mismatch | run_error;
     assign mismatch_count = $countones(mismatch);
     assign error_count = $countones(bit_error);
+    assign error = |bit_error;
 
     assign errors_sum = {1'b0, errors} + {13'b0, error_count};
     assign bits_sum = {1'b0, bits} + 33'd8;

@@ -17,6 +17,7 @@ module registers (
     input  logic [1:0]  trim_slicer,
     input  logic [6:0]  trim_code,
     input  logic        set_locked,
+    input  logic        set_tracking,
     input  logic        set_timeout,
     input  logic        set_rail,
     input  logic        prbs_sync,
@@ -28,6 +29,7 @@ module registers (
 
     output logic        loop_en,
     output logic        int_en,
+    output logic        int_hold,
     output logic        check_en,
     output logic        pi_override,
     output logic [5:0]  pi_code_set,
@@ -68,6 +70,7 @@ module registers (
 
     logic [1:0]  sequence_select;
     logic        locked;
+    logic        tracking;
     logic        timed_out;
     logic        trim_rail;
     logic [6:0]  offset [4];
@@ -100,8 +103,8 @@ module registers (
             dly <= '0;
             for (int slicer = 0; slicer < 4; slicer++)
                 offset[slicer] <= '0;
-            kp <= 4'h8;
-            ki <= 4'h2;
+            kp <= 4'h7;
+            ki <= 4'h1;
             timeout <= 16'h0040;
             ones_select <= '0;
             margin <= '0;
@@ -147,14 +150,17 @@ module registers (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             locked <= 1'b0;
+            tracking <= 1'b0;
             timed_out <= 1'b0;
             trim_rail <= 1'b0;
         end else if (start) begin
             locked <= 1'b0;
+            tracking <= 1'b0;
             timed_out <= 1'b0;
             trim_rail <= 1'b0;
         end else begin
             locked <= locked || set_locked;
+            tracking <= tracking || set_tracking;
             timed_out <= timed_out || set_timeout;
             trim_rail <= trim_rail || set_rail;
         end
@@ -166,6 +172,10 @@ module registers (
                            : 8'h00)
                 : trimming ? 8'h00
                 : {margin[6], margin};
+
+    // the integral holds while the data thresholds are moved and over the gap that follows
+    assign int_hold = locking ? (lock_window != 2'd0) : (!trimming && (margin != 7'd0));
+
     assign de_sum = {offset[0][6], offset[0]} + move;
     assign do_sum = {offset[1][6], offset[1]} + move;
 
@@ -197,7 +207,7 @@ module registers (
         end else if (re) begin
             case (addr)
                 CTRL: rdata <= {9'b0, pi_override, sequence_select, 1'b0, check_en, int_en, loop_en};
-                STATUS: rdata <= {11'b0, trim_rail, busy, prbs_sync, timed_out, locked};
+                STATUS: rdata <= {10'b0, tracking, trim_rail, busy, prbs_sync, timed_out, locked};
                 PI_CODE: rdata <= {10'b0, pi_code};
                 FFE: rdata <= {9'b0, dly, tap};
                 OFFSET_DE: rdata <= {{9{offset[0][6]}}, offset[0]};

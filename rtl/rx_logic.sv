@@ -30,21 +30,20 @@ module rx_logic (
     logic        data_last;
     logic        up;
     logic        down;
+    logic [3:0]  early_count;
+    logic [3:0]  late_count;
     logic [15:0] phase;
     logic [15:0] freq;
     logic [5:0]  data_code;
-    logic [5:0]  edge_code;
-    logic [15:0] data_thermometer;
-    logic [15:0] edge_thermometer;
-    logic [1:0]  data_quadrant;
-    logic [1:0]  edge_quadrant;
     logic        prbs_sync;
+    logic        check_error;
     logic [15:0] errors;
     logic [31:0] bits;
     logic [10:0] ones;
     logic        ones_done;
     logic        loop_en;
     logic        int_en;
+    logic        int_hold;
     logic        check_en;
     logic        pi_override;
     logic [5:0]  pi_code_set;
@@ -65,6 +64,7 @@ module rx_logic (
     logic [1:0]  trim_slicer;
     logic [6:0]  trim_code;
     logic        set_locked;
+    logic        set_tracking;
     logic        set_timeout;
     logic        set_rail;
     logic        word_phase;
@@ -94,7 +94,9 @@ module rx_logic (
         .edges(edges),
         .data_last(data_last),
         .up(up),
-        .down(down)
+        .down(down),
+        .early_count(early_count),
+        .late_count(late_count)
     );
 
     cdr_loop loop (
@@ -103,7 +105,7 @@ module rx_logic (
         .up(up),
         .down(down),
         .loop_en(loop_en),
-        .int_en(int_en),
+        .int_en(int_en && !int_hold),
         .override(pi_override),
         .override_code(pi_code_set),
         .kp(kp),
@@ -112,36 +114,17 @@ module rx_logic (
         .freq(freq)
     );
 
-    // interpolator codes, edge clocks a quarter period after the data clocks
     assign data_code = phase[15:10];
-    assign edge_code = data_code + 6'd16;
 
-    pi_decoder data_decoder (
+    pi_stepper interpolators (
+        .clk(clk_div4),
+        .rst_n(rst_sync_n),
         .code(data_code),
-        .thermometer(data_thermometer),
-        .quadrant(data_quadrant)
+        .data_thermometer(pid_th),
+        .data_quadrant(pid_quad),
+        .edge_thermometer(pie_th),
+        .edge_quadrant(pie_quad)
     );
-
-    pi_decoder edge_decoder (
-        .code(edge_code),
-        .thermometer(edge_thermometer),
-        .quadrant(edge_quadrant)
-    );
-
-    // reset values decode codes 0 and 16
-    always_ff @(posedge clk_div4 or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            pid_th <= '0;
-            pid_quad <= '0;
-            pie_th <= 16'hffff;
-            pie_quad <= 2'b01;
-        end else begin
-            pid_th <= data_thermometer;
-            pid_quad <= data_quadrant;
-            pie_th <= edge_thermometer;
-            pie_quad <= edge_quadrant;
-        end
-    end
 
     prbs7_checker prbs_check (
         .clk(clk_div4),
@@ -150,6 +133,7 @@ module rx_logic (
         .enable(check_en),
         .clear(checker_clear),
         .sync(prbs_sync),
+        .error(check_error),
         .errors(errors),
         .bits(bits)
     );
@@ -175,6 +159,11 @@ module rx_logic (
         .ones_done(ones_done),
         .data(data),
         .data_last(data_last),
+        .early_count(early_count),
+        .late_count(late_count),
+        .check_en(check_en),
+        .prbs_sync(prbs_sync),
+        .check_error(check_error),
         .timeout(timeout),
         .busy(busy),
         .trimming(trimming),
@@ -185,6 +174,7 @@ module rx_logic (
         .trim_code(trim_code),
         .lock_window(lock_window),
         .set_locked(set_locked),
+        .set_tracking(set_tracking),
         .set_timeout(set_timeout),
         .set_rail(set_rail)
     );
@@ -205,6 +195,7 @@ module rx_logic (
         .trim_slicer(trim_slicer),
         .trim_code(trim_code),
         .set_locked(set_locked),
+        .set_tracking(set_tracking),
         .set_timeout(set_timeout),
         .set_rail(set_rail),
         .prbs_sync(prbs_sync),
@@ -215,6 +206,7 @@ module rx_logic (
         .ones(ones),
         .loop_en(loop_en),
         .int_en(int_en),
+        .int_hold(int_hold),
         .check_en(check_en),
         .pi_override(pi_override),
         .pi_code_set(pi_code_set),

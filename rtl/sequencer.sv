@@ -10,6 +10,11 @@ module sequencer (
     input  logic        ones_done,
     input  logic [7:0]  data,
     input  logic        data_last,
+    input  logic [3:0]  early_count,
+    input  logic [3:0]  late_count,
+    input  logic        check_en,
+    input  logic        prbs_sync,
+    input  logic        check_error,
     input  logic [15:0] timeout,
     output logic        busy,
     output logic        trimming,
@@ -20,6 +25,7 @@ module sequencer (
     output logic [6:0]  trim_code,
     output logic [1:0]  lock_window,
     output logic        set_locked,
+    output logic        set_tracking,
     output logic        set_timeout,
     output logic        set_rail
 );
@@ -30,6 +36,12 @@ module sequencer (
         TRIM_COUNT,
         LOCK_COUNT
     } state_t;
+
+    localparam logic [1:0] TRAINED = 2'd0;
+    localparam logic [1:0] RAISED = 2'd1;
+    localparam logic [1:0] LOWERED = 2'd2;
+    localparam logic [1:0] GAP = 2'd3;
+    localparam logic [7:0] GAP_LAST = 8'd15;
 
     state_t      state;
     logic [7:0]  cycle;
@@ -42,11 +54,20 @@ module sequencer (
     logic [3:0]  transitions;
     logic [11:0] transition_total;
     logic [11:0] window_total;
+    logic signed [12:0] imbalance_total;
+    logic signed [12:0] window_imbalance;
+    logic signed [12:0] negated;
+    logic [11:0] imbalance;
+    logic        balanced;
+    logic        clean;
+    logic        window_clean;
     logic        window_pass;
     logic        round_pass;
+    logic        loop_pass;
     logic [15:0] windows_done;
     logic        trim_end;
     logic        window_end;
+    logic        gap_end;
 
     assign busy = state != IDLE;
     assign trimming = (state == TRIM_SETTLE) || (state == TRIM_COUNT);
@@ -61,14 +82,26 @@ module sequencer (
     assign transitions = $countones(data ^ {data[6:0], data_last});
 
     assign window_total = transition_total + {8'b0, transitions};
-    assign window_pass = (lock_window == 2'd0) ? (window_total >= 12'd512) : (window_total >= 12'd256);
+    assign window_pass = (lock_window == TRAINED) ? (window_total >= 12'd512) : (window_total >= 12'd256);
+
+    // early and late votes balanced within a quarter of the transitions
+    assign window_imbalance = imbalance_total + $signed({1'b0, early_count}) - $signed({1'b0, late_count});
+    assign negated = -window_imbalance;
+    assign imbalance = window_imbalance[12] ? negated[11:0] : window_imbalance[11:0];
+    assign balanced = {imbalance, 2'b00} <= {2'b00, window_total};
+
+    // the checker must run, hold PRBS sync and count no error in any cycle of the trained window
+    assign window_clean = clean && check_en && prbs_sync && !check_error;
+    assign loop_pass = round_pass && window_pass && balanced;
 
     // flags are raised on the edge that clears busy, so STATUS never shows an idle sequence without its result
     assign trim_end = (state == TRIM_COUNT) && ones_done && final_count;
-    assign window_end = (state == LOCK_COUNT) && (cycle == 8'd255);
+    assign window_end = (state == LOCK_COUNT) && (lock_window != GAP) && (cycle == 8'd255);
+    assign gap_end = (state == LOCK_COUNT) && (lock_window == GAP) && (cycle == GAP_LAST);
     assign set_rail = trim_end && ((accepted == 7'h7f && ones_high) || (accepted == 7'h00 && !ones_high));
-    assign set_locked = window_end && (lock_window == 2'd2) && round_pass && window_pass;
-    assign set_timeout = window_end && !set_locked && (windows_done + 16'd1 >= timeout);
+    assign set_locked = window_end && (lock_window == TRAINED) && loop_pass && window_clean;
+    assign set_tracking = window_end && (lock_window == TRAINED) && loop_pass && !check_en;
+    assign set_timeout = window_end && !set_locked && !set_tracking && (windows_done + 16'd1 >= timeout);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -83,6 +116,8 @@ module sequencer (
             ones_restart <= 1'b0;
             lock_window <= '0;
             transition_total <= '0;
+            imbalance_total <= '0;
+            clean <= 1'b1;
             round_pass <= 1'b0;
             windows_done <= '0;
         end else begin
@@ -103,8 +138,10 @@ module sequencer (
                     end else if (start_lock) begin
                         state <= LOCK_COUNT;
                         cycle <= '0;
-                        lock_window <= '0;
+                        lock_window <= RAISED;
                         transition_total <= '0;
+                        imbalance_total <= '0;
+                        clean <= 1'b1;
                         round_pass <= 1'b0;
                         windows_done <= '0;
                     end
@@ -139,18 +176,29 @@ module sequencer (
                     end
                 end
 
+                // rounds of a raised and a lowered window, a gap while the moved decisions leave
+                // the pipeline, and a window at the trained thresholds that decides
                 LOCK_COUNT: begin
                     cycle <= cycle + 8'd1;
-                    transition_total <= window_total;
+                    if (lock_window != GAP) begin
+                        transition_total <= window_total;
+                        imbalance_total <= window_imbalance;
+                        clean <= window_clean;
+                    end
+                    if (gap_end) begin
+                        cycle <= '0;
+                        lock_window <= TRAINED;
+                    end
                     if (window_end) begin
                         transition_total <= '0;
+                        imbalance_total <= '0;
+                        clean <= 1'b1;
                         windows_done <= windows_done + 16'd1;
-                        round_pass <= (lock_window == 2'd0) ? window_pass : (round_pass && window_pass);
-                        if (set_locked || set_timeout) begin
+                        round_pass <= (lock_window == RAISED) ? window_pass : (round_pass && window_pass);
+                        if (set_locked || set_tracking || set_timeout)
                             state <= IDLE;
-                        end else begin
-                            lock_window <= (lock_window == 2'd2) ? 2'd0 : lock_window + 2'd1;
-                        end
+                        else
+                            lock_window <= (lock_window == TRAINED) ? RAISED : lock_window + 2'd1;
                     end
                 end
 

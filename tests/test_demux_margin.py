@@ -199,3 +199,20 @@ def test_flipped_bit_counts_once():
     words[3][1][5] ^= 1
     errors, pairing, _ = demux_margin.check_function(words, data, edge)
     assert (errors, pairing) == (1, 0)
+
+
+@pytest.mark.parametrize("latency, cycles", [
+    ({"e0": 8.43e-9, "d7": 4.68e-9}, 2),
+    ({"d7": 4.68e-9, "e0": 8.43e-9}, 2),
+    ({"e0": 8.0e-9}, 2),
+    ({"e0": 7.99e-9}, 1),
+    ({"e0": 3.9e-9, "d0": 0.5e-9}, 0),
+])
+def test_pipeline_takes_the_earliest_decision(latency, cycles):
+    assert demux_margin.pipeline_cycles(latency) == cycles
+
+
+@pytest.mark.parametrize("latency", [{}, {"e0": 8.4e-9, "d7": -1e-12}])
+def test_pipeline_without_a_sound_latency_fails(latency):
+    with pytest.raises(demux_margin.BenchError):
+        demux_margin.pipeline_cycles(latency)

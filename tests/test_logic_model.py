@@ -11,7 +11,7 @@ from model import logic  # noqa: E402
 from model.logic import (BITS_HI, BITS_LO, BUSY, CHECK_EN, CTRL, ERRORS, FFE, FREQ, INT_EN,  # noqa: E402
                          LOCK_MARGIN, LOCKED, LOOP_EN, LOOP_GAIN, MARGIN, OFFSET_DE, ONES,
                          ONES_SEL, PI_CODE, PI_OVERRIDE, PRBS_SYNC, SEQ_LOCK, SEQ_TRIM, START,
-                         STATUS, TIMED_OUT, TIMEOUT, TRIM_RAIL, RxModel)
+                         STATUS, TIMED_OUT, TIMEOUT, TRACKING, TRIM_RAIL, RxModel)
 from synthetic_link import SyntheticLink, prbs7_bits  # noqa: E402
 
 
@@ -33,8 +33,8 @@ def prbs_words(count, flip=None):
     return [sum(bits[8 * index + bit] << bit for bit in range(8)) for index in range(count)]
 
 
-def run_sequence(rx, seq, limit=200):
-    rx.write(CTRL, START | seq << 4)
+def run_sequence(rx, seq, limit=200, control=0):
+    rx.write(CTRL, control | START | seq << 4)
     for _ in range(limit):
         rx.wait(64)
         if not rx.read(STATUS) & BUSY:
@@ -45,7 +45,7 @@ def run_sequence(rx, seq, limit=200):
 
 def test_reset_values():
     rx = RxModel(ScriptedLink((0, 0)))
-    assert rx.read(LOOP_GAIN) == 0x28
+    assert rx.read(LOOP_GAIN) == 0x17
     assert rx.read(TIMEOUT) == 0x40
     assert rx.read(LOCK_MARGIN) == 0x0C
     assert rx.read(CTRL) == 0
@@ -83,9 +83,14 @@ def test_override_loads_code():
     rx = RxModel(ScriptedLink((0x55, 0x55)))
     rx.write(PI_CODE, 37)
     rx.write(CTRL, LOOP_EN | PI_OVERRIDE)
-    rx.wait(4)
+    rx.wait(40)
     assert rx.read(PI_CODE) == 37
     assert rx.link.calls[-1][:2] == (37, (37 + 16) % 64)
+
+    # the interpolators walk there the short way, one step or one quadrant line a cycle
+    codes = [call[0] for call in rx.link.calls]
+    assert all(((later - earlier) % 64) in (0, 63) for earlier, later in zip(codes, codes[1:]))
+    assert codes.count(48) == 2 and codes.count(47) == 1
 
 
 def test_checker_clean_stream():
@@ -213,14 +218,20 @@ def test_trim_in_range_at_the_rail_code_is_not_railed():
 def test_lock_on_data():
     rx = RxModel(SyntheticLink(seed=2, light="data"))
     rx.write(FFE, 8 | 3 << 4)
-    status = run_sequence(rx, SEQ_LOCK)
-    assert status & LOCKED and not status & TIMED_OUT
+    status = run_sequence(rx, SEQ_LOCK, control=CHECK_EN)
+    assert status & LOCKED and not status & (TIMED_OUT | TRACKING)
     assert rx.read(CTRL) & (LOOP_EN | INT_EN) == LOOP_EN | INT_EN
-    rx.write(CTRL, LOOP_EN | INT_EN | CHECK_EN)
     rx.wait(64)
     rx.write(ERRORS, 0)
     rx.wait(1000)
     assert rx.read(ERRORS) == 0
+
+
+def test_lock_without_checker_reports_tracking():
+    rx = RxModel(SyntheticLink(seed=2, light="data"))
+    rx.write(FFE, 8 | 3 << 4)
+    status = run_sequence(rx, SEQ_LOCK)
+    assert status & TRACKING and not status & (LOCKED | TIMED_OUT)
 
 
 def test_dark_input_times_out_and_never_locks():
@@ -242,3 +253,32 @@ def test_start_clears_flags():
     rx.write(CTRL, START | SEQ_LOCK << 4)
     rx.wait(2)
     assert rx.status() & (BUSY | TIMED_OUT) == BUSY
+
+
+def interpolator_lines(code, quarter):
+    step = code & 15
+    ones = 16 - step if code & 16 else step
+    return (1 << ones) - 1, quarter ^ (quarter >> 1)
+
+
+def test_quadrant_lines_change_only_on_an_edge_of_their_own():
+    rx = RxModel(ScriptedLink((0x55, 0x55)))
+    rx.write(CTRL, PI_OVERRIDE)
+    states = []
+    for target in (40, 8, 33, 60, 2, 62, 17, 15):
+        rx.write(PI_CODE, target)
+        for _ in range(48):
+            rx.wait(1)
+            states.append((rx.applied, rx.quarter))
+    assert [states[48 * index + 47][0] for index in range(8)] == [40, 8, 33, 60, 2, 62, 17, 15]
+
+    flips = 0
+    for shift in (0, 16):
+        lines = [interpolator_lines((code + shift) % 64, (quarter + shift // 16) % 4) for code, quarter in states]
+        for (before, quad_before), (after, quad_after) in zip(lines, lines[1:]):
+            assert bin(before ^ after).count("1") <= 1
+            if quad_before != quad_after:
+                flips += 1
+                assert before == after
+                assert before == (0xFFFF if quad_before ^ quad_after == 1 else 0)
+    assert flips >= 20

@@ -151,7 +151,7 @@ def test_offset_sign_and_code_step():
     # unmodulated light leaves zero at the slicer; a positive offset lifts it and a positive code
     # raises the threshold by two mV a step here
     def de_ones(extra, code, tap=0):
-        link = Link(known_params(), neighbours=False, light="dc", extra_offset_mv={"de": extra})
+        link = Link(known_params(), neighbours=False, light="dc", extra_offset_mv={"de": extra}, pipeline=0)
         data, _ = run(link, 4, tap=tap, off=dict(OFF, de=code))
         return data[1::2].mean()
 
@@ -275,6 +275,29 @@ def test_steady_wander_equals_the_running_sum():
     assert np.allclose(general[0], periodic[0], atol=1e-6)
 
 
+def test_words_leave_the_demultiplexer_two_cycles_late():
+    direct, held = (Link(known_params(), neighbours=False, seed=5, pipeline=cycles) for cycles in (0, 2))
+    served = [[link.cycle(code % 64, (code + 16) % 64, 0, 0, OFF) for code in range(30)] for link in (direct, held)]
+    assert served[1][:2] == [(0, 0), (0, 0)]
+    assert served[1][2:] == served[0][:-2]
+    assert len(set(served[0])) > 10
+
+
+def test_inverted_link_flips_the_signal_and_keeps_the_offset():
+    plain, inverted = (Link(known_params(), neighbours=False, pipeline=0, inverted=flag) for flag in (False, True))
+    data, _ = run(plain, 60)
+    data_inverted, _ = run(inverted, 60)
+    assert np.array_equal(data_inverted[80:], 1 - data[80:])
+
+    # unmodulated light leaves only the offset, which a swapped TIA and replica do not turn round
+    def de_ones(flag):
+        link = Link(known_params(), neighbours=False, light="dc", extra_offset_mv={"de": (30.0, 30.0)},
+                    pipeline=0, inverted=flag)
+        return run(link, 4)[0][1::2].mean()
+
+    assert de_ones(False) == de_ones(True) == 1.0
+
+
 class ArrayLink(Link):
     """The cycle in array form, one block of 32 normals drawn each cycle."""
 
@@ -307,7 +330,8 @@ class ArrayLink(Link):
 def test_decision_loop_matches_the_array_form(settings):
     params = known_params(noise_mv=np.full((16, 8), 3.0), slicer_noise_mv=2.0, jitter_ps=20.0,
                           crosstalk_main_mv=np.stack([triangle(900, 7.0), triangle(1300, -4.0)]), coupling_hz=5e6)
-    fast, array = (kind(params, seed=5, light="dc", skew_ps=(130.0, -170.0), **settings) for kind in (Link, ArrayLink))
+    fast, array = (kind(params, seed=5, light="dc", skew_ps=(130.0, -170.0), pipeline=0, **settings)
+                   for kind in (Link, ArrayLink))
     rng = np.random.default_rng(3)
     code = 0
     for cycle in range(2500):

@@ -28,12 +28,21 @@ def test_decode_known_codes():
 @pytest.mark.parametrize("data, edge, garble", [
     (40, 56, 1 << 3),    # a hole in the data thermometer
     (40, 56, 1 << 20),   # a hole in the edge thermometer
-    (16, 32, 1 << 16),   # sixteen units on in an even quadrant
-    (48, 0, 1 << 34),    # no unit on in an odd quadrant
+    (16, 32, 1 << 0),    # the bottom unit off in a full data thermometer
+    (48, 0, 1 << 33),    # the top unit alone on in the edge thermometer
 ])
 def test_decode_refuses_illegal_interpolator_pattern(data, edge, garble):
     with pytest.raises(ValueError):
         decode_codes(vector(data, edge) ^ garble)
+
+
+@pytest.mark.parametrize("boundary", [0, 16, 32, 48])
+def test_decode_takes_a_boundary_before_its_quadrant_change(boundary):
+    # the quadrant lines still show the quadrant below, and the empty pair makes it the same phase
+    below = (boundary // 16 - 1) % 4
+    word = (interpolator_word(boundary) & 0xFFFF) | (below ^ (below >> 1)) << 16
+    assert word != interpolator_word(boundary)
+    assert decode_codes(word | interpolator_word((boundary + 16) % 64) << 18)[:2] == (boundary, (boundary + 16) % 64)
 
 
 def test_dither_known_answers():

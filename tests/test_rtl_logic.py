@@ -50,9 +50,9 @@ def test_ones_counter(units):
     assert units["ones"] == {"de": 1024, "do": 256, "ee": 768, "eo": 0}
 
 
-@pytest.mark.parametrize("word, code, freq", [("early", 26, 96), ("late", 14, -96)])
+@pytest.mark.parametrize("word, code, freq", [("early", 23, 48), ("late", 17, -48)])
 def test_phase_detector_sign(units, word, code, freq):
-    # 24 cycles of one vote from code 20: kp = 8 moves a quarter step a cycle, ki = 2 adds 4 to FREQ
+    # 24 cycles of one vote from code 20: kp = 7 moves an eighth of a step a cycle, ki = 1 adds 2 to FREQ
     assert units["detector"][f"{word}_proportional"]["code"] == code
     assert units["detector"][f"{word}_proportional"]["freq"] == 0
     assert units["detector"][f"{word}_integral"]["freq"] == freq

@@ -8,11 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
+from model.link import Link, LinkParams  # noqa: E402
 from model.logic import RxModel, signed  # noqa: E402
 from synthetic_link import SyntheticLink  # noqa: E402
 from training import hooks  # noqa: E402
 
 SLICERS = ("de", "do", "ee", "eo")
+PARAMS = ROOT / "tests" / "cases" / "link_tt.json"
 
 
 @pytest.fixture(scope="module")
@@ -21,14 +23,19 @@ def library():
     return hooks.load_library()
 
 
-# register-level stand-in: sequences finish after two polls and error counts follow a score map
+# register-level stand-in: sequences finish after two polls and error counts follow a score map.
+# STATUS shows sync while sync(number of FFE writes so far) holds
 class FakeChip:
     def __init__(self, scores, bring_up_edge=10, pi_reads=(20,), trim=None, rail=None,
-                 lock="locked", scores_down=None):
+                 lock="locked", scores_down=None, zero_errors=None, sync=None):
         self.registers = {}
         self.scores = scores
         self.scores_down = scores_down or scores
+        self.zero_errors = zero_errors or (lambda tap, dly: 0)
+        self.sync = sync or (lambda writes: True)
         self.ffe_writes = []
+        self.margin_writes = []
+        self.windows = []
         self.bring_up_edge = bring_up_edge
         self.pi_reads = list(pi_reads)
         self.pi_index = 0
@@ -48,6 +55,8 @@ class FakeChip:
         self.registers[addr] = value
         if addr == 0x03:
             self.ffe_writes.append((value & 15, (value >> 4) & 7))
+        if addr == 0x10:
+            self.margin_writes.append(signed(value, 7))
         if addr == 0x00 and value & 0x08:
             self.busy = 2 if self.lock != "stuck" else 10 ** 6
             seq = (value >> 4) & 3
@@ -64,7 +73,7 @@ class FakeChip:
             if self.busy:
                 self.busy -= 1
                 return 0x08
-            return self.flags | 0x04
+            return self.flags | (0x04 if self.sync(len(self.ffe_writes)) else 0)
         if addr == 0x02:
             code = self.pi_reads[self.pi_index % len(self.pi_reads)]
             self.pi_index += 1
@@ -72,10 +81,11 @@ class FakeChip:
         if addr == 0x0A:
             tap, dly = self.tap_dly()
             margin = signed(self.registers.get(0x10, 0), 7)
+            self.windows.append((tap, dly, margin))
+            if not margin:
+                return self.zero_errors(tap, dly)
             if (tap, dly) == (8, 4) and self.scores(tap, dly) is None:
                 return 5 if abs(margin) >= self.bring_up_edge else 0
-            if not margin:
-                return 0
             return self.scores(tap, dly) if margin > 0 else self.scores_down(tap, dly)
         if 0x04 <= addr <= 0x07:
             return self.registers.get(addr, 0)
@@ -153,7 +163,7 @@ def test_pick_takes_lowest_count_not_highest(library):
 
 
 def test_margin_is_first_failing_step(library):
-    chip = FakeChip(lambda tap, dly: None if (tap, dly) == (8, 4) else 9, bring_up_edge=10)
+    chip = FakeChip(lambda tap, dly: None if (tap, dly) == (8, 4) else 30, bring_up_edge=10)
     outcome, result = train_fake(library, chip)
     assert outcome == "ok"
     assert result["margin"] == 10
@@ -215,6 +225,122 @@ def test_link_stops_without_lock(library, lock, outcome):
     assert train_fake(library, chip)[0] == outcome
 
 
+def test_clean_link_passes_its_check(library):
+    chip = FakeChip(region([9, 10, 11], [4, 5, 6]))
+    outcome, result = train_fake(library, chip)
+    assert outcome == "ok"
+    assert result["failure"] == 0
+    assert (result["tap"], result["dly"]) == (10, 5)
+    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (0, 2, 0)
+    assert chip.windows[:2] == [(8, 4, 0), (8, 4, 2)]
+    assert len(chip.windows) == 1 + 1 + 256 + 1
+
+
+def test_errors_at_the_final_codes_fail(library):
+    chip = FakeChip(region([9, 10, 11], [4, 5, 6]),
+                    zero_errors=lambda tap, dly: 37 if (tap, dly) == (10, 5) else 0)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "link_failed"
+    assert result["failure"] == hooks.FAILURE_ERRORS
+    assert (result["tap"], result["dly"]) == (10, 5)
+    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (0, 2, 37)
+    assert (result["best_score"], result["best_count"]) == (0, 9)
+    assert chip.windows[-1] == (10, 5, 0)
+
+
+def test_sync_lost_at_the_end_fails(library):
+    # bring-up and the 128 sweep cells take 129 FFE writes, so sync drops with the final codes
+    chip = FakeChip(region([9, 10, 11], [4, 5, 6]), sync=lambda writes: writes < 130)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "link_failed"
+    assert result["failure"] == hooks.FAILURE_NO_SYNC
+    assert (result["tap"], result["dly"]) == (10, 5)
+    assert result["final_errors"] == 0
+    assert result["status"] == 0x01
+
+
+def test_sync_lost_before_the_final_codes_passes(library):
+    chip = FakeChip(region([9, 10, 11], [4, 5, 6]), sync=lambda writes: writes >= 130)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "ok"
+    assert result["failure"] == 0
+    assert result["status"] == 0x05
+
+
+@pytest.mark.parametrize("scores, best_score", [
+    (lambda tap, dly: 40, 80),
+    (lambda tap, dly: 40 + (tap + dly) % 4, 80),
+])
+def test_cells_scoring_alike_fail(library, scores, best_score):
+    outcome, result = train_fake(library, FakeChip(scores))
+    assert outcome == "link_failed"
+    assert result["failure"] == hooks.FAILURE_FLAT
+    assert (result["best_score"], result["best_count"]) == (best_score, 128)
+    assert (result["tap"], result["dly"]) == (7, 3)
+    assert (result["bring_up_errors"], result["final_errors"]) == (0, 0)
+
+
+def test_one_worse_cell_is_enough_to_rank(library):
+    chip = FakeChip(lambda tap, dly: 90 if (tap, dly) == (0, 0) else 40)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "ok"
+    assert result["failure"] == 0
+    assert (result["best_score"], result["best_count"]) == (80, 127)
+
+
+def test_error_free_grid_passes(library):
+    outcome, result = train_fake(library, FakeChip(lambda tap, dly: 0))
+    assert outcome == "ok"
+    assert result["failure"] == 0
+    assert (result["best_score"], result["best_count"]) == (0, 128)
+    assert result["margin"] == 62
+
+
+def test_bring_up_errors_leave_the_margin_at_zero(library):
+    def zero_errors(tap, dly):
+        if (tap, dly) == (8, 4):
+            return 12
+        return 0 if 3 <= tap <= 5 and 1 <= dly <= 3 else 30 + tap + dly
+    chip = FakeChip(lambda tap, dly: 99, zero_errors=zero_errors)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "ok"
+    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (12, 0, 0)
+    expected = [[zero_errors(tap, dly) for dly in range(hooks.DELAYS)] for tap in range(hooks.TAPS)]
+    assert result["errors_up"] == expected and result["errors_down"] == expected
+    assert set(chip.margin_writes) == {0}
+    assert len(chip.windows) == 1 + 256 + 1
+    assert (result["tap"], result["dly"]) == (4, 2)
+
+
+def test_every_trigger_at_once(library):
+    chip = FakeChip(lambda tap, dly: 99, zero_errors=lambda tap, dly: 896,
+                    sync=lambda writes: False)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "link_failed"
+    assert result["failure"] == hooks.FAILURE_ERRORS | hooks.FAILURE_NO_SYNC | hooks.FAILURE_FLAT
+    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (896, 0, 896)
+    assert (result["best_score"], result["best_count"]) == (2 * 896, 128)
+
+
+@pytest.mark.parametrize("chip, named", [
+    (lambda: FakeChip(region([9, 10, 11], [4, 5, 6]),
+                      zero_errors=lambda tap, dly: 37 if (tap, dly) == (10, 5) else 0),
+     ["37 errors at the final codes"]),
+    (lambda: FakeChip(region([9, 10, 11], [4, 5, 6]), sync=lambda writes: writes < 130),
+     ["checker out of sync"]),
+    (lambda: FakeChip(lambda tap, dly: 40), ["no cell better than the rest"]),
+    (lambda: FakeChip(lambda tap, dly: 99, zero_errors=lambda tap, dly: 896,
+                      sync=lambda writes: False),
+     ["896 errors at the final codes", "checker out of sync", "no cell better than the rest"]),
+])
+def test_failed_link_names_its_triggers(library, chip, named):
+    chip = chip()
+    with pytest.raises(hooks.TrainingError) as caught:
+        hooks.train_target(chip.read, chip.write, chip.wait, lambda light: None, library)
+    assert str(caught.value) == "link training failed: " + ", ".join(named)
+    assert caught.value.result["outcome"] == {"trim": "ok", "link": "link_failed"}
+
+
 def test_missing_library_fails_clearly(tmp_path):
     with pytest.raises(hooks.TrainingError, match="make training"):
         hooks.load_library(tmp_path / "librxtrain.so")
@@ -239,6 +365,7 @@ def test_training_on_the_behavioural_copy(library):
         assert abs(result["trim_high"][slicer] + high / link.lsb) <= 1.0
     assert abs(result["tap"] - 7.5) <= 1.5 and abs(result["dly"] - 3) <= 1
     assert result["final_errors"] == 0
+    assert (result["bring_up_errors"], result["failure"]) == (0, 0)
     assert result["cycles"] < 150_000
     spread = [((code - result["pi_code"] + 32) % 64) - 32 for code in result["pi_reads"]]
     assert max(abs(value) for value in spread) <= 3
@@ -252,6 +379,38 @@ def test_training_on_a_dark_input_times_out(library):
     link.light = "dark"
     outcome = hooks.run_entry(library, "rx_train_link", rx.read, rx.write, rx.wait, training)
     assert outcome == "lock_timeout"
+
+
+def test_training_on_a_link_inverted_from_the_start_times_out(library):
+    # the complement of PRBS7 breaks its recurrence, so the checker never passes a lock window
+    with pytest.raises(hooks.TrainingError) as caught:
+        hooks.train_on_model(PARAMS, 5, inverted=True)
+    result = caught.value.result
+    assert result["outcome"] == {"trim": "ok", "link": "lock_timeout"}
+    assert not result["status"] & 0x01
+
+
+def test_training_refuses_data_inverted_after_lock(library):
+    # both slicer pairs are inverted, so the detector keeps its votes and the loop stays locked,
+    # and only the checker sees the complement of the pattern
+    link = Link(LinkParams.load(PARAMS), seed=3, light="dc")
+    rx = RxModel(link)
+    training = hooks.Training()
+    assert hooks.run_entry(library, "rx_train_trim", rx.read, rx.write, rx.wait, training) == "ok"
+    link.light = "data"
+
+    def write(addr, value):
+        rx.write(addr, value)
+        if addr == 0x00 and value == 0x07:
+            link.inverted = True
+
+    outcome = hooks.run_entry(library, "rx_train_link", rx.read, write, rx.wait, training)
+    result = hooks.as_dict(training)
+    assert outcome == "link_failed"
+    assert result["failure"] & (hooks.FAILURE_ERRORS | hooks.FAILURE_FLAT) == hooks.FAILURE_ERRORS | hooks.FAILURE_FLAT
+    assert result["margin"] == 0
+    assert result["bring_up_errors"] >= 800 and result["final_errors"] >= 800
+    assert result["best_count"] == 128
 
 
 def test_mismatch_steps_takes_the_largest_difference():

@@ -1,5 +1,6 @@
 import ctypes
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +12,8 @@ LIBRARY = ROOT / "build" / "training" / "librxtrain.so"
 SLICERS = ("de", "do", "ee", "eo")
 TAPS, DELAYS, PI_READS = 16, 8, 32
 OUTCOMES = {0: "ok", 1: "trim_rail", 2: "lock_timeout", 3: "sequence_stuck", 4: "not_locked",
-            5: "bad_argument"}
+            5: "bad_argument", 6: "link_failed"}
+FAILURE_ERRORS, FAILURE_NO_SYNC, FAILURE_FLAT = 0x01, 0x02, 0x04
 
 READ = ctypes.CFUNCTYPE(ctypes.c_uint16, ctypes.c_void_p, ctypes.c_uint8)
 WRITE = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint8, ctypes.c_uint16)
@@ -46,7 +48,21 @@ class Training(ctypes.Structure):
         ("best_score", ctypes.c_uint32),
         ("best_count", ctypes.c_uint16),
         ("final_errors", ctypes.c_uint16),
+        ("bring_up_errors", ctypes.c_uint16),
+        ("failure", ctypes.c_uint8),
     ]
+
+
+def build_library(folder):
+    """Compile the training code into folder, so that a patched or stale library elsewhere never reaches a bench."""
+    library = Path(folder) / "librxtrain.so"
+    library.parent.mkdir(parents=True, exist_ok=True)
+    sources = sorted(str(path) for path in (ROOT / "training").glob("*.c"))
+    run = subprocess.run(["gcc", "-std=c11", "-O2", "-fPIC", "-shared", "-o", str(library), *sources],
+                         capture_output=True, text=True)
+    if run.returncode != 0:
+        raise TrainingError(f"training library did not build:\n{run.stderr}")
+    return library
 
 
 def load_library(path=None):
@@ -128,7 +144,20 @@ def as_dict(training):
         "best_score": training.best_score,
         "best_count": training.best_count,
         "final_errors": training.final_errors,
+        "bring_up_errors": training.bring_up_errors,
+        "failure": training.failure,
     }
+
+
+def failure_triggers(result):
+    triggers = []
+    if result["failure"] & FAILURE_ERRORS:
+        triggers.append(f"{result['final_errors']} errors at the final codes")
+    if result["failure"] & FAILURE_NO_SYNC:
+        triggers.append("checker out of sync")
+    if result["failure"] & FAILURE_FLAT:
+        triggers.append("no cell better than the rest")
+    return triggers
 
 
 def train_target(read, write, wait, set_light, library=None):
@@ -147,6 +176,8 @@ def train_target(read, write, wait, set_light, library=None):
     link = run_entry(library, "rx_train_link", read, write, wait, training)
     result = as_dict(training)
     result["outcome"] = {"trim": trim, "link": link}
+    if link == "link_failed":
+        raise TrainingError(f"link training failed: {', '.join(failure_triggers(result))}", result)
     if link != "ok":
         raise TrainingError(f"link training stopped: {link}", result)
     return result

@@ -90,15 +90,9 @@ async def exercise_logic(dut):
     save_result("exercise_logic", {"log": log, "calls": link.calls})
 
 
-@cocotb.test()
-async def train(dut):
-    options = load_options("train")
-    library = load_library()
-    link = make_link(options["params"], seed=options["seed"], light="dc", **options.get("link", {}))
-
-    harness = await start_link(dut, link)
-    start = harness.cycle
-
+async def train_harness(harness, link, library):
+    """The C training through the harness's register hooks; returns its result, with the error
+    and what there is of the result where it stopped."""
     read, write, wait = resume(harness.read), resume(harness.write), resume(harness.wait)
 
     def set_light(light):
@@ -109,10 +103,20 @@ async def train(dut):
         return train_target(read, write, wait, set_light, library)
 
     try:
-        result = await run()
+        return await run()
     except TrainingError as error:
-        result = dict(error.result or {})
-        result["error"] = str(error)
+        return {**(error.result or {}), "error": str(error)}
+
+
+@cocotb.test()
+async def train(dut):
+    options = load_options("train")
+    library = load_library()
+    link = make_link(options["params"], seed=options["seed"], light="dc", **options.get("link", {}))
+
+    harness = await start_link(dut, link)
+    start = harness.cycle
+    result = await train_harness(harness, link, library)
     result["cycles"] = harness.cycle - start
     result["slips"] = link.slips
     save_result("train", result)

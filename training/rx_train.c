@@ -11,6 +11,7 @@
 
 #define STATUS_LOCKED 0x01
 #define STATUS_TIMEOUT 0x02
+#define STATUS_SYNC 0x04
 #define STATUS_BUSY 0x08
 #define STATUS_TRIM_RAIL 0x10
 
@@ -19,7 +20,7 @@
 #define TAP_START 8
 #define DLY_START 4
 
-#define LOOP_GAIN 0x28
+#define LOOP_GAIN 0x17
 #define LOCK_TIMEOUT 0x40
 #define LOCK_MARGIN 6
 
@@ -208,15 +209,20 @@ static int bring_up(const struct rx_hooks *hooks, struct rx_training *result)
     return RX_OK;
 }
 
-/* step the margin out until the bring-up codes show errors, so that better codes still rank */
-static uint8_t find_margin(const struct rx_hooks *hooks)
+/* step the margin out until the bring-up codes show errors, so that better codes still rank. When
+   the bring-up codes already count errors at zero margin the margin stays 0, and the sweep ranks
+   the cells on their errors at the unmoved thresholds. */
+static uint8_t find_margin(const struct rx_hooks *hooks, struct rx_training *result)
 {
-    int margin;
+    int margin = 0;
 
     hold_integral(hooks, 1);
-    for (margin = MARGIN_FIRST; margin < MARGIN_LAST; margin += MARGIN_STEP) {
-        if (errors_at_margin(hooks, margin) || errors_at_margin(hooks, -margin))
-            break;
+    result->bring_up_errors = count_errors(hooks);
+    if (!result->bring_up_errors) {
+        for (margin = MARGIN_FIRST; margin < MARGIN_LAST; margin += MARGIN_STEP) {
+            if (errors_at_margin(hooks, margin) || errors_at_margin(hooks, -margin))
+                break;
+        }
     }
     hold_integral(hooks, 0);
     return (uint8_t)margin;
@@ -344,12 +350,14 @@ int rx_train_link(const struct rx_hooks *hooks, struct rx_training *result)
         return RX_BAD_ARGUMENT;
     memset(result->errors_up, 0, sizeof result->errors_up);
     memset(result->errors_down, 0, sizeof result->errors_down);
+    result->bring_up_errors = 0;
+    result->failure = 0;
 
     outcome = bring_up(hooks, result);
     if (outcome != RX_OK)
         return outcome;
 
-    result->margin = find_margin(hooks);
+    result->margin = find_margin(hooks, result);
     sweep(hooks, result);
     pick(result);
 
@@ -359,7 +367,16 @@ int rx_train_link(const struct rx_hooks *hooks, struct rx_training *result)
     result->final_errors = count_errors(hooks);
     read_pi_code(hooks, result);
     result->status = reg_read(hooks, RX_STATUS);
-    return RX_OK;
+
+    /* a grid that scores every cell alike ranks nothing, as on an inverted link, but a grid
+       without errors is a clean link */
+    if (result->final_errors)
+        result->failure |= RX_FAILURE_ERRORS;
+    if (!(result->status & STATUS_SYNC))
+        result->failure |= RX_FAILURE_NO_SYNC;
+    if (result->best_count == RX_TAPS * RX_DELAYS && result->best_score)
+        result->failure |= RX_FAILURE_FLAT;
+    return result->failure ? RX_LINK_FAILED : RX_OK;
 }
 
 size_t rx_training_size(void)

@@ -31,7 +31,14 @@ enum rx_result {
     RX_LOCK_TIMEOUT = 2,
     RX_SEQUENCE_STUCK = 3,
     RX_NOT_LOCKED = 4,
-    RX_BAD_ARGUMENT = 5
+    RX_BAD_ARGUMENT = 5,
+    RX_LINK_FAILED = 6
+};
+
+enum rx_failure {
+    RX_FAILURE_ERRORS = 0x01,
+    RX_FAILURE_NO_SYNC = 0x02,
+    RX_FAILURE_FLAT = 0x04
 };
 
 #define RX_SLICERS 4
@@ -66,6 +73,10 @@ struct rx_training {
     uint32_t best_score;
     uint16_t best_count;
     uint16_t final_errors;
+
+    /* link check */
+    uint16_t bring_up_errors;
+    uint8_t failure;
 };
 
 int rx_train_trim(const struct rx_hooks *hooks, struct rx_training *result);

@@ -45,6 +45,7 @@ TIMED_OUT = 1 << 1
 PRBS_SYNC = 1 << 2
 BUSY = 1 << 3
 TRIM_RAIL = 1 << 4
+TRACKING = 1 << 5
 
 SLICERS = ["de", "do", "ee", "eo"]
 
@@ -56,8 +57,12 @@ def interpolator_word(code):
     return thermometer | (quadrant << 16)
 
 
-# keyed by the 18 bits {quad, th} of one interpolator
+# keyed by the 18 bits {quad, th} of one interpolator; at codes 0, 16, 32 and 48 one pair is empty and
+# the quadrant lines may still hold the quadrant below for a cycle, which gives the same phase
 INTERPOLATOR_CODES = {interpolator_word(code): code for code in range(64)}
+for boundary in range(0, 64, 16):
+    below = (boundary // 16 - 1) % 4
+    INTERPOLATOR_CODES[(interpolator_word(boundary) & 0xFFFF) | ((below ^ (below >> 1)) << 16)] = boundary
 
 
 def signed7(value):

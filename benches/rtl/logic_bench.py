@@ -7,17 +7,20 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
 from runner import run_session  # noqa: E402
+from training.hooks import build_library  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "link_tt.json"
 TAP, DLY = 12, 3
-FIGURES = ("lock_cycles", "errors", "bits", "slips", "dither_steps", "code", "cycles")
+FIGURES = ("ended", "outcome", "lock_cycles", "errors", "bits", "slips", "dither_steps", "code", "held_code",
+           "eye_mv", "margin_mv", "cycles")
 
 # reset values of the register map
 REGISTERS = {
     "CTRL": (0x00, 0x0000), "STATUS": (0x01, 0x0000), "PI_CODE": (0x02, 0x0000), "FFE": (0x03, 0x0000),
     "OFFSET_DE": (0x04, 0x0000), "OFFSET_DO": (0x05, 0x0000), "OFFSET_EE": (0x06, 0x0000),
-    "OFFSET_EO": (0x07, 0x0000), "LOOP_GAIN": (0x08, 0x0028), "TIMEOUT": (0x09, 0x0040),
+    "OFFSET_EO": (0x07, 0x0000), "LOOP_GAIN": (0x08, 0x0017), "TIMEOUT": (0x09, 0x0040),
     "ERRORS": (0x0A, 0x0000), "BITS_LO": (0x0B, 0x0000), "BITS_HI": (0x0C, 0x0000), "ONES": (0x0D, 0x0000),
     "ONES_SEL": (0x0E, 0x0000), "FREQ": (0x0F, 0x0000), "MARGIN": (0x10, 0x0000),
     "LOCK_MARGIN": (0x11, 0x000C),
@@ -49,7 +52,24 @@ def lock_cases():
     return cases
 
 
+def crossing_cases():
+    # the interpolator held half a UI from the model's eye centre, with the checker on and off, and
+    # the same start released to the loop
+    start = {"seed": 211, "start_ps": 1200.0, "tap": TAP, "dly": DLY}
+    return [
+        {"name": "crossing_checked", "kind": "held", **start, "checker": True, "timeout": 12},
+        {"name": "crossing_open", "kind": "held", **start, "checker": False, "timeout": 12},
+        {"name": "crossing_released", "kind": "lock", **start, "released": True},
+    ]
+
+
 def other_cases():
+    # an eye at the bring-up codes of at most 1.4 times the lock margin, which fails unless the
+    # words decided at the moved thresholds are kept out of the trained window
+    small_eye = {"name": "small_eye", "kind": "lock", "seed": 221, "start_ps": 500.0, "tap": 8, "dly": 4,
+                 "lock_margin": 26, "eye_over_margin": 1.4}
+    inverted = {"name": "inverted_train", "kind": "train", "seed": 231, "inverted": True,
+                "expect": "lock_timeout"}
     dark = {"name": "dark", "kind": "dark", "seed": 201, "tap": TAP, "dly": DLY, "neighbours": True}
     rails = [
         {"name": "rail_positive", "kind": "rail", "seed": 202, "tap": TAP, "dly": DLY, "slicer": "de",
@@ -57,7 +77,7 @@ def other_cases():
         {"name": "rail_negative", "kind": "rail", "seed": 203, "tap": TAP, "dly": DLY, "slicer": "eo",
          "extra_offset_mv": {"eo": [-300.0, -300.0]}, "rail_code": -64},
     ]
-    return [dark] + rails
+    return [small_eye, inverted, dark] + rails
 
 
 def report(cases, outcomes, reset):
@@ -90,11 +110,13 @@ def main(argv=None):
     if not Path(arguments.params).is_file():
         raise SystemExit(f"logic: no link parameters at {arguments.params}")
 
-    cases = lock_cases() + other_cases()
+    cases = lock_cases() + crossing_cases() + other_cases()
     if arguments.only:
         chosen = set(arguments.only.split(","))
         cases = [case for case in cases if case["name"] in chosen]
 
+    # the training case runs the bench's own build of the training code
+    os.environ["RX_TRAINING_LIBRARY"] = str(build_library(Path(arguments.workdir) / "training"))
     results = run_session("logic_cases", [("reset", {"seed": 7, "registers": REGISTERS}), ("cases", {"cases": cases})],
                           arguments.params, arguments.workdir)
     print("\n".join(report(cases, results["cases"]["cases"], results["reset"])))

@@ -1,3 +1,4 @@
+import functools
 import random
 
 import cocotb
@@ -6,11 +7,17 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import LogicArray
 
-from harness import (BUSY, CTRL, LOCKED, PERIOD_NS, SEQ_LOCK, SLICERS, START, STATUS, TIMED_OUT, Harness,
-                     decode_codes, interpolate_trim, load_options, make_link, save_result)
+from harness import (BUSY, CHECK_EN, CTRL, LOCK_MARGIN, LOCKED, PERIOD_NS, PI_CODE, PI_OVERRIDE, SEQ_LOCK,
+                     SLICERS, START, STATUS, TIMED_OUT, TIMEOUT, TRACKING, Harness, decode_codes,
+                     interpolate_trim, load_options, make_link, save_result)
+from model import eye
+from model.link import LinkParams
+from training.hooks import load_library
+from training.rtl_training import train_harness
 
 CHECK_CYCLES = 2560
 SETTLE_CYCLES = 64
+WALK_CYCLES = 64
 
 
 def dither(codes, span=257):
@@ -27,62 +34,48 @@ def dither(codes, span=257):
 def link_settings(case):
     return {"seed": case["seed"], "ppm": case.get("ppm", 0.0), "start_ps": case.get("start_ps", 0.0),
             "neighbours": case.get("neighbours", True), "extra_offset_mv": case.get("extra_offset_mv"),
-            "light": "dc"}
+            "inverted": case.get("inverted", False), "light": "dc"}
 
 
-async def lock_case(harness, params, case):
+class CaseFailure(Exception):
+    pass
+
+
+async def trimmed_on_data(harness, params, case, result):
+    """Trim with the light unmodulated, set the case's codes and turn the data on."""
     link = make_link(params, **link_settings(case))
     harness.link = link
     await harness.reset()
-    result = {}
-
-    # trim with the light unmodulated
     trim_taps = case.get("trim_taps", [case["tap"]])
     found, railed = await harness.trim_all(trim_taps, case["dly"])
     result["trim"] = {str(tap): codes for tap, codes in found.items()}
     if railed:
-        return {**result, "passed": False, "reason": f"trim railed on {', '.join(railed)}"}
-    offsets = interpolate_trim(found, case["tap"])
-    await harness.set_codes(case["tap"], case["dly"], offsets)
-
-    # data, then the lock sequence
+        raise CaseFailure(f"trim railed on {', '.join(railed)}")
+    await harness.set_codes(case["tap"], case["dly"], interpolate_trim(found, case["tap"]))
     link.light = "data"
     await harness.wait(SETTLE_CYCLES)
-    status, cycles = await harness.lock()
-    result["lock_cycles"] = cycles
-    if not status & LOCKED:
-        return {**result, "passed": False, "reason": f"not locked, STATUS {status:#06x}"}
-
-    slips_at_lock = link.slips
-    harness.history = []
-    errors, bits = await harness.check(CHECK_CYCLES)
-    codes = harness.history
-    harness.history = None
-    result.update({"errors": errors, "bits": bits, "slips": link.slips - slips_at_lock,
-                   "dither_steps": round(dither(codes), 2) if codes else None})
-    problems = []
-    if result["slips"]:
-        problems.append(f"{result['slips']} slips after lock")
-    if errors:
-        problems.append(f"{errors} checker errors")
-    if bits < 20000:
-        problems.append(f"only {bits} bits checked")
-    return {**result, "passed": not problems, "reason": "; ".join(problems)}
+    return link
 
 
-async def dark_case(harness, params, case):
-    link = make_link(params, **link_settings(case))
-    harness.link = link
-    await harness.reset()
-    found, railed = await harness.trim_all([case["tap"]], case["dly"])
-    if railed:
-        return {"passed": False, "reason": f"trim railed on {', '.join(railed)}"}
-    await harness.set_codes(case["tap"], case["dly"], found[case["tap"]])
-    link.light = "dark"
-    await harness.wait(SETTLE_CYCLES)
+@functools.lru_cache(maxsize=None)
+def best_code(params_path, tap, dly):
+    """Data interpolator code of the model's largest eye at these FFE codes, and that eye in mV."""
+    params = LinkParams.load(params_path)
+    heights = [eye.eye_height_mv(params, tap, dly, code) for code in range(64)]
+    best = int(np.argmax(heights))
+    return best, heights[best], heights
 
-    # STATUS is read on every cycle until the sequence ends
-    await harness.write(CTRL, START | SEQ_LOCK)
+
+def ending(status):
+    flags = [name for name, flag in (("locked", LOCKED), ("tracking", TRACKING), ("timeout", TIMED_OUT))
+             if status & flag]
+    return "+".join(flags) or "none"
+
+
+async def watch_lock(harness, control):
+    """Start the lock sequence and read STATUS on every cycle until it ends; returns the last
+    STATUS, every flag seen and the cycles taken."""
+    await harness.write(CTRL, control | START | SEQ_LOCK)
     await harness.wait(1)
     harness.dut.addr.value = STATUS
     harness.dut.re.value = 1
@@ -97,13 +90,127 @@ async def dark_case(harness, params, case):
         if not status & BUSY:
             break
     harness.dut.re.value = 0
-    result = {"status": status, "cycles": cycles}
+    return status, seen, cycles
+
+
+async def lock_case(harness, params, case):
+    result = {}
+    link = await trimmed_on_data(harness, params, case, result)
+    if "lock_margin" in case:
+        margin = case["lock_margin"]
+        threshold = LinkParams.load(params).threshold_at
+        margin_mv = (threshold("do", margin) - threshold("do", 0) + threshold("de", margin) - threshold("de", 0)) / 2
+        _, eye_mv, _ = best_code(params, case["tap"], case["dly"])
+        result.update(eye_mv=round(eye_mv, 1), margin_mv=round(margin_mv, 1))
+        if not margin_mv < eye_mv <= case["eye_over_margin"] * margin_mv:
+            raise CaseFailure(f"the eye of {eye_mv:.1f} mV is not just above the margin of {margin_mv:.1f} mV")
+        await harness.write(LOCK_MARGIN, margin)
+    if case.get("released"):
+        # held at the data crossing, then released to the loop
+        held, _ = crossing_code(params, case)
+        result["held_code"] = held
+        await harness.write(PI_CODE, held)
+        await harness.write(CTRL, PI_OVERRIDE)
+        await harness.wait(WALK_CYCLES)
+
+    status, cycles = await harness.lock()
+    result["lock_cycles"] = cycles
+    if not status & LOCKED:
+        return {**result, "passed": False, "reason": f"not locked, STATUS {status:#06x}"}
+    return await run_locked(harness, link, result)
+
+
+async def run_locked(harness, link, result):
+    slips_at_lock = link.slips
+    harness.history = []
+    errors, bits = await harness.check(CHECK_CYCLES)
+    codes = harness.history
+    harness.history = None
+    result.update({"errors": errors, "bits": bits, "slips": link.slips - slips_at_lock,
+                   "dither_steps": round(dither(codes), 2) if codes else None})
     problems = []
+    if result["slips"]:
+        problems.append(f"{result['slips']} slips after lock")
+    if errors:
+        problems.append(f"{errors} checker errors")
+    if bits < 20000:
+        problems.append(f"only {bits} bits checked")
+    if "held_code" in result:
+        code = (await harness.read(PI_CODE)) & 63
+        result["code"] = code
+        if abs((code - result["held_code"] + 32) % 64 - 32) < 12:
+            problems.append(f"locked at code {code}, within 12 codes of the crossing")
+    return {**result, "passed": not problems, "reason": "; ".join(problems)}
+
+
+def crossing_code(params, case):
+    """Half a UI (16 codes) from the model's largest eye at the case's FFE codes, with the eye moved
+    by the data's start (64 codes a clock period of 1000 ps); returns the code and its eye in mV."""
+    best, _, heights = best_code(params, case["tap"], case["dly"])
+    shift = round(case.get("start_ps", 0.0) * 64 / 1000)
+    held = (best + shift + 16) % 64
+    return held, heights[(held - shift) % 64]
+
+
+async def held_case(harness, params, case):
+    result = {}
+    await trimmed_on_data(harness, params, case, result)
+    held, eye_mv = crossing_code(params, case)
+    result.update(code=held, eye_mv=round(eye_mv, 1))
+    await harness.write(PI_CODE, held)
+    await harness.write(CTRL, PI_OVERRIDE)
+    await harness.wait(WALK_CYCLES)
+    await harness.write(TIMEOUT, case["timeout"])
+
+    control = PI_OVERRIDE | (CHECK_EN if case["checker"] else 0)
+    status, seen, cycles = await watch_lock(harness, control)
+    result.update(ended=ending(status), lock_cycles=cycles)
+    problems = []
+    if eye_mv > 0:
+        problems.append(f"the held code has a {eye_mv:.1f} mV eye in the model, so it is not the crossing")
     if seen & LOCKED:
         problems.append("locked was seen")
+    if case["checker"] and not status & TIMED_OUT:
+        problems.append(f"ended without time-out, STATUS {status:#06x}")
+    if not case["checker"] and not status & (TIMED_OUT | TRACKING):
+        problems.append(f"ended neither in tracking nor in time-out, STATUS {status:#06x}")
+    return {**result, "passed": not problems, "reason": "; ".join(problems)}
+
+
+async def dark_case(harness, params, case):
+    link = make_link(params, **link_settings(case))
+    harness.link = link
+    await harness.reset()
+    found, railed = await harness.trim_all([case["tap"]], case["dly"])
+    if railed:
+        return {"passed": False, "reason": f"trim railed on {', '.join(railed)}"}
+    await harness.set_codes(case["tap"], case["dly"], found[case["tap"]])
+    link.light = "dark"
+    await harness.wait(SETTLE_CYCLES)
+
+    status, seen, cycles = await watch_lock(harness, CHECK_EN)
+    result = {"ended": ending(status), "lock_cycles": cycles}
+    problems = []
+    if seen & (LOCKED | TRACKING):
+        problems.append("locked or tracking was seen")
     if not status & TIMED_OUT:
         problems.append(f"ended without time-out, STATUS {status:#06x}")
     return {**result, "passed": not problems, "reason": "; ".join(problems)}
+
+
+async def train_case(harness, params, case):
+    """The C training on the RTL around the case's link; it must end in the expected failure."""
+    link = make_link(params, **link_settings(case))
+    harness.link = link
+    await harness.reset()
+    trained = await train_harness(harness, link, load_library())
+    if "outcome" not in trained:
+        raise CaseFailure(f"training gave no outcome: {trained.get('error')}")
+    outcome = trained["outcome"]
+    result = {"outcome": outcome["link"] or outcome["trim"]}
+    passed = outcome["trim"] == "ok" and outcome["link"] == case["expect"]
+    return {**result, "passed": passed,
+            "reason": "" if passed else f"training ended in {result['outcome']}, expected {case['expect']}"}
 
 
 async def rail_case(harness, params, case):
@@ -195,7 +302,7 @@ async def reset(dut):
     save_result("reset", {"reset_unknown": unknown, "checks": checks, "register_mismatches": mismatches})
 
 
-KINDS = {"lock": lock_case, "dark": dark_case, "rail": rail_case}
+KINDS = {"lock": lock_case, "held": held_case, "dark": dark_case, "rail": rail_case, "train": train_case}
 
 
 @cocotb.test()
@@ -208,6 +315,8 @@ async def cases(dut):
         begin = harness.cycle
         try:
             outcome = await KINDS[case["kind"]](harness, options["params"], case)
+        except CaseFailure as failure:
+            outcome = {"passed": False, "reason": str(failure)}
         except Exception as error:  # noqa: BLE001
             # a failing case stays in the list; the harness recovers at the next reset
             outcome = {"passed": False, "reason": f"{type(error).__name__}: {error}"}

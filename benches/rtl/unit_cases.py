@@ -171,3 +171,19 @@ async def decoder(dut):
         found.append({"code": code, "pid_th": vector & 0xFFFF, "pid_quad": (vector >> 16) & 3,
                       "pie_th": (vector >> 18) & 0xFFFF, "pie_quad": (vector >> 34) & 3})
     save_result("decoder", {"codes": found})
+
+
+@cocotb.test()
+async def stepper(dut):
+    harness = Harness(dut)
+    await harness.start()
+    await harness.reset()
+    await harness.write(CTRL, PI_OVERRIDE)
+    vectors = []
+    # every quadrant boundary crossed each way, and 63 to 0 both ways
+    for target in (40, 8, 33, 60, 2, 62, 17, 15):
+        await harness.write(PI_CODE, target)
+        for _ in range(48):
+            await harness.wait(1)
+            vectors.append(harness.dut.codes.value.to_unsigned() & ((1 << 36) - 1))
+    save_result("stepper", {"vectors": vectors})

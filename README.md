@@ -79,7 +79,9 @@ model are estimates at the noise and jitter named beside them. Rows that are not
 The lane starts from the operating point at 300 µA mean photocurrent and compares 256 bits of PRBS7
 (two pattern periods) with both neighbours running their own PRBS7 through identical front ends and
 FFEs, at the skew that the model finds worst for the victim. Its codes are the ones that the RTL,
-trained by the C code on the model at the same corner, settled on.
+trained by the C code on the model at the same corner, settled on. Training ends in a failure of its
+own, never in success, when its final codes count errors, the checker is out of sync or no tap and
+delay cell scores better than the rest, and the benches then stop with it.
 
 ![Eye at the slicer input, lane at tt on the schematic, from the clean-clone run above](doc/img/lane_eye_tt.png)
 
