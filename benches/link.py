@@ -109,8 +109,16 @@ def main():
     params.save(params_path)
     print(f"measure_cpu_s = {cpu_seconds() - start:.1f}")
 
-    # the same training code on the RTL around the model
-    rtl = hooks.train_on_rtl(params_path, SEED, folder / "rtl_training")
+    # the same training code on the RTL around the model; in the model bench a training that ends in
+    # a failure outcome is the bench's figure, and the figures that need its codes are not printed
+    try:
+        rtl = hooks.train_on_rtl(params_path, SEED, folder / "rtl_training")
+    except hooks.TrainingError as error:
+        if args.mode != "model":
+            raise
+        print(f"link: training on the RTL: {error}", file=sys.stderr)
+        print("training_failures = 1")
+        return
     codes = trained_codes(rtl)
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
     skew = eye.worst_skew(params, codes["tap"], codes["dly"], codes["pi_data"])
@@ -125,7 +133,13 @@ def main():
     model = model_figures(params, codes, skew)
 
     if args.mode == "model":
-        alone = hooks.train_on_model(params_path, SEED)
+        try:
+            alone = hooks.train_on_model(params_path, SEED)
+        except hooks.TrainingError as error:
+            print(f"link: training on the model: {error}", file=sys.stderr)
+            print("training_failures = 1")
+            return
+        print("training_failures = 0")
         print(f"training_mismatch_steps = {hooks.mismatch_steps(alone, rtl)}")
         print(f"eye_height_mv = {model['eye_height_mv']}")
         runs = ppm_tracking(str(params_path), codes, str(folder / "rtl_ppm"), bits=PPM_BITS)

@@ -488,6 +488,13 @@ Lock window scored the moved threshold
    cycle timed out at margins from 20 codes (59.3 mV) on, and the gap of 16 cycles locked at every
    margin up to 28 codes (83.0 mV).
 
+Quadrant fault stopped the bench instead of a row
+   With lock needing a clean checker, the interpolator's swapped quadrant lines no longer let the
+   training lock, and it ended in the lock time-out at every corner. The model bench then stopped
+   with an error before the ppm runs, so the fault, planted to fail ``ppm_tracking``, turned no row
+   from pass to fail. A training that ends in a failure outcome is now a figure of the model bench
+   (row ``training``), and the fault is expected to fail that row.
+
 Crossing case held the wrong code
    The first crossing case took the code half a UI from the model's largest eye but left out the
    data's start, 1.2 ns in that case, so it held the interpolator inside the eye and its released

@@ -41,17 +41,20 @@ corner, the figure is the worst over the corners and temperatures it runs at.
 | prbs_typical: PRBS7 errors, aggressors on | 0 at tt | 0 errors in 256 bits | lane, tt, on the RTL's trained codes (tap 11, delay 2, interpolator 2, offsets −1) |
 | prbs_corners: the same, front end extracted | 0 at every corner | met at tt; ss and ff unmet until the front end is extracted (their schematic runs gave 0 errors in 256 bits on their own codes) | lane |
 | prbs_bits | ≥ 254 at every corner | 256 at tt; ss and ff as for prbs_corners (256 on the schematic) | lane |
-| eye_height at the slicer input | ≥ 40 mV at every corner | 104.1 mV at tt; ss and ff as for prbs_corners (119.3 and 80.84 mV on the schematic) | lane |
-| eye_width (stretch) | ≥ 0.5 UI | 0.92 UI at tt (0.91 at ss and 0.90 at ff on the schematic) | lane |
+| eye_height at the slicer input | ≥ 40 mV at every corner | 104.1 mV at tt; ss and ff as for prbs_corners (119.4 and 80.84 mV on the schematic) | lane |
+| eye_width (stretch) | ≥ 0.5 UI | 0.92 UI at tt (0.94 at ss and 0.90 at ff on the schematic) | lane |
 | energy, clock buffers included | ≤ 50 pJ/bit at tt | 15.48 pJ/bit (30.95 mW) | lane, tt |
-| model_agreement: model eye against the lane's | ≤ 20 % | 6.8 % worst (ff); 5.2 % at tt, 4.8 % at ss | lane and model |
+| model_agreement: model eye against the lane's | ≤ 20 % | 6.8 % worst (ff); 5.2 % at tt, 4.7 % at ss | lane and model |
 | sampling_instant (project row) | ±25 ps | −2.5 ps at tt, −1.0 ps at ss, +1.3 ps at ff | lane and model |
 | edge_pairing (project row) | 0 | 0 errors in 127 checked edges at every corner | lane |
-| eye_height_model | ≥ 40 mV | 86.3 mV worst (ff), 109.54 mV at tt, 125.05 mV at ss | model, 1.0 mV rms slicer noise, 1.5 ps rms random jitter |
+| eye_height_model | ≥ 40 mV | 86.3 mV worst (ff), 109.54 mV at tt, 125.0 mV at ss | model, 1.0 mV rms slicer noise, 1.5 ps rms random jitter |
 | ppm_tracking, ppm_bits | 0 slips in ≥ 10^6 bits at ±300 ppm | 0 slips and 0 errors in 1,000,064 bits at each offset, every corner | model bench, RTL in Icarus around the model |
 | training_match | ≤ 1 step | 0 steps at every corner | model bench, C training on the model and on the RTL |
-| jtol (stretch) | ≥ 0.3 UIpp at 2 MHz | 0.55 UIpp worst (ff), 0.65 at tt, 0.70 at ss; 200,000 bits a point, estimate | model, 1.5 ps rms random jitter, 1.0 mV rms slicer noise |
-| logic_bench, logic_cases, reset_unknown | 0 failures, ≥ 12 cases, 0 unknown | 0 failures in 16 cases, 0 unknown outputs after reset | logic (cocotb on Icarus around the model at tt) |
+| training (project row) | 0 failed trainings | 0 at every corner (tap 11, delay 2 at tt; 9, 2 at ss; 10, 4 at ff) | model bench, C training on the model and on the RTL |
+| loop_dither (project row) | ≤ 3 steps | 2.67 steps worst (ff, +300 ppm), 2.51 at tt, 2.18 at ss | model bench, RTL in Icarus around the model, 10^6 bits at each offset |
+| loop_latency, loop_slew (project rows) | ≤ 6 cycles, ≥ 0.35 steps a cycle | 6 cycles, each word taken at its earliest decision; 0.624 steps a cycle at kp 7, ki 1 | model bench, with the demux bench's pipeline count |
+| jtol (stretch) | ≥ 0.3 UIpp at 2 MHz | 0.65 UIpp worst (tt), 0.70 at ss and ff; 200,000 bits a point, estimate | model, 1.5 ps rms random jitter, 1.0 mV rms slicer noise |
+| logic_bench, logic_cases, reset_unknown | 0 failures, ≥ 12 cases, 0 unknown | 0 failures in 21 cases, 0 unknown outputs after reset | logic (cocotb on Icarus around the model at tt) |
 | ffe_boost at the top tap code | ≥ 7.5 dB | 10.18 dB worst (ff, 85 °C) | ffe |
 | aggressor_ratio at the worst skew | ≥ 0.8 | 0.989 worst (ss, −20 °C) | frontend |
 | slicer_offset after trim, 30 samples | ≤ 10 mV | 2.38 mV worst (σ 14.8 mV before trim) | slicer, tt |
@@ -64,9 +67,10 @@ corner, the figure is the worst over the corners and temperatures it runs at.
 | ffe_delay_code (project row) | code 3 or 4 nearest 500 ps | unmet: 2 at ss, 85 °C and 5 at ff, −20 °C | ffe |
 | setup_slack, hold_slack, route_violations | ≥ 0, ≥ 0, 0 | unmet: the flow is not built | none |
 
-Both planted faults are caught: the phase detector's early and late swapped fails `logic_bench` (12
-failed cases), and the interpolator's quadrant lines swapped fail `ppm_tracking` (137,304 to
-297,750 slips over the three corners).
+Both planted faults are caught: the phase detector's early and late swapped fails `logic_bench` (14
+of 21 cases fail, every one that must lock), and the interpolator's quadrant lines swapped fail
+`training`, because the loop then cannot hold the data and the training on the RTL ends in the lock
+time-out at every corner.
 
 Figures come from the schematic (kit transistors, resistors and capacitors with junction areas and
 estimated wire loads). No layout is drawn yet, so none is extracted, and the lane prints its
