@@ -828,3 +828,11 @@ Second clean-clone run on two cores
    fifth. The parts come from the runs' own ``cpu_s`` lines where a bench prints them and from the
    run folders' times otherwise. The total is over the 120 CPU minutes that CI must come to and
    still 1.0 over the standing 150.
+
+Clean-clone run with the lock and training rework
+   The clean-clone run on two cores after the loop latency, lock and training changes was green in
+   72.3 minutes and took 129.7 CPU minutes: the lane 44.1 (868.9, 806.1 and 973.5 CPU s at tt, ss and
+   ff), the model bench 17.3 (330.9, 306.4 and 399.8 s). The interpolator fault's three reruns of the
+   model bench now stop at the training after their block measurements (247 to 302 s each), where
+   they used to run the ppm and jitter runs on a slipping loop. The logic bench has 21 cases. The
+   total is inside the standing 150 and over the 120 that CI must come to.

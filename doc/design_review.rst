@@ -351,9 +351,10 @@ carry them.
        its small-signal terms and the large-signal transient in one session at a 15 ps step. The
        RTL steps and the logic, aggressor, slicer, offset-path, demultiplexer and interpolator
        benches are cheaper with their figures kept, and CI runs one bench for each core.
-     - Not met after three recorded clean-clone runs on two cores: 164, 155.4 and 151.0 CPU minutes
-       (the last green in 86.1 minutes of wall time, its nine block measurements for the model 47.1
-       CPU minutes of it); ``ci_cpu_time`` stays in the pending list with the attempts.
+     - Not met after four recorded clean-clone runs on two cores: 164, 155.4, 151.0 and 129.7 CPU
+       minutes (the last green in 72.3 minutes of wall time; in the run of 151.0 the nine block
+       measurements for the model took 47.1 CPU minutes); ``ci_cpu_time`` stays in the pending list
+       with the attempts.
    * - L15
      - The harness and the behavioural copy serve each word on the code registered half a cycle
        earlier, while the demultiplexer holds each word's decisions 2 to 6 ns longer, so the model's
@@ -436,7 +437,7 @@ Each case was checked against the RTL, the harness and the training code.
      - medium
      - CI must come to at most 120 CPU minutes on two cores, leaving 10 for the layout and
        extraction, 15 for the flow and 5 for two faults under the standing 150.
-     - Not met: 151.0 CPU minutes in the last clean-clone run on two cores; ``ci_cpu_time`` in the
+     - Not met: 129.7 CPU minutes in the last clean-clone run on two cores; ``ci_cpu_time`` in the
        pending list.
    * - A4
      - When the second lock window ends the offsets return one edge later, and the words still in the
