@@ -157,8 +157,6 @@ module rx_logic (
         .ones_select(ones_select),
         .ones(ones),
         .ones_done(ones_done),
-        .data(data),
-        .data_last(data_last),
         .early_count(early_count),
         .late_count(late_count),
         .check_en(check_en),

@@ -8,8 +8,6 @@ module sequencer (
     input  logic [1:0]  ones_select,
     input  logic [10:0] ones,
     input  logic        ones_done,
-    input  logic [7:0]  data,
-    input  logic        data_last,
     input  logic [3:0]  early_count,
     input  logic [3:0]  late_count,
     input  logic        check_en,
@@ -78,8 +76,8 @@ module sequencer (
     assign keep = ones_high ? (accepted | (7'd1 << bit_index)) : accepted;
     assign next_trial = (bit_index == 3'd0) ? keep : (keep | (7'd1 << (bit_index - 3'd1)));
 
-    // transitions between successive data bits
-    assign transitions = $countones(data ^ {data[6:0], data_last});
+    // every transition between successive data bits votes early or late
+    assign transitions = early_count + late_count;
 
     assign window_total = transition_total + {8'b0, transitions};
     assign window_pass = (lock_window == TRAINED) ? (window_total >= 12'd512) : (window_total >= 12'd256);

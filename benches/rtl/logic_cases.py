@@ -41,8 +41,8 @@ class CaseFailure(Exception):
     pass
 
 
-async def trimmed_on_data(harness, params, case, result):
-    """Trim with the light unmodulated, set the case's codes and turn the data on."""
+async def trimmed_on_data(harness, params, case, result, light="data"):
+    """Trim with the light unmodulated, set the case's codes and turn the data (or the given light) on."""
     link = make_link(params, **link_settings(case))
     harness.link = link
     await harness.reset()
@@ -52,7 +52,7 @@ async def trimmed_on_data(harness, params, case, result):
     if railed:
         raise CaseFailure(f"trim railed on {', '.join(railed)}")
     await harness.set_codes(case["tap"], case["dly"], interpolate_trim(found, case["tap"]))
-    link.light = "data"
+    link.light = light
     await harness.wait(SETTLE_CYCLES)
     return link
 
@@ -178,16 +178,7 @@ async def held_case(harness, params, case):
 
 
 async def dark_case(harness, params, case):
-    link = make_link(params, **link_settings(case))
-    harness.link = link
-    await harness.reset()
-    found, railed = await harness.trim_all([case["tap"]], case["dly"])
-    if railed:
-        return {"passed": False, "reason": f"trim railed on {', '.join(railed)}"}
-    await harness.set_codes(case["tap"], case["dly"], found[case["tap"]])
-    link.light = "dark"
-    await harness.wait(SETTLE_CYCLES)
-
+    await trimmed_on_data(harness, params, case, {}, light="dark")
     status, seen, cycles = await watch_lock(harness, CHECK_EN)
     result = {"ended": ending(status), "lock_cycles": cycles}
     problems = []
