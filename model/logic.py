@@ -12,12 +12,13 @@ IDLE, TRIM_SETTLE, TRIM_COUNT, LOCK_COUNT = range(4)
 TRAINED, RAISED, LOWERED, GAP = range(4)
 GAP_CYCLES = 16
 
-# loop gains at reset, the integral's limit, and the cycles from one interpolator code to the next
-# code that the words decided on it move: sample register, step, phase, interpolator register
+# largest net change of the integral over a trained window that still passes, about 150 ppm;
+# the integral must also lie inside its limits
+SETTLED = 40
+
+# loop gains at reset and the integral's limit
 KP_RESET, KI_RESET = 7, 1
 FREQ_LIMIT = 511
-LOGIC_LATENCY_CYCLES = 4
-
 
 
 def signed(value, bits):
@@ -137,6 +138,8 @@ class RxModel:
         self.clean = 1
         self.round_pass = 0
         self.windows_done = 0
+        self.freq_start = 0
+        self.previous_pass = 0
         self.set_locked = self.set_tracking = self.set_timeout = self.set_rail = 0
 
     # register port, timed like the harness's hooks: an idle cycle, then the access edge
@@ -221,7 +224,7 @@ class RxModel:
 
     # sequencer, from the values before the edge
 
-    def _sequence(self, start_trim, start_lock, transitions, imbalance, clean_cycle):
+    def _sequence(self, start_trim, start_lock, transitions, imbalance, clean_cycle, freq):
         state = self.state
         self.trim_write = 0
         self.seq_restart = 0
@@ -246,6 +249,7 @@ class RxModel:
                 self.clean = 1
                 self.round_pass = 0
                 self.windows_done = 0
+                self.previous_pass = 0
 
         elif state == TRIM_SETTLE:
             if self.seq_cycle == 30:
@@ -282,6 +286,7 @@ class RxModel:
                 if cycle == GAP_CYCLES - 1:
                     self.seq_cycle = 0
                     self.lock_window = TRAINED
+                    self.freq_start = freq
                 return
             total = self.transition_total + transitions
             imbalance = self.imbalance_total + imbalance
@@ -296,11 +301,16 @@ class RxModel:
                 self.windows_done = (done + 1) & 0xFFFF
                 round_pass = self.round_pass
                 self.round_pass = passed if window == RAISED else round_pass and passed
-                if window == TRAINED and round_pass and passed and 4 * abs(imbalance) <= total:
-                    if clean:
-                        self.set_locked = 1
-                    elif not self.check_en:
-                        self.set_tracking = 1
+                if window == TRAINED:
+                    trained = (round_pass and passed and 4 * abs(imbalance) <= total
+                               and abs(freq - self.freq_start) <= SETTLED and -FREQ_LIMIT - 1 < freq < FREQ_LIMIT
+                               and (clean or not self.check_en))
+                    if trained and self.previous_pass:
+                        if clean:
+                            self.set_locked = 1
+                        else:
+                            self.set_tracking = 1
+                    self.previous_pass = int(trained)
                 if self.set_locked or self.set_tracking:
                     self.state = IDLE
                 elif ((done + 1) & 0xFFFF) >= self.timeout:
@@ -406,7 +416,7 @@ class RxModel:
         trim_write, trim_slicer, trim_code = self.trim_write, self.trim_slicer, self.trim_code
         source, ones_mask = ONES_MASKS[trim_slicer if trimming else self.ones_select]
         clean = self.check_en and in_sync and not mask
-        self._sequence(start_trim, start_lock, transitions, early - late, clean)
+        self._sequence(start_trim, start_lock, transitions, early - late, clean, freq)
 
         count = ((edges if source else data) & ones_mask).bit_count()
         if restart:

@@ -162,6 +162,7 @@ module rx_logic (
         .check_en(check_en),
         .prbs_sync(prbs_sync),
         .check_error(check_error),
+        .freq(freq),
         .timeout(timeout),
         .busy(busy),
         .trimming(trimming),

@@ -13,6 +13,7 @@ module sequencer (
     input  logic        check_en,
     input  logic        prbs_sync,
     input  logic        check_error,
+    input  logic [15:0] freq,
     input  logic [15:0] timeout,
     output logic        busy,
     output logic        trimming,
@@ -41,6 +42,10 @@ module sequencer (
     localparam logic [1:0] GAP = 2'd3;
     localparam logic [7:0] GAP_LAST = 8'd15;
 
+    // a trained window passes only if the integral moved by at most 40 over it (about 150 ppm, half
+    // the range the loop must track) and does not sit at a limit, where it stops moving
+    localparam logic signed [16:0] SETTLED = 17'sd40;
+
     state_t      state;
     logic [7:0]  cycle;
     logic [6:0]  accepted;
@@ -62,6 +67,11 @@ module sequencer (
     logic        window_pass;
     logic        round_pass;
     logic        loop_pass;
+    logic [15:0] freq_start;
+    logic signed [16:0] drift;
+    logic        settled;
+    logic        trained_pass;
+    logic        previous_pass;
     logic [15:0] windows_done;
     logic        trim_end;
     logic        window_end;
@@ -92,13 +102,20 @@ module sequencer (
     assign window_clean = clean && check_en && prbs_sync && !check_error;
     assign loop_pass = round_pass && window_pass && balanced;
 
+    // net change of the integral since the trained window began
+    assign drift = $signed({freq[15], freq}) - $signed({freq_start[15], freq_start});
+    assign settled = (drift <= SETTLED) && (drift >= -SETTLED) && (freq != 16'h01ff) && (freq != 16'hfe00);
+
+    // lock needs two trained windows in a row that pass
+    assign trained_pass = loop_pass && settled && (window_clean || !check_en);
+
     // flags are raised on the edge that clears busy, so STATUS never shows an idle sequence without its result
     assign trim_end = (state == TRIM_COUNT) && ones_done && final_count;
     assign window_end = (state == LOCK_COUNT) && (lock_window != GAP) && (cycle == 8'd255);
     assign gap_end = (state == LOCK_COUNT) && (lock_window == GAP) && (cycle == GAP_LAST);
     assign set_rail = trim_end && ((accepted == 7'h7f && ones_high) || (accepted == 7'h00 && !ones_high));
-    assign set_locked = window_end && (lock_window == TRAINED) && loop_pass && window_clean;
-    assign set_tracking = window_end && (lock_window == TRAINED) && loop_pass && !check_en;
+    assign set_locked = window_end && (lock_window == TRAINED) && trained_pass && previous_pass && window_clean;
+    assign set_tracking = window_end && (lock_window == TRAINED) && trained_pass && previous_pass && !check_en;
     assign set_timeout = window_end && !set_locked && !set_tracking && (windows_done + 16'd1 >= timeout);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -118,6 +135,8 @@ module sequencer (
             clean <= 1'b1;
             round_pass <= 1'b0;
             windows_done <= '0;
+            freq_start <= '0;
+            previous_pass <= 1'b0;
         end else begin
             trim_write <= 1'b0;
             ones_restart <= 1'b0;
@@ -142,6 +161,7 @@ module sequencer (
                         clean <= 1'b1;
                         round_pass <= 1'b0;
                         windows_done <= '0;
+                        previous_pass <= 1'b0;
                     end
                 end
 
@@ -183,9 +203,11 @@ module sequencer (
                         imbalance_total <= window_imbalance;
                         clean <= window_clean;
                     end
+                    // the integral is held over the gap, so its value now starts the trained window
                     if (gap_end) begin
                         cycle <= '0;
                         lock_window <= TRAINED;
+                        freq_start <= freq;
                     end
                     if (window_end) begin
                         transition_total <= '0;
@@ -193,6 +215,8 @@ module sequencer (
                         clean <= 1'b1;
                         windows_done <= windows_done + 16'd1;
                         round_pass <= (lock_window == RAISED) ? window_pass : (round_pass && window_pass);
+                        if (lock_window == TRAINED)
+                            previous_pass <= trained_pass;
                         if (set_locked || set_tracking || set_timeout)
                             state <= IDLE;
                         else

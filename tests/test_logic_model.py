@@ -282,3 +282,70 @@ def test_quadrant_lines_change_only_on_an_edge_of_their_own():
                 assert before == after
                 assert before == (0xFFFF if quad_before ^ quad_after == 1 else 0)
     assert flips >= 20
+
+
+class DriftingLink:
+    """PRBS7 words whose transitions vote early and late in turn, every period-th cycle all early,
+    so the integral climbs by about 2 * 256 / period over a trained window."""
+
+    def __init__(self, period):
+        self.period = period
+        self.bits = prbs7_bits(127)
+        self.calls = 0
+        self.leftover = 1
+
+    def cycle(self, data_code, edge_code, tap, dly, off):
+        first = 8 * self.calls
+        data = [self.bits[(first + bit) % 127] for bit in range(8)]
+        previous = [self.bits[(first + bit - 1) % 127] for bit in range(8)]
+        forced = self.calls % self.period == 0
+        self.calls += 1
+
+        # an odd count of transitions leaves one vote over, whose sign turns from cycle to cycle
+        sign = 1 if forced else self.leftover
+        edges, net = 0, 0
+        for bit in range(8):
+            if data[bit] == previous[bit]:
+                continue
+            early = forced or sign > 0
+            edges |= (previous[bit] if early else data[bit]) << bit
+            net += 1 if early else -1
+            if not forced:
+                sign = -sign
+        if net and not forced:
+            self.leftover = -self.leftover
+        return sum(bit << index for index, bit in enumerate(data)), edges
+
+
+def lock_status(link, timeout):
+    rx = RxModel(link)
+    rx.write(TIMEOUT, timeout)
+    rx.write(CTRL, CHECK_EN | START | SEQ_LOCK << 4)
+    seen = 0
+    cycles = 0
+    while True:
+        rx.wait(16)
+        cycles += 16
+        seen |= rx.status()
+        if not rx.status() & BUSY:
+            return seen, cycles, rx
+
+
+def test_lock_needs_two_trained_windows():
+    seen, cycles, _ = lock_status(DriftingLink(10 ** 9), 64)
+    assert seen & LOCKED
+    assert 2 * (3 * 256 + logic.GAP_CYCLES) <= cycles < 2 * (3 * 256 + logic.GAP_CYCLES) + 64
+
+
+@pytest.mark.parametrize("period, locks", [(20, True), (10, False)])
+def test_trained_window_bounds_the_integral_drift(period, locks):
+    # about 26 and 51 of integral change a trained window, against a bound of 40
+    seen, _, _ = lock_status(DriftingLink(period), 12)
+    assert bool(seen & LOCKED) == locks
+
+
+def test_integral_at_its_limit_does_not_lock():
+    # the drift of 51 a window reaches the limit within ten rounds, where it stops moving
+    seen, _, rx = lock_status(DriftingLink(10), 64)
+    assert rx.freq == logic.FREQ_LIMIT
+    assert not seen & LOCKED and seen & TIMED_OUT

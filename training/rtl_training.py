@@ -9,7 +9,7 @@ for folder in (ROOT, ROOT / "benches" / "rtl"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from harness import Harness, load_options, make_link, save_result  # noqa: E402
+from harness import Harness, LinkView, load_options, make_link, save_result  # noqa: E402
 from training.hooks import TrainingError, load_library, train_target  # noqa: E402
 
 
@@ -42,18 +42,10 @@ def exercise(read, write, wait, set_light):
     return log
 
 
-class Recorder:
+class Recorder(LinkView):
     def __init__(self, link):
-        self.link = link
+        super().__init__(link)
         self.calls = []
-
-    @property
-    def light(self):
-        return self.link.light
-
-    @light.setter
-    def light(self, value):
-        self.link.light = value
 
     def cycle(self, data_code, edge_code, tap, dly, off):
         self.calls.append((data_code, edge_code, tap, dly, off["de"], off["do"], off["ee"], off["eo"]))

@@ -85,6 +85,21 @@ class LinkError(RuntimeError):
     pass
 
 
+class LinkView:
+    """A link seen through a bench's own wrapper, with the light passed through."""
+
+    def __init__(self, link):
+        self.link = link
+
+    @property
+    def light(self):
+        return self.link.light
+
+    @light.setter
+    def light(self, value):
+        self.link.light = value
+
+
 class Harness:
     """Clock, reset, register hooks and the link model served once a cycle."""
 

@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
+
+# the link model's small products gain nothing from BLAS threads, which only burn CPU
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -13,8 +17,8 @@ from training.hooks import build_library  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "link_tt.json"
 TAP, DLY = 12, 3
-FIGURES = ("ended", "outcome", "lock_cycles", "errors", "bits", "slips", "dither_steps", "code", "held_code",
-           "eye_mv", "margin_mv", "cycles")
+FIGURES = ("ended", "outcome", "lock_cycles", "lock_round", "errors", "bits", "slips", "dither_steps", "code",
+           "held_code", "eye_mv", "margin_mv", "loop_gain", "latency", "latency_copy", "slew", "slew_held", "cycles")
 
 # reset values of the register map
 REGISTERS = {
@@ -80,6 +84,38 @@ def other_cases():
     return [small_eye, inverted, dark] + rails
 
 
+def swapped_cases():
+    # data and edge words swapped after trim, at the training's bring-up codes, margin and time-out;
+    # every start at 0 ppm, where a single trained window can pass, and two at each frequency offset
+    runs = [(0.0, start) for start in (0.0, 137.0, 400.0, 800.0, 1500.0)]
+    runs += [(300.0, 137.0), (300.0, 1500.0), (-300.0, 0.0), (-300.0, 800.0)]
+    cases = []
+    for index, (ppm, start) in enumerate(runs):
+        cases.append({"name": f"swapped_{index + 1:02d}", "kind": "swapped", "seed": 241 + index, "ppm": ppm,
+                      "start_ps": start, "tap": 8, "dly": 4, "lock_margin": 6, "timeout": 0x40})
+    return cases
+
+
+def loop_cases():
+    # the slew takes the gains that the training case read back
+    return [{"name": "loop_latency", "kind": "latency", "seed": 261, "start_ps": 137.0, "tap": TAP, "dly": DLY},
+            {"name": "loop_slew", "kind": "slew", "gains_from": "inverted_train"}]
+
+
+def loop_figures(outcomes):
+    """The loop rows' figures from their cases; a case that gave none leaves its figure out."""
+    figures = {}
+    named = {outcome["name"]: outcome for outcome in outcomes}
+    for case, key, figure in (("loop_latency", "latency", "loop_latency_cycles"),
+                              ("loop_latency", "latency_copy", "loop_latency_copy_cycles"),
+                              ("loop_slew", "slew", "slew_steps_per_cycle"),
+                              ("loop_slew", "slew_held", "slew_held_steps_per_cycle")):
+        value = named.get(case, {}).get(key)
+        if value is not None:
+            figures[figure] = value
+    return figures
+
+
 def report(cases, outcomes, reset):
     """Lines for the log and the three figures; a case missing from the outcomes is an error."""
     if [outcome.get("name") for outcome in outcomes] != [case["name"] for case in cases]:
@@ -95,6 +131,7 @@ def report(cases, outcomes, reset):
         figures = " ".join(f"{key} {outcome[key]}" for key in FIGURES if outcome.get(key) is not None)
         verdict = "pass" if outcome["passed"] is True else f"FAIL {outcome.get('reason', '')}"
         lines.append(f"# {outcome['name']:14s} {verdict}  {figures}")
+    lines += [f"{name} = {value}" for name, value in loop_figures(outcomes).items()]
     lines.append(f"cases = {len(outcomes)}")
     lines.append(f"failures = {sum(outcome['passed'] is not True for outcome in outcomes)}")
     lines.append(f"reset_unknown = {reset['reset_unknown']}")
@@ -110,7 +147,7 @@ def main(argv=None):
     if not Path(arguments.params).is_file():
         raise SystemExit(f"logic: no link parameters at {arguments.params}")
 
-    cases = lock_cases() + crossing_cases() + other_cases()
+    cases = lock_cases() + crossing_cases() + other_cases() + swapped_cases() + loop_cases()
     if arguments.only:
         chosen = set(arguments.only.split(","))
         cases = [case for case in cases if case["name"] in chosen]
@@ -120,6 +157,8 @@ def main(argv=None):
     results = run_session("logic_cases", [("reset", {"seed": 7, "registers": REGISTERS}), ("cases", {"cases": cases})],
                           arguments.params, arguments.workdir)
     print("\n".join(report(cases, results["cases"]["cases"], results["reset"])))
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}")
 
 
 if __name__ == "__main__":

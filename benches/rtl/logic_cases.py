@@ -7,10 +7,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import LogicArray
 
-from harness import (BUSY, CHECK_EN, CTRL, LOCK_MARGIN, LOCKED, PERIOD_NS, PI_CODE, PI_OVERRIDE, SEQ_LOCK,
-                     SLICERS, START, STATUS, TIMED_OUT, TIMEOUT, TRACKING, Harness, decode_codes,
-                     interpolate_trim, load_options, make_link, save_result)
+from harness import (BUSY, CHECK_EN, CTRL, FFE, INT_EN, LOCK_MARGIN, LOCKED, LOOP_EN, LOOP_GAIN, MARGIN, OFFSET,
+                     PERIOD_NS, PI_CODE, PI_OVERRIDE, SEQ_LOCK, SLICERS, START, STATUS, TIMED_OUT, TIMEOUT, TRACKING,
+                     Harness, LinkView, decode_codes, interpolate_trim, load_options, make_link, save_result)
+from loop_figures import FigureError, loop_latency, slew
 from model import eye
+from model import logic as copy
 from model.link import LinkParams
 from training.hooks import load_library
 from training.rtl_training import train_harness
@@ -18,6 +20,21 @@ from training.rtl_training import train_harness
 CHECK_CYCLES = 2560
 SETTLE_CYCLES = 64
 WALK_CYCLES = 64
+
+# one lock round: raised, lowered and trained windows and the gap
+ROUND_CYCLES = 3 * 256 + copy.GAP_CYCLES
+
+# latency: phase steps of half a UI at one step a vote, the integral off, each against a twin run
+ONE_STEP_A_VOTE = 10
+STEPS = 32
+STEP_FIRST = 200
+STEP_SPACING = 7
+STEP_WINDOW = 48
+HALF_UI_PS = 250.0
+
+# slew: the integral saturates within 512 cycles at ki 1 and the code is judged over the next 512
+SLEW_SETTLE = 512
+SLEW_CYCLES = 1024
 
 
 def dither(codes, span=257):
@@ -39,6 +56,40 @@ def link_settings(case):
 
 class CaseFailure(Exception):
     pass
+
+
+class Probe(LinkView):
+    """The case's link as the sample registers see it: its data and edge words can be swapped, its
+    data can be delayed from a given cycle on, and every data code it is served is kept."""
+
+    def __init__(self, link, step_at=None, step_ps=0.0):
+        super().__init__(link)
+        self.step_at = step_at
+        self.step_ps = step_ps
+        self.swapped = False
+        self.codes = []
+
+    def cycle(self, data_code, edge_code, tap, dly, off):
+        if len(self.codes) == self.step_at:
+            self.link.delay_data(self.step_ps)
+        self.codes.append(data_code)
+        data, edges = self.link.cycle(data_code, edge_code, tap, dly, off)
+        return (edges, data) if self.swapped else (data, edges)
+
+
+class OneSided:
+    """Words in which every bit is a transition whose edge sample votes early (direction +1) or
+    late (-1)."""
+
+    light = "data"
+
+    def __init__(self, direction):
+        self.edges = 0xAA if direction > 0 else 0x55
+        self.codes = []
+
+    def cycle(self, data_code, edge_code, tap, dly, off):
+        self.codes.append(data_code)
+        return 0x55, self.edges
 
 
 async def trimmed_on_data(harness, params, case, result, light="data"):
@@ -114,7 +165,7 @@ async def lock_case(harness, params, case):
         await harness.wait(WALK_CYCLES)
 
     status, cycles = await harness.lock()
-    result["lock_cycles"] = cycles
+    result.update(lock_cycles=cycles, lock_round=cycles // ROUND_CYCLES)
     if not status & LOCKED:
         return {**result, "passed": False, "reason": f"not locked, STATUS {status:#06x}"}
     return await run_locked(harness, link, result)
@@ -177,16 +228,19 @@ async def held_case(harness, params, case):
     return {**result, "passed": not problems, "reason": "; ".join(problems)}
 
 
-async def dark_case(harness, params, case):
-    await trimmed_on_data(harness, params, case, {}, light="dark")
-    status, seen, cycles = await watch_lock(harness, CHECK_EN)
-    result = {"ended": ending(status), "lock_cycles": cycles}
+def timed_out(status, seen, cycles):
+    """A lock sequence that must end in the time-out without showing locked or tracking."""
     problems = []
     if seen & (LOCKED | TRACKING):
         problems.append("locked or tracking was seen")
     if not status & TIMED_OUT:
         problems.append(f"ended without time-out, STATUS {status:#06x}")
-    return {**result, "passed": not problems, "reason": "; ".join(problems)}
+    return {"ended": ending(status), "lock_cycles": cycles, "passed": not problems, "reason": "; ".join(problems)}
+
+
+async def dark_case(harness, params, case):
+    await trimmed_on_data(harness, params, case, {}, light="dark")
+    return timed_out(*await watch_lock(harness, CHECK_EN))
 
 
 async def train_case(harness, params, case):
@@ -198,7 +252,7 @@ async def train_case(harness, params, case):
     if "outcome" not in trained:
         raise CaseFailure(f"training gave no outcome: {trained.get('error')}")
     outcome = trained["outcome"]
-    result = {"outcome": outcome["link"] or outcome["trim"]}
+    result = {"outcome": outcome["link"] or outcome["trim"], "loop_gain": await harness.read(LOOP_GAIN)}
     passed = outcome["trim"] == "ok" and outcome["link"] == case["expect"]
     return {**result, "passed": passed,
             "reason": "" if passed else f"training ended in {result['outcome']}, expected {case['expect']}"}
@@ -219,6 +273,109 @@ async def rail_case(harness, params, case):
     if code != expected:
         problems.append(f"code {code}, expected {expected}")
     return {**result, "passed": not problems, "reason": "; ".join(problems)}
+
+
+# trim codes of the first swapped-words case at its FFE codes, which the later ones reuse
+SWAPPED_TRIM = {}
+
+
+async def swapped_case(harness, params, case):
+    """Data and edge words swapped after trim, then the lock sequence at the bring-up codes; it must
+    end in the time-out without ever showing locked."""
+    link = make_link(params, **link_settings(case))
+    probe = Probe(link)
+    harness.link = probe
+    await harness.reset()
+    key = (case["tap"], case["dly"])
+    if key not in SWAPPED_TRIM:
+        found, railed = await harness.trim_all([case["tap"]], case["dly"])
+        if railed:
+            raise CaseFailure(f"trim railed on {', '.join(railed)}")
+        SWAPPED_TRIM[key] = found[case["tap"]]
+    await harness.set_codes(case["tap"], case["dly"], SWAPPED_TRIM[key])
+    probe.swapped = True
+    link.light = "data"
+    await harness.wait(SETTLE_CYCLES)
+    await harness.write(LOCK_MARGIN, case["lock_margin"])
+    await harness.write(TIMEOUT, case["timeout"])
+
+    # the flags hold until the next start, so STATUS at the end shows any lock
+    status, cycles = await harness.lock()
+    return timed_out(status, status, cycles)
+
+
+def loop_setup(case, gain):
+    return [(FFE, case["tap"] | case["dly"] << 4), (LOOP_GAIN, gain), (CTRL, LOOP_EN)]
+
+
+async def codes_on_rtl(harness, probe, setup, cycles):
+    harness.link = probe
+    await harness.reset()
+    for address, value in setup:
+        await harness.write(address, value)
+    while len(probe.codes) < cycles:
+        await harness.wait(cycles - len(probe.codes))
+    return probe.codes[:cycles]
+
+
+def codes_on_copy(probe, setup, cycles):
+    rx = copy.RxModel(probe)
+    for address, value in setup:
+        rx.write(address, value)
+    while len(probe.codes) < cycles:
+        rx.wait(1)
+    return probe.codes[:cycles]
+
+
+async def latency_case(harness, params, case):
+    """Cycles from a half-UI step of the data to the first interpolator code that moves on it, the
+    least over the steps, at one step a vote with the integral off, on the RTL and on the
+    behavioural copy, which must agree."""
+    steps = [(STEP_FIRST + STEP_SPACING * index, HALF_UI_PS if index % 2 == 0 else -HALF_UI_PS)
+             for index in range(STEPS)]
+    setup = loop_setup(case, ONE_STEP_A_VOTE | copy.KI_RESET << 4)
+
+    def probe(step=(None, 0.0)):
+        link = make_link(params, **link_settings(case))
+        link.light = "data"
+        return Probe(link, *step)
+
+    found = {}
+    try:
+        reference = await codes_on_rtl(harness, probe(), setup, steps[-1][0] + STEP_WINDOW)
+        runs = [(at, await codes_on_rtl(harness, probe((at, size)), setup, at + STEP_WINDOW)) for at, size in steps]
+        found["latency"] = loop_latency(reference, runs)
+        reference = codes_on_copy(probe(), setup, steps[-1][0] + STEP_WINDOW)
+        runs = [(at, codes_on_copy(probe((at, size)), setup, at + STEP_WINDOW)) for at, size in steps]
+        found["latency_copy"] = loop_latency(reference, runs)
+    except FigureError as error:
+        raise CaseFailure(str(error)) from error
+    passed = found["latency"] == found["latency_copy"]
+    return {**found, "passed": passed,
+            "reason": "" if passed else "the behavioural copy's loop latency differs from the RTL's"}
+
+
+async def slew_case(harness, params, case):
+    """Steps a cycle with every vote early, and with every vote late, at the gains the training
+    wrote, with the integral free and then held by a data threshold margin; the slower direction."""
+    gain = (case.get("earlier") or {}).get("loop_gain")
+    if gain is None:
+        raise CaseFailure(f"no loop gains read back after {case['gains_from']}")
+    result = {"loop_gain": gain}
+    for name, held in (("slew", False), ("slew_held", True)):
+        rates = []
+        for direction in (1, -1):
+            stub = OneSided(direction)
+            setup = [(LOOP_GAIN, gain)] + ([(MARGIN, 1)] if held else []) + [(CTRL, LOOP_EN | INT_EN)]
+            await codes_on_rtl(harness, stub, setup, 0)
+            begin = len(stub.codes)
+            await harness.wait(SLEW_SETTLE + SLEW_CYCLES)
+            try:
+                rates.append(direction * slew(stub.codes[begin:], SLEW_SETTLE))
+            except FigureError as error:
+                raise CaseFailure(str(error)) from error
+        result[name] = round(min(rates), 4)
+    return {**result, "passed": True, "reason": ""}
 
 
 def unknown_bits(dut):
@@ -293,7 +450,8 @@ async def reset(dut):
     save_result("reset", {"reset_unknown": unknown, "checks": checks, "register_mismatches": mismatches})
 
 
-KINDS = {"lock": lock_case, "held": held_case, "dark": dark_case, "rail": rail_case, "train": train_case}
+KINDS = {"lock": lock_case, "held": held_case, "dark": dark_case, "rail": rail_case, "train": train_case,
+         "swapped": swapped_case, "latency": latency_case, "slew": slew_case}
 
 
 @cocotb.test()
@@ -304,6 +462,9 @@ async def cases(dut):
     outcomes = []
     for case in options["cases"]:
         begin = harness.cycle
+        if "gains_from" in case:
+            case = {**case, "earlier": next((outcome for outcome in outcomes
+                                             if outcome["name"] == case["gains_from"]), None)}
         try:
             outcome = await KINDS[case["kind"]](harness, options["params"], case)
         except CaseFailure as failure:
