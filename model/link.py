@@ -414,7 +414,7 @@ def unwrapped_phase(table_s):
 class Link:
     def __init__(self, params, seed=1, ppm=0.0, sj_uipp=0.0, sj_hz=2e6, neighbours=True, light="data",
                  start_ps=0.0, extra_offset_mv=None, skew_ps=(0.0, 0.0), pipeline=DEMUX_PIPELINE_CYCLES,
-                 inverted=False):
+                 inverted=False, flip_every=None):
         self.params = params
         self.ui = UI * (1 - ppm * 1e-6)
         self.start = DATA_START + start_ps * 1e-12
@@ -475,6 +475,16 @@ class Link:
         self.pipeline = collections.deque([(0, 0)] * pipeline)
         self.inverted = inverted
 
+        # every flip_every-th data bit that the link delivers is inverted after the slicers, counted
+        # from its first word (0 or None for none), and the edge bits are left alone
+        if flip_every is not None and (isinstance(flip_every, bool) or not isinstance(flip_every, int)
+                                       or flip_every < 0):
+            raise ValueError(f"flip_every must be a whole number of bits, not {flip_every!r}")
+        self.flip_every = flip_every or 0
+        self.delivered = 0
+        self.next_flip = self.flip_every - 1
+        self.flips = 0
+
         self.code = None
         self.clock_periods = 0
         self.last_taken = None
@@ -499,6 +509,21 @@ class Link:
         now = self.clock_periods * CLOCK
         self.sampler.modulate(math.ceil((now - self.start) / self.ui), value == "data")
         self._light = value
+
+    def start_jitter(self, uipp, hz):
+        """Sinusoidal jitter on the data from the next cycle on, starting at zero so that it adds no
+        phase step."""
+        self.sj_amplitude = uipp / 2 * UI * self.scale
+        self.sj_omega = 2 * math.pi * hz / self.scale
+        self.sj_phase = -self.sj_omega * (self.clock_periods * CLOCK - self.start) * self.scale
+
+    def jitter_s(self, seconds_from_start):
+        """The sinusoidal jitter's displacement of a decision taken that long after the data's start."""
+        return self.sj_amplitude * math.sin(self.sj_omega * seconds_from_start * self.scale + self.sj_phase) / self.scale
+
+    def delay_data(self, ps):
+        """Move the data and its neighbours later by ps against the slicer clocks, from the next cycle."""
+        self.start += ps * 1e-12
 
     def _advance(self, data_code):
         if self.code is None:
@@ -593,7 +618,19 @@ class Link:
         self.clock_periods += 4
         pipeline = self.pipeline
         pipeline.append((d, e))
-        return pipeline.popleft()
+        d, e = pipeline.popleft()
+        if self.flip_every:
+            d = self._flip(d)
+        return d, e
+
+    def _flip(self, d):
+        end = self.delivered + 8
+        while self.next_flip < end:
+            d ^= 1 << (self.next_flip - self.delivered)
+            self.next_flip += self.flip_every
+            self.flips += 1
+        self.delivered = end
+        return d
 
 
 def synthetic_params():

@@ -343,3 +343,27 @@ def test_decision_loop_matches_the_array_form(settings):
         assert fast.cycle(code, (code + 16) % 64, tap, 2, off) == array.cycle(code, (code + 16) % 64, tap, 2, off)
         assert (fast.slips, fast.bits) == (array.slips, array.bits)
     assert fast.slips > 0
+
+
+@pytest.mark.parametrize("pipeline", [0, 2])
+def test_every_nth_delivered_data_bit_is_flipped(pipeline):
+    # 60 cycles deliver 480 data bits, so a flip every 13 bits lands on bits 12, 25, ... 467 counted from 0
+    plain, flipped = (Link(known_params(), neighbours=False, seed=5, pipeline=pipeline, flip_every=every)
+                      for every in (None, 13))
+    data, edges = run(plain, 60)
+    flipped_data, flipped_edges = run(flipped, 60)
+    assert np.flatnonzero(data != flipped_data).tolist() == list(range(12, 480, 13))
+    assert np.array_equal(edges, flipped_edges)
+    assert flipped.flips == 36
+
+
+def test_no_flips_without_a_period():
+    reference = run(Link(known_params(), neighbours=False, seed=5), 60)
+    for every in (None, 0):
+        link = Link(known_params(), neighbours=False, seed=5, flip_every=every)
+        data, edges = run(link, 60)
+        assert np.array_equal(data, reference[0]) and np.array_equal(edges, reference[1])
+        assert link.flips == 0
+    for every in (-4, 2.5, "13"):
+        with pytest.raises(ValueError):
+            Link(known_params(), neighbours=False, flip_every=every)

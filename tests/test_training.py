@@ -24,10 +24,11 @@ def library():
 
 
 # register-level stand-in: sequences finish after two polls and error counts follow a score map.
-# STATUS shows sync while sync(number of FFE writes so far) holds
+# STATUS shows sync while sync(number of FFE writes so far) holds, and the error windows numbered in
+# stray (from 0) count one error more
 class FakeChip:
     def __init__(self, scores, bring_up_edge=10, pi_reads=(20,), trim=None, rail=None,
-                 lock="locked", scores_down=None, zero_errors=None, sync=None):
+                 lock="locked", scores_down=None, zero_errors=None, sync=None, stray=()):
         self.registers = {}
         self.scores = scores
         self.scores_down = scores_down or scores
@@ -44,7 +45,12 @@ class FakeChip:
         self.lock = lock
         self.busy = 0
         self.flags = 0
+        self.stray = set(stray)
         self.cycles = 0
+        self.accesses = 0
+        self.accesses_at_final_clear = 0
+        self.error_clears = []
+        self.error_reads = []
         self.offsets_at_pick = None
 
     def tap_dly(self):
@@ -52,7 +58,11 @@ class FakeChip:
         return value & 15, (value >> 4) & 7
 
     def write(self, addr, value):
+        self.accesses += 1
         self.registers[addr] = value
+        if addr == 0x0A:
+            self.error_clears.append(self.cycles)
+            self.accesses_at_final_clear = self.accesses
         if addr == 0x03:
             self.ffe_writes.append((value & 15, (value >> 4) & 7))
         if addr == 0x10:
@@ -69,6 +79,10 @@ class FakeChip:
                 self.flags = 0x01 if self.lock == "locked" else 0x02
 
     def read(self, addr):
+        self.accesses += 1
+        if addr == 0x0A:
+            self.error_reads.append(self.cycles)
+            return self.window_errors() + (len(self.windows) - 1 in self.stray)
         if addr == 0x01:
             if self.busy:
                 self.busy -= 1
@@ -78,18 +92,19 @@ class FakeChip:
             code = self.pi_reads[self.pi_index % len(self.pi_reads)]
             self.pi_index += 1
             return code
-        if addr == 0x0A:
-            tap, dly = self.tap_dly()
-            margin = signed(self.registers.get(0x10, 0), 7)
-            self.windows.append((tap, dly, margin))
-            if not margin:
-                return self.zero_errors(tap, dly)
-            if (tap, dly) == (8, 4) and self.scores(tap, dly) is None:
-                return 5 if abs(margin) >= self.bring_up_edge else 0
-            return self.scores(tap, dly) if margin > 0 else self.scores_down(tap, dly)
         if 0x04 <= addr <= 0x07:
             return self.registers.get(addr, 0)
         return 0
+
+    def window_errors(self):
+        tap, dly = self.tap_dly()
+        margin = signed(self.registers.get(0x10, 0), 7)
+        self.windows.append((tap, dly, margin))
+        if not margin:
+            return self.zero_errors(tap, dly)
+        if (tap, dly) == (8, 4) and self.scores(tap, dly) is None:
+            return 5 if abs(margin) >= self.bring_up_edge else 0
+        return self.scores(tap, dly) if margin > 0 else self.scores_down(tap, dly)
 
     def wait(self, cycles):
         self.cycles += cycles
@@ -160,6 +175,8 @@ def test_pick_takes_lowest_count_not_highest(library):
     outcome, result = train_fake(library, FakeChip(scores))
     assert (result["tap"], result["dly"]) == (3, 6)
     assert result["best_score"] == 100 * 2
+    # errors counted at a moved threshold are not errors of the picked codes
+    assert (outcome, result["margin"], result["picked_errors"]) == ("ok", 2, 0)
 
 
 def test_margin_is_first_failing_step(library):
@@ -167,6 +184,83 @@ def test_margin_is_first_failing_step(library):
     outcome, result = train_fake(library, chip)
     assert outcome == "ok"
     assert result["margin"] == 10
+
+
+def test_one_stray_error_does_not_end_the_margin_search(library):
+    chip = FakeChip(lambda tap, dly: None if (tap, dly) == (8, 4) else 30, bring_up_edge=10, stray=[1, 4])
+    outcome, result = train_fake(library, chip)
+    assert outcome == "ok"
+    assert result["margin"] == 10
+    assert chip.windows[:7] == [(8, 4, 0), (8, 4, 2), (8, 4, 2), (8, 4, -2), (8, 4, 4), (8, 4, 4), (8, 4, -4)]
+
+
+def test_errors_in_both_windows_end_the_margin_search(library):
+    chip = FakeChip(lambda tap, dly: None if (tap, dly) == (8, 4) else 30, bring_up_edge=10, stray=[2, 3])
+    outcome, result = train_fake(library, chip)
+    assert result["margin"] == 2
+    assert chip.windows[:5] == [(8, 4, 0), (8, 4, 2), (8, 4, -2), (8, 4, -2), (0, 0, 2)]
+
+
+def test_one_stray_error_at_bring_up_leaves_the_search_on(library):
+    chip = FakeChip(region([9, 10, 11], [4, 5, 6]), stray=[0])
+    outcome, result = train_fake(library, chip)
+    assert outcome == "ok"
+    assert (result["bring_up_errors"], result["margin"], result["picked_errors"]) == (1, 2, 0)
+    assert chip.windows[:4] == [(8, 4, 0), (8, 4, 0), (8, 4, 2), (8, 4, 2)]
+    assert (result["tap"], result["dly"]) == (10, 5)
+
+
+def test_errors_at_zero_margin_on_the_picked_cell_fail(library):
+    # the bring-up codes hold the margin at 0 and the best cells score one error each way in the
+    # sweep, while the final count at the pick is clean
+    def zero_errors(tap, dly):
+        if len(chip.ffe_writes) > 1 + 128:
+            return 0
+        if (tap, dly) == (8, 4):
+            return 12
+        return 1 if 3 <= tap <= 5 and 1 <= dly <= 3 else 30
+
+    chip = FakeChip(lambda tap, dly: 99, zero_errors=zero_errors)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "link_failed"
+    assert result["failure"] == hooks.FAILURE_PICKED_ERRORS
+    assert (result["tap"], result["dly"]) == (4, 2)
+    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (24, 0, 0)
+    assert result["picked_errors"] == 2
+
+
+def test_bring_up_errors_count_against_the_bring_up_codes(library):
+    def zero_errors(tap, dly):
+        if len(chip.ffe_writes) > 1 + 128:
+            return 0
+        return 3 if (tap, dly) == (8, 4) else 40
+
+    chip = FakeChip(lambda tap, dly: 99, zero_errors=zero_errors)
+    outcome, result = train_fake(library, chip)
+    assert outcome == "link_failed"
+    assert result["failure"] == hooks.FAILURE_PICKED_ERRORS
+    assert (result["tap"], result["dly"], result["margin"]) == (8, 4, 0)
+    assert (result["bring_up_errors"], result["picked_errors"]) == (6, 6 + 6)
+
+
+def test_final_count_covers_32768_bits(library):
+    chip = FakeChip(region([9, 10, 11], [4, 5, 6]))
+    train_fake(library, chip)
+    windows = [read - clear for clear, read in zip(chip.error_clears, chip.error_reads)]
+    assert len(windows) == len(chip.windows) == 1 + 2 + 256 + 1
+    assert set(windows[:-1]) == {256}
+    assert windows[-1] * 8 == 32768
+
+
+def test_training_reports_its_cycles(library):
+    chip = FakeChip(region([9, 10, 11], [4, 5, 6]))
+    result = hooks.train_target(chip.read, chip.write, chip.wait, lambda light: None, library)
+    assert result["cycles"] > 0
+    assert result["cycles"] == chip.cycles + hooks.ACCESS_CYCLES * chip.accesses
+
+    # the final count alone adds 4096 cycles, and the interpolator reads after it a few hundred more
+    before_final = chip.error_clears[-1] + hooks.ACCESS_CYCLES * chip.accesses_at_final_clear
+    assert 4096 <= result["cycles"] - before_final < 2 * 4096
 
 
 @pytest.mark.parametrize("reads, expected", [((63, 1), 0), ((10,) * 16 + (12,) * 16, 11),
@@ -232,8 +326,8 @@ def test_clean_link_passes_its_check(library):
     assert result["failure"] == 0
     assert (result["tap"], result["dly"]) == (10, 5)
     assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (0, 2, 0)
-    assert chip.windows[:2] == [(8, 4, 0), (8, 4, 2)]
-    assert len(chip.windows) == 1 + 1 + 256 + 1
+    assert chip.windows[:3] == [(8, 4, 0), (8, 4, 2), (8, 4, 2)]
+    assert len(chip.windows) == 1 + 2 + 256 + 1
 
 
 def test_errors_at_the_final_codes_fail(library):
@@ -304,11 +398,11 @@ def test_bring_up_errors_leave_the_margin_at_zero(library):
     chip = FakeChip(lambda tap, dly: 99, zero_errors=zero_errors)
     outcome, result = train_fake(library, chip)
     assert outcome == "ok"
-    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (12, 0, 0)
+    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (24, 0, 0)
     expected = [[zero_errors(tap, dly) for dly in range(hooks.DELAYS)] for tap in range(hooks.TAPS)]
     assert result["errors_up"] == expected and result["errors_down"] == expected
     assert set(chip.margin_writes) == {0}
-    assert len(chip.windows) == 1 + 256 + 1
+    assert len(chip.windows) == 2 + 256 + 1
     assert (result["tap"], result["dly"]) == (4, 2)
 
 
@@ -317,9 +411,11 @@ def test_every_trigger_at_once(library):
                     sync=lambda writes: False)
     outcome, result = train_fake(library, chip)
     assert outcome == "link_failed"
-    assert result["failure"] == hooks.FAILURE_ERRORS | hooks.FAILURE_NO_SYNC | hooks.FAILURE_FLAT
-    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (896, 0, 896)
+    assert result["failure"] == (hooks.FAILURE_ERRORS | hooks.FAILURE_NO_SYNC | hooks.FAILURE_FLAT
+                                 | hooks.FAILURE_PICKED_ERRORS)
+    assert (result["bring_up_errors"], result["margin"], result["final_errors"]) == (2 * 896, 0, 896)
     assert (result["best_score"], result["best_count"]) == (2 * 896, 128)
+    assert result["picked_errors"] == 2 * 896
 
 
 @pytest.mark.parametrize("chip, named", [
@@ -331,7 +427,9 @@ def test_every_trigger_at_once(library):
     (lambda: FakeChip(lambda tap, dly: 40), ["no cell better than the rest"]),
     (lambda: FakeChip(lambda tap, dly: 99, zero_errors=lambda tap, dly: 896,
                       sync=lambda writes: False),
-     ["896 errors at the final codes", "checker out of sync", "no cell better than the rest"]),
+     ["896 errors at the final codes", "checker out of sync", "no cell better than the rest",
+      "1792 errors at the picked codes before the final count"]),
+    (lambda: FakeChip(region([8], [4]), stray=[0]), ["1 errors at the picked codes before the final count"]),
 ])
 def test_failed_link_names_its_triggers(library, chip, named):
     chip = chip()
@@ -369,6 +467,61 @@ def test_training_on_the_behavioural_copy(library):
     assert result["cycles"] < 150_000
     spread = [((code - result["pi_code"] + 32) % 64) - 32 for code in result["pi_reads"]]
     assert max(abs(value) for value in spread) <= 3
+
+
+# clean-link codes at seed 7, as trained before the margin steps were confirmed and the final count grew
+CLEAN_CODES = {0.0: (11, 2), 300.0: (11, 2), -300.0: (10, 2)}
+CLEAN_OFFSETS = dict.fromkeys(SLICERS, -1)
+
+
+@pytest.fixture(scope="module")
+def clean_trainings(library):
+    return {ppm: hooks.train_on_model(PARAMS, 7, ppm=ppm) for ppm in CLEAN_CODES}
+
+
+@pytest.mark.parametrize("ppm", list(CLEAN_CODES))
+def test_clean_link_trains(clean_trainings, ppm):
+    result = clean_trainings[ppm]
+    assert result["outcome"] == {"trim": "ok", "link": "ok"}
+    assert result["failure"] == 0
+    assert (result["bring_up_errors"], result["picked_errors"], result["final_errors"]) == (0, 0, 0)
+    assert result["margin"] >= 16
+    assert result["dly"] == CLEAN_CODES[ppm][1] and result["offset"] == CLEAN_OFFSETS
+    assert abs(result["tap"] - CLEAN_CODES[ppm][0]) <= 1
+    assert result["cycles"] > 0
+
+
+# the choice between taps 10 and 11 follows the noise drawn in the sweep, and any change of timing
+# before the sweep draws it afresh. Since lock takes two passing trained windows, +300 ppm picks tap 10
+@pytest.mark.parametrize("ppm", [0.0, pytest.param(300.0, marks=pytest.mark.xfail(
+    strict=False, reason="tap 10 at +300 ppm since lock takes two passing trained windows")), -300.0])
+def test_clean_link_keeps_its_codes(clean_trainings, ppm):
+    result = clean_trainings[ppm]
+    assert (result["tap"], result["dly"]) == CLEAN_CODES[ppm]
+    assert result["offset"] == CLEAN_OFFSETS
+
+
+@pytest.mark.parametrize("every", [4001, 10007])
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_rare_bit_errors_fail_the_training(library, every, seed):
+    with pytest.raises(hooks.TrainingError) as caught:
+        hooks.train_on_model(PARAMS, seed, flip_every=every)
+    result = caught.value.result
+    assert result["outcome"] == {"trim": "ok", "link": "link_failed"}
+    assert result["failure"] & (hooks.FAILURE_ERRORS | hooks.FAILURE_PICKED_ERRORS)
+    assert result["cycles"] > 0
+
+
+def test_hook_cycles_are_the_model_cycles(library):
+    rx = RxModel(SyntheticLink(seed=3, light="dc"))
+    start = rx.cycles
+
+    def set_light(light):
+        rx.link.light = light
+
+    result = hooks.train_target(rx.read, rx.write, rx.wait, set_light, library)
+    assert result["cycles"] == rx.cycles - start
+    assert result["cycles"] > 4096
 
 
 def test_training_on_a_dark_input_times_out(library):

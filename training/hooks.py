@@ -13,7 +13,10 @@ SLICERS = ("de", "do", "ee", "eo")
 TAPS, DELAYS, PI_READS = 16, 8, 32
 OUTCOMES = {0: "ok", 1: "trim_rail", 2: "lock_timeout", 3: "sequence_stuck", 4: "not_locked",
             5: "bad_argument", 6: "link_failed"}
-FAILURE_ERRORS, FAILURE_NO_SYNC, FAILURE_FLAT = 0x01, 0x02, 0x04
+FAILURE_ERRORS, FAILURE_NO_SYNC, FAILURE_FLAT, FAILURE_PICKED_ERRORS = 0x01, 0x02, 0x04, 0x08
+
+# a register access takes an idle cycle and the access edge, on the model and the harness alike
+ACCESS_CYCLES = 2
 
 READ = ctypes.CFUNCTYPE(ctypes.c_uint16, ctypes.c_void_p, ctypes.c_uint8)
 WRITE = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint8, ctypes.c_uint16)
@@ -49,6 +52,7 @@ class Training(ctypes.Structure):
         ("best_count", ctypes.c_uint16),
         ("final_errors", ctypes.c_uint16),
         ("bring_up_errors", ctypes.c_uint16),
+        ("picked_errors", ctypes.c_uint16),
         ("failure", ctypes.c_uint8),
     ]
 
@@ -145,6 +149,7 @@ def as_dict(training):
         "best_count": training.best_count,
         "final_errors": training.final_errors,
         "bring_up_errors": training.bring_up_errors,
+        "picked_errors": training.picked_errors,
         "failure": training.failure,
     }
 
@@ -157,25 +162,48 @@ def failure_triggers(result):
         triggers.append("checker out of sync")
     if result["failure"] & FAILURE_FLAT:
         triggers.append("no cell better than the rest")
+    if result["failure"] & FAILURE_PICKED_ERRORS:
+        triggers.append(f"{result['picked_errors']} errors at the picked codes before the final count")
     return triggers
 
 
 def train_target(read, write, wait, set_light, library=None):
-    """Trim with the light unmodulated, then bring the link up and sweep with data present."""
+    """Trim with the light unmodulated, then bring the link up and sweep with data present.
+
+    The result's cycles are the clk_div4 cycles that the hooks took.
+    """
     library = library or load_library()
     training = Training()
+    cycles = 0
+
+    def counted_read(addr):
+        nonlocal cycles
+        cycles += ACCESS_CYCLES
+        return read(addr)
+
+    def counted_write(addr, value):
+        nonlocal cycles
+        cycles += ACCESS_CYCLES
+        write(addr, value)
+
+    def counted_wait(count):
+        nonlocal cycles
+        cycles += count
+        wait(count)
 
     set_light("dc")
-    trim = run_entry(library, "rx_train_trim", read, write, wait, training)
+    trim = run_entry(library, "rx_train_trim", counted_read, counted_write, counted_wait, training)
     if trim != "ok":
         result = as_dict(training)
         result["outcome"] = {"trim": trim, "link": None}
+        result["cycles"] = cycles
         raise TrainingError(f"offset trim stopped: {trim}", result)
 
     set_light("data")
-    link = run_entry(library, "rx_train_link", read, write, wait, training)
+    link = run_entry(library, "rx_train_link", counted_read, counted_write, counted_wait, training)
     result = as_dict(training)
     result["outcome"] = {"trim": trim, "link": link}
+    result["cycles"] = cycles
     if link == "link_failed":
         raise TrainingError(f"link training failed: {', '.join(failure_triggers(result))}", result)
     if link != "ok":
@@ -188,7 +216,13 @@ def train_model(rx, library=None):
         rx.link.light = light
 
     start = rx.cycles
-    result = train_target(rx.read, rx.write, rx.wait, set_light, library)
+    try:
+        result = train_target(rx.read, rx.write, rx.wait, set_light, library)
+    except TrainingError as error:
+        if error.result is not None:
+            error.result["cycles"] = rx.cycles - start
+            error.result["slips"] = rx.link.slips
+        raise
     result["cycles"] = rx.cycles - start
     result["slips"] = rx.link.slips
     return result

@@ -31,6 +31,7 @@
 #define MARGIN_SETTLE_CYCLES 8
 #define RECENTRE_CYCLES 32
 #define WINDOW_CYCLES 256
+#define FINAL_CYCLES 4096
 #define PI_READ_SPACING 8
 
 #define MARGIN_FIRST 2
@@ -120,10 +121,10 @@ static void hold_integral(const struct rx_hooks *hooks, int hold)
                                    : CTRL_LOOP_EN | CTRL_INT_EN | CTRL_CHECK_EN);
 }
 
-static uint16_t count_errors(const struct rx_hooks *hooks)
+static uint16_t count_errors(const struct rx_hooks *hooks, uint32_t cycles)
 {
     reg_write(hooks, RX_ERRORS, 0);
-    wait_cycles(hooks, WINDOW_CYCLES);
+    wait_cycles(hooks, cycles);
     return reg_read(hooks, RX_ERRORS);
 }
 
@@ -131,7 +132,7 @@ static uint16_t errors_at_margin(const struct rx_hooks *hooks, int margin)
 {
     reg_write(hooks, RX_MARGIN, (uint16_t)(margin & 0x7F));
     wait_cycles(hooks, MARGIN_SETTLE_CYCLES);
-    uint16_t errors = count_errors(hooks);
+    uint16_t errors = count_errors(hooks, WINDOW_CYCLES);
 
     reg_write(hooks, RX_MARGIN, 0);
     wait_cycles(hooks, RECENTRE_CYCLES);
@@ -209,18 +210,29 @@ static int bring_up(const struct rx_hooks *hooks, struct rx_training *result)
     return RX_OK;
 }
 
-/* step the margin out until the bring-up codes show errors, so that better codes still rank. When
-   the bring-up codes already count errors at zero margin the margin stays 0, and the sweep ranks
-   the cells on their errors at the unmoved thresholds. */
+/* a window with errors is counted once more at the same margin and sign, and the errors are
+   confirmed only if that second window shows errors too. One stray error would otherwise end the
+   margin search early and leave most cells tied in the sweep. */
+static int confirmed_at_margin(const struct rx_hooks *hooks, int margin)
+{
+    return errors_at_margin(hooks, margin) && errors_at_margin(hooks, margin);
+}
+
+/* step the margin out until the bring-up codes show confirmed errors, so that better codes still
+   rank. When the bring-up codes already show confirmed errors at zero margin the margin stays 0,
+   and the sweep ranks the cells on their errors at the unmoved thresholds. */
 static uint8_t find_margin(const struct rx_hooks *hooks, struct rx_training *result)
 {
     int margin = 0;
 
     hold_integral(hooks, 1);
-    result->bring_up_errors = count_errors(hooks);
-    if (!result->bring_up_errors) {
+    uint16_t first = count_errors(hooks, WINDOW_CYCLES);
+    uint16_t second = first ? count_errors(hooks, WINDOW_CYCLES) : 0;
+
+    result->bring_up_errors = (uint16_t)(first + second);
+    if (!second) {
         for (margin = MARGIN_FIRST; margin < MARGIN_LAST; margin += MARGIN_STEP) {
-            if (errors_at_margin(hooks, margin) || errors_at_margin(hooks, -margin))
+            if (confirmed_at_margin(hooks, margin) || confirmed_at_margin(hooks, -margin))
                 break;
         }
     }
@@ -351,6 +363,7 @@ int rx_train_link(const struct rx_hooks *hooks, struct rx_training *result)
     memset(result->errors_up, 0, sizeof result->errors_up);
     memset(result->errors_down, 0, sizeof result->errors_down);
     result->bring_up_errors = 0;
+    result->picked_errors = 0;
     result->failure = 0;
 
     outcome = bring_up(hooks, result);
@@ -361,10 +374,17 @@ int rx_train_link(const struct rx_hooks *hooks, struct rx_training *result)
     sweep(hooks, result);
     pick(result);
 
+    /* errors already counted at zero margin on the picked codes, in the sweep or at bring-up */
+    if (!result->margin)
+        result->picked_errors = result->errors_up[result->tap][result->dly]
+                                + result->errors_down[result->tap][result->dly];
+    if (result->tap == TAP_START && result->dly == DLY_START)
+        result->picked_errors += result->bring_up_errors;
+
     write_offsets(hooks, result, result->tap, result->offset);
     reg_write(hooks, RX_FFE, (uint16_t)(result->tap | (result->dly << 4)));
     wait_cycles(hooks, SETTLE_CYCLES);
-    result->final_errors = count_errors(hooks);
+    result->final_errors = count_errors(hooks, FINAL_CYCLES);
     read_pi_code(hooks, result);
     result->status = reg_read(hooks, RX_STATUS);
 
@@ -372,6 +392,8 @@ int rx_train_link(const struct rx_hooks *hooks, struct rx_training *result)
        without errors is a clean link */
     if (result->final_errors)
         result->failure |= RX_FAILURE_ERRORS;
+    if (result->picked_errors)
+        result->failure |= RX_FAILURE_PICKED_ERRORS;
     if (!(result->status & STATUS_SYNC))
         result->failure |= RX_FAILURE_NO_SYNC;
     if (result->best_count == RX_TAPS * RX_DELAYS && result->best_score)

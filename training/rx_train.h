@@ -38,7 +38,8 @@ enum rx_result {
 enum rx_failure {
     RX_FAILURE_ERRORS = 0x01,
     RX_FAILURE_NO_SYNC = 0x02,
-    RX_FAILURE_FLAT = 0x04
+    RX_FAILURE_FLAT = 0x04,
+    RX_FAILURE_PICKED_ERRORS = 0x08
 };
 
 #define RX_SLICERS 4
@@ -76,6 +77,7 @@ struct rx_training {
 
     /* link check */
     uint16_t bring_up_errors;
+    uint16_t picked_errors;
     uint8_t failure;
 };
 
