@@ -20,9 +20,7 @@ import lane  # noqa: E402
 import lanemeas  # noqa: E402
 from model import eye  # noqa: E402
 from model.jtol import jtol_scan  # noqa: E402
-from model import logic  # noqa: E402
-from model.link import DEMUX_PIPELINE_CYCLES, LinkParams  # noqa: E402
-from model.measure import measure  # noqa: E402
+from model.measure import measure, neighbour_crosstalk  # noqa: E402
 from training import hooks  # noqa: E402
 from tracking import ppm_tracking  # noqa: E402
 
@@ -43,6 +41,16 @@ def cpu_seconds():
 def trained_codes(result):
     return {"tap": int(result["tap"]), "dly": int(result["dly"]), "pi_data": int(result["pi_code"]),
             "offset": {slicer: int(result["offset"][slicer]) for slicer in hooks.SLICERS}}
+
+
+def print_training_length(target, result):
+    # the outcome beside the clk_div4 cycles that the training took
+    result = result or {}
+    outcome = result.get("outcome") or {}
+    print(f"# training on the {target}: {outcome.get('link') or outcome.get('trim') or 'no outcome'}, "
+          f"{result.get('cycles', 'unknown')} cycles")
+    if "cycles" in result:
+        print(f"training_{target}_cycles = {result['cycles']}")
 
 
 def model_figures(params, codes, skew):
@@ -119,10 +127,21 @@ def main():
         if args.mode != "model":
             raise
         print(f"link: training on the RTL: {error}", file=sys.stderr)
+        print_training_length("rtl", error.result)
         print("training_failures = 1")
         return
+    print_training_length("rtl", rtl)
     codes = trained_codes(rtl)
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
+
+    # the crosstalk again with the neighbours on the trained codes, as the lane runs them; the
+    # trainings keep the first terms, and every figure below takes these
+    params = neighbour_crosstalk(params, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "measure",
+                                 float(env["SIGNOFF_VDD"]), corner, codes["tap"], codes["dly"])
+    judged_path = folder / "link_judged.json"
+    params.save(judged_path)
+    print(f"neighbour_crosstalk_peak_mv = {params.figures['crosstalk_peak_mv']}")
+    print(f"neighbour_cpu_s = {params.figures['cpu_s'].get('neighbours', 0.0)}")
     skew = eye.worst_skew(params, codes["tap"], codes["dly"], codes["pi_data"])
     codes["neighbour_skew_ps"] = [float(value) for value in skew]
     print(f"trained_tap = {codes['tap']}")
@@ -139,12 +158,14 @@ def main():
             alone = hooks.train_on_model(params_path, SEED)
         except hooks.TrainingError as error:
             print(f"link: training on the model: {error}", file=sys.stderr)
+            print_training_length("model", error.result)
             print("training_failures = 1")
             return
+        print_training_length("model", alone)
         print("training_failures = 0")
         print(f"training_mismatch_steps = {hooks.mismatch_steps(alone, rtl)}")
         print(f"eye_height_mv = {model['eye_height_mv']}")
-        runs = ppm_tracking(str(params_path), codes, str(folder / "rtl_ppm"), bits=PPM_BITS)
+        runs = ppm_tracking(str(judged_path), codes, str(folder / "rtl_ppm"), bits=PPM_BITS)
         for entry in runs:
             sign = "plus" if entry["ppm"] > 0 else "minus"
             print(f"ppm_{sign}_locked = {int(bool(entry['locked']))}")
@@ -155,15 +176,14 @@ def main():
         print(f"ppm_slips = {sum(entry['slips'] for entry in runs)}")
         print(f"ppm_bits = {min(entry['bits'] for entry in runs)}")
 
-        # the loop as built: the demultiplexer's words two cycles late, and the slew of the
-        # proportional step with the integral at its limit
         for entry in runs:
             print(f"ppm_{'plus' if entry['ppm'] > 0 else 'minus'}_dither_steps = {entry['dither_steps']}")
         print(f"dither_steps = {max(entry['dither_steps'] for entry in runs)}")
-        print(f"loop_latency_cycles = {logic.LOGIC_LATENCY_CYCLES + DEMUX_PIPELINE_CYCLES}")
-        print(f"slew_steps_per_cycle = {((1 << logic.KP_RESET) + logic.FREQ_LIMIT) / 1024:.3f}")
-        tolerance = jtol_scan(params_path, codes, SEED)
+        # jitter started once the loop is locked, and jitter that the lock sequence must also meet
+        tolerance = jtol_scan(judged_path, codes, SEED)
+        acquired = jtol_scan(judged_path, codes, SEED, acquire=True)
         print(f"jtol_uipp = {tolerance['jtol_uipp']}")
+        print(f"jtol_acquire_uipp = {acquired['jtol_uipp']}")
         print(f"jtol_bits = {tolerance['bits']}")
         print(f"jtol_frequency_hz = {tolerance['frequency_hz']:.0f}")
         print(f"jtol_random_jitter_ps = {tolerance['jitter_ps']}")

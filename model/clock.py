@@ -28,8 +28,8 @@ SWEEP_STOP = START + CODES * DWELL + 0.1e-9
 CODE_EDGE = 20e-12
 MAX_STEP = 20e-12
 
-# slicer inputs: the FFE output's common mode and resistance, held for the sweep
-COMMON = 1.45
+# slicer inputs: the FFE output's resistance and a held difference, about the common mode that the
+# caller measured on the FFE output at the same corner
 SOURCE_OHM = 470
 HELD = 0.1
 
@@ -56,6 +56,19 @@ def includes(header, netlist, parents):
     return lines
 
 
+def slicer_common(common, vdd):
+    # the aperture moves by 1 to 3 ps for every 100 mV of input common mode, so no default is taken
+    if common is None:
+        raise ClockError("no common mode for the slicer inputs")
+    try:
+        value = float(common)
+    except (TypeError, ValueError) as error:
+        raise ClockError(f"slicer common mode {common!r} is not a number") from error
+    if not (np.isfinite(value) and STEP / 2 < value < vdd - STEP / 2):
+        raise ClockError(f"slicer common mode {value} V leaves the step outside the {vdd} V rails")
+    return value
+
+
 def code_pwl(levels, vdd):
     points = [(0.0, levels[0])]
     for window in range(1, len(levels)):
@@ -76,7 +89,8 @@ def code_lines():
     return lines
 
 
-def sweep_deck(header, netlist, vdd):
+def sweep_deck(header, netlist, vdd, common):
+    common = slicer_common(common, vdd)
     tstop = SWEEP_STOP
     lines = code_lines()
     text = ["boulder-rx clock phase of every interpolator code, clocking parent loaded as in the lane"]
@@ -101,8 +115,8 @@ def sweep_deck(header, netlist, vdd):
     # whole slicers: without their set-reset output stage, which hangs on the latch nodes and not
     # on the clock pin, the sweep took 30 % less CPU but its clock times moved by up to 0.4 ps at
     # the quadrant changes, which turned the trained tap code at ff from 10 to 11
-    text.append(f"vinp inp_src 0 {COMMON + HELD / 2}")
-    text.append(f"vinn inn_src 0 {COMMON - HELD / 2}")
+    text.append(f"vinp inp_src 0 {common + HELD / 2:.4f}")
+    text.append(f"vinn inn_src 0 {common - HELD / 2:.4f}")
     text.append(f"rinp inp_src inp {SOURCE_OHM}")
     text.append(f"rinn inn_src inn {SOURCE_OHM}")
     for name in SLICERS:
@@ -119,9 +133,11 @@ def sweep_deck(header, netlist, vdd):
     return "\n".join(text) + "\n", probes, tstop
 
 
-def aperture_deck(header, netlist, vdd):
-    """One cml2cmos loaded like ckd and ckdb, a rising step on the ck slicer and a falling one on the ckb slicer."""
-    low, high = COMMON - STEP / 2, COMMON + STEP / 2
+def aperture_deck(header, netlist, vdd, common):
+    """One cml2cmos loaded like ckd and ckdb, a rising step on the ck slicer and a falling one on the ckb
+    slicer, both steps about the given input common mode."""
+    common = slicer_common(common, vdd)
+    low, high = round(common - STEP / 2, 4), round(common + STEP / 2, 4)
     edge = STEP_EDGE
     text = ["boulder-rx slicer aperture behind the clock converter"]
     text += includes(header, netlist, [])
@@ -298,11 +314,13 @@ def summary(times):
     return {"duty_pct": float(worst_duty), "data_edge_deg": float(worst_spacing)}
 
 
-def measure_clock(header, netlist, folder, vdd):
-    """Source-to-decision time of each slicer for each interpolator code, in seconds modulo 1 ns.
+def measure_clock(header, netlist, folder, vdd, common):
+    """Source-to-decision time of each slicer for each interpolator code, in seconds modulo 1 ns, with
+    the slicer inputs at the common mode given in volts.
 
     de and do are indexed by the data interpolator's code, ee and eo by the edge interpolator's.
     """
+    common = slicer_common(common, vdd)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -311,12 +329,12 @@ def measure_clock(header, netlist, folder, vdd):
             raise ClockError(f"missing {path}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    text, probes, tstop = sweep_deck(header, netlist, vdd)
+    text, probes, tstop = sweep_deck(header, netlist, vdd, common)
     run_deck(folder, "clock_sweep", text)
     time, waves = read_sweep(folder / "clock_sweep.txt", probes)
     edges = clock_edges(time, waves, vdd, tstop)
 
-    log = run_deck(folder, "clock_aperture", aperture_deck(header, netlist, vdd))
+    log = run_deck(folder, "clock_aperture", aperture_deck(header, netlist, vdd, common))
     offset, rising, falling = aperture(log)
     times = decision_times(edges, offset)
 
@@ -326,9 +344,11 @@ def measure_clock(header, netlist, folder, vdd):
     print(f"clock_aperture_ps = {offset * 1e12:.2f}")
     print(f"clock_aperture_rise_ps = {rising * 1e12:.2f}")
     print(f"clock_aperture_fall_ps = {falling * 1e12:.2f}")
+    print(f"clock_aperture_common_v = {common:.4f}")
     print(f"clock_delay_ps = {times['de'][0] * 1e12:.1f}")
     print(f"clock_duty_pct = {record['duty_pct']:.2f}")
     print(f"clock_data_edge_deg = {record['data_edge_deg']:.2f}")
     print(f"clock_cpu_s = {cpu:.1f}")
     times["aperture_s"] = offset
+    times["aperture_common_v"] = common
     return times

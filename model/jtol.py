@@ -19,9 +19,10 @@ class JitterToleranceError(RuntimeError):
     pass
 
 
-def run_amplitude(params, codes, seed, amplitude_uipp, bits=BITS):
-    """Lock with the trained codes under sinusoidal jitter and count errors and slips over `bits`."""
-    link = Link(params, seed=seed, sj_uipp=amplitude_uipp, sj_hz=FREQUENCY_HZ, light="data")
+def run_amplitude(params, codes, seed, amplitude_uipp, bits=BITS, acquire=False):
+    """Lock with the trained codes, start sinusoidal jitter and count errors and slips over `bits`;
+    with acquire the jitter runs from the start, so the loop must also lock under it."""
+    link = Link(params, seed=seed, sj_uipp=amplitude_uipp if acquire else 0.0, sj_hz=FREQUENCY_HZ, light="data")
     rx = RxModel(link)
     for index, slicer in enumerate(SLICERS):
         rx.write(OFFSET_DE + index, codes["offset"][slicer] & 0x7F)
@@ -43,6 +44,8 @@ def run_amplitude(params, codes, seed, amplitude_uipp, bits=BITS):
         return outcome
 
     rx.write(CTRL, LOOP_EN | INT_EN | CHECK_EN)
+    if not acquire:
+        link.start_jitter(amplitude_uipp, FREQUENCY_HZ)
     rx.wait(SETTLE_CYCLES)
     slips = link.slips
     rx.write(ERRORS, 0)
@@ -61,7 +64,7 @@ def _clean(outcome, bits):
     return outcome["locked"] and outcome["errors"] == 0 and outcome["slips"] == 0
 
 
-def jtol_scan(params_path, codes, seed, bits=BITS, step=STEP_UIPP, last=LAST_UIPP):
+def jtol_scan(params_path, codes, seed, bits=BITS, step=STEP_UIPP, last=LAST_UIPP, acquire=False):
     """Ascend in steps of 2*step to the first failure, then try the amplitude one step below it."""
     params = LinkParams.load(params_path)
     for name in ("tap", "dly", "offset"):
@@ -72,10 +75,10 @@ def jtol_scan(params_path, codes, seed, bits=BITS, step=STEP_UIPP, last=LAST_UIP
     passed = 0.0
     for index in range(1, int(round(last / (2 * step))) + 1):
         amplitude = round(2 * step * index, 6)
-        runs.append(run_amplitude(params, codes, seed, amplitude, bits))
+        runs.append(run_amplitude(params, codes, seed, amplitude, bits, acquire))
         if not _clean(runs[-1], bits):
             below = round(amplitude - step, 6)
-            runs.append(run_amplitude(params, codes, seed, below, bits))
+            runs.append(run_amplitude(params, codes, seed, below, bits, acquire))
             if _clean(runs[-1], bits):
                 passed = below
             break
@@ -86,5 +89,5 @@ def jtol_scan(params_path, codes, seed, bits=BITS, step=STEP_UIPP, last=LAST_UIP
             "jitter_ps": params.jitter_ps, "slicer_noise_mv": params.slicer_noise_mv, "runs": runs}
 
 
-def jtol_uipp(params_path, codes, seed, bits=BITS):
-    return jtol_scan(params_path, codes, seed, bits)["jtol_uipp"]
+def jtol_uipp(params_path, codes, seed, bits=BITS, acquire=False):
+    return jtol_scan(params_path, codes, seed, bits, acquire=acquire)["jtol_uipp"]

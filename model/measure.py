@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import re
 import resource
@@ -33,8 +34,9 @@ SLOTS = {"victim_high": DATA_START, "victim_low": DATA_START + SLOT,
          "ag1": DATA_START + 2 * SLOT, "ag2": DATA_START + 3 * SLOT}
 TSTOP = DATA_START + 4 * SLOT
 
-# the lane's present codes, used by the neighbours and by the direct check of the composition, and
-# the delay code at which the tap codes are read
+# codes of the neighbours in the first measurement, before training has chosen the codes that the
+# lane runs them on, and of the direct check of the composition; the delay code at which the tap
+# codes are read
 CHECK_TAP, CHECK_DLY = 12, 3
 SWEEP_DLY = 3
 TAP_BITS = [1, 2, 4, 8]
@@ -131,14 +133,25 @@ def alter_codes(tap, dly, vdd):
     return lines
 
 
-def path_netlist(header, netlist, vdd, corner, title, light=None):
+def neighbour_codes(tap, dly):
+    codes = (tap, dly)
+    if not all(isinstance(code, (int, np.integer)) and not isinstance(code, bool) for code in codes):
+        raise MeasurementError(f"neighbour codes {codes} are not integers")
+    if not (0 <= tap < TAPS and 0 <= dly < DELAYS):
+        raise MeasurementError(f"neighbour codes tap {tap}, dly {dly} outside 0..{TAPS - 1} and 0..{DELAYS - 1}")
+    return int(tap), int(dly)
+
+
+def path_netlist(header, netlist, vdd, corner, title, light=None, neighbours=(CHECK_TAP, CHECK_DLY)):
     """Channel, package and the three channels' front ends and FFEs; the victim's four slicers, clocks
-    held low, load its FFE, and the neighbours' FFEs carry the lane's codes and load estimate.
+    held low, load its FFE, and the neighbours' FFEs carry the given (tap, dly) codes and the lane's
+    load estimate.
 
     With its clock held low a slicer's output stage holds still, so the slicers are placed without
     it (slicer_load). This moved the victim's transfers by 2e-6 and the crosstalk by 2e-4 at tt.
     """
     light = light or {"vic": "", "ag1": "", "ag2": ""}
+    tap, dly = neighbour_codes(*neighbours)
     text = [f"boulder-rx link model terms, {title} at {corner}"]
     text += includes(header, netlist, ["frontend", "ffe"])
     text += slicer_load(netlist)
@@ -162,8 +175,8 @@ def path_netlist(header, netlist, vdd, corner, title, light=None):
         text.append(f"xsl_{slicer} ffe_p ffe_n vss q_{slicer} qb_{slicer} {offsets} vbn vdd_vic vss slicer_load")
     text.append("xdecap vdd_vic vss decap")
 
-    text.append("* neighbours on the lane's codes")
-    rails = ["vdd_ag" if bit else "vss" for bit in bus("tap", CHECK_TAP, 4)[1] + bus("dly", CHECK_DLY, 3)[1]]
+    text.append(f"* neighbours at tap {tap}, dly {dly}")
+    rails = ["vdd_ag" if bit else "vss" for bit in bus("tap", tap, 4)[1] + bus("dly", dly, 3)[1]]
     for channel in ["ag1", "ag2"]:
         text.append(f"x{channel}_bias ibias_{channel} {channel}_vbn {channel}_vbnffe {channel}_vcm vdd_ag vss bias")
         text.append(f"x{channel}_fe pad_{channel} {channel}_tp {channel}_tn vdd_ag vss frontend")
@@ -186,6 +199,15 @@ def write_transfer(name):
     return [f"let out = {OUT}", f"let into = {INTO}", "let out_re = real(out)", "let out_im = imag(out)",
             "let in_re = real(into)", "let in_im = imag(into)", f"wrdata {name} out_re out_im in_re in_im",
             "destroy all"]
+
+
+def crosstalk_runs(vdd):
+    # each neighbour's light to the victim, victim at tap 0; the victim's ac source is put back after
+    control = alter_codes(0, SWEEP_DLY, vdd)
+    for channel in ["ag1", "ag2"]:
+        control += ["alter @vemf_vic[acmag] = 0", "alter @vemf_ag1[acmag] = 0", "alter @vemf_ag2[acmag] = 0",
+                    f"alter @vemf_{channel}[acmag] = 1", f"ac {GRID_AC}"] + write_transfer(f"ac_{channel}.txt")
+    return control + ["alter @vemf_ag2[acmag] = 0", "alter @vemf_vic[acmag] = 1"]
 
 
 LARGE_BITS = 72
@@ -224,11 +246,7 @@ def path_deck(header, netlist, vdd, corner):
         control += [f"ac lin 1 {FREQ_STEP:g} {FREQ_STEP:g}"] + write_transfer(f"ac_tap{tap}_low.txt")
 
     control.append("* each neighbour's light to the victim, victim at tap 0")
-    control += alter_codes(0, SWEEP_DLY, vdd)
-    for channel in ["ag1", "ag2"]:
-        control += ["alter @vemf_vic[acmag] = 0", "alter @vemf_ag1[acmag] = 0", "alter @vemf_ag2[acmag] = 0",
-                    f"alter @vemf_{channel}[acmag] = 1", f"ac {GRID_AC}"] + write_transfer(f"ac_{channel}.txt")
-    control += ["alter @vemf_ag2[acmag] = 0", "alter @vemf_vic[acmag] = 1"]
+    control += crosstalk_runs(vdd)
 
     control.append("* noise at the FFE input and at the slicer input, lowest and highest tap codes, no klu")
     noise_grid = f"dec {NOISE_POINTS} {NOISE_START:g} {1.005 * FREQ_POINTS * FREQ_STEP:g}"
@@ -247,6 +265,16 @@ def path_deck(header, netlist, vdd, corner):
                 f"tran 5p {tstop * 1e9:.3f}n 0 {LARGE_MAX_STEP * 1e12:.0f}p", "wrdata large.txt v(ffe_p) v(ffe_n)",
                 ".endc", ".end"]
     return "\n".join(text + control) + "\n", tstop
+
+
+def neighbour_deck(header, netlist, vdd, corner, tap, dly):
+    """The crosstalk runs of the path deck alone, with the neighbours' FFEs at tap and dly."""
+    text = path_netlist(header, netlist, vdd, corner, f"crosstalk, neighbours at tap {tap} dly {dly}",
+                        neighbours=(tap, dly))
+    control = [".control", "set num_threads=1", "option noopiter", "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=7", "* each neighbour's light to the victim, victim at tap 0"]
+    control += crosstalk_runs(vdd) + [".endc", ".end"]
+    return "\n".join(text + control) + "\n"
 
 
 def check_deck(header, netlist, vdd, corner, tap, dly):
@@ -523,17 +551,14 @@ def slicer_terms(folder, common_periods=5):
     return found[0], lsb, found
 
 
-def path_terms(folder, log):
-    """Pulses, alpha*G, noise and levels from the path deck's output in folder."""
-    levels = read_figures(log, [f"{kind}_tap{tap}" for kind in ("offset", "common") for tap in (0, TAPS - 1)])
+def victim_terms(folder):
+    """The victim's transfers at tap 0 and at the top tap code, and its pulses before the large-signal fit."""
     main, into = read_transfer(folder, f"ac_tap0_dly{SWEEP_DLY}.txt")
     top = {dly: read_transfer(folder, f"ac_tap{TAPS - 1}_dly{dly}.txt")[0] for dly in range(DELAYS)}
     if lowest_bin_gain(main) <= 0:
         raise MeasurementError("light above the mean must raise ffe_p against ffe_n")
-
-    gains = alpha_g(folder, main[0])
     measured_top = lowest_bin_gain(1 - top[SWEEP_DLY] / main)
-    if abs(measured_top) < 0.01 or abs(gains[-1]) < 0.01:
+    if abs(measured_top) < 0.01:
         raise MeasurementError("the top tap code leaves no post tap to compose")
 
     spectrum = emf_spectrum()
@@ -542,33 +567,63 @@ def path_terms(folder, log):
         raise MeasurementError(f"AC coupling corner of {corner / 1e6:.2f} MHz is not plausible")
     victim_main = response(main, spectrum, corner)
     victim_post = [response(main - top[dly], spectrum, corner) / measured_top for dly in range(DELAYS)]
+    peak = int(np.argmax(victim_main))
+    delays = [round(float(np.argmax(victim_post[dly]) - peak) * GRID * 1e12, 1) for dly in range(DELAYS)]
+    return {"main": main, "into": into, "top": top, "alpha_g_top": measured_top, "spectrum": spectrum,
+            "corner": corner, "main_wave": victim_main, "post_waves": victim_post, "peak": peak,
+            "post_delay_ps": delays}
+
+
+def crosstalk_terms(folder, victim):
+    """Each neighbour's pulse at the victim's slicer input, main path and post tap at every delay code,
+    from the coupled transfers in folder."""
+    main, top, into = victim["main"], victim["top"], victim["into"]
+    spectrum, corner = victim["spectrum"], victim["corner"]
     crosstalk_main, crosstalk_post = [], []
     for channel in ["ag1", "ag2"]:
         _, coupled = read_transfer(folder, f"ac_{channel}.txt")
         crosstalk_main.append(stored(response(coupled * main / into, spectrum, corner)))
-        crosstalk_post.append([stored(response(coupled * (main - top[dly]) / into, spectrum, corner)) / measured_top
-                               for dly in range(DELAYS)])
+        crosstalk_post.append([stored(response(coupled * (main - top[dly]) / into, spectrum, corner))
+                               / victim["alpha_g_top"] for dly in range(DELAYS)])
+    return np.array(crosstalk_main), np.array(crosstalk_post)
+
+
+def crosstalk_peak_mv(crosstalk_main):
+    return round(float(np.abs(crosstalk_main).max()), 4)
+
+
+def path_terms(folder, log):
+    """Pulses, alpha*G, noise and levels from the path deck's output in folder."""
+    levels = read_figures(log, [f"{kind}_tap{tap}" for kind in ("offset", "common") for tap in (0, TAPS - 1)])
+    victim = victim_terms(folder)
+    main, top, into = victim["main"], victim["top"], victim["into"]
+    measured_top = victim["alpha_g_top"]
+
+    gains = alpha_g(folder, main[0])
+    if abs(gains[-1]) < 0.01:
+        raise MeasurementError("the top tap code leaves no post tap to compose")
+    crosstalk_main, crosstalk_post = crosstalk_terms(folder, victim)
     # alpha*G of the single bits is scaled so that the top code lands on the measured one
     sum_error = gains[-1] / measured_top - 1
     gains = gains * (measured_top / gains[-1])
     noise = noise_table(folder, main, top, into, gains / gains[-1])
 
-    peak = int(np.argmax(victim_main))
+    victim_main, peak = victim["main_wave"], victim["peak"]
     figures = {
         "main_peak_mv": round(float(victim_main[peak]) * 1e3, 3),
         "main_peak_ps": round(peak * GRID * 1e12, 1),
         "alpha_g_top": round(float(measured_top), 4),
         "alpha_g_bits_sum_error": round(float(sum_error), 4),
-        "ac_coupling_mhz": round(float(corner) / 1e6, 3),
-        "crosstalk_peak_mv": round(float(max(np.abs(wave).max() for wave in crosstalk_main)), 4),
+        "ac_coupling_mhz": round(float(victim["corner"]) / 1e6, 3),
+        "crosstalk_peak_mv": crosstalk_peak_mv(crosstalk_main),
         "noise_tap0_mv": round(float(noise[0, SWEEP_DLY]), 4),
         "noise_top_mv": round(float(noise[-1, SWEEP_DLY]), 4),
     }
     for dly in range(DELAYS):
-        figures[f"post_delay_ps_dly{dly}"] = round(float(np.argmax(victim_post[dly]) - peak) * GRID * 1e12, 1)
-    return {"main_mv": stored(victim_main), "post_mv": [stored(wave) for wave in victim_post], "alpha_g": gains,
-            "crosstalk_main_mv": crosstalk_main, "crosstalk_post_mv": crosstalk_post, "noise_mv": noise,
-            "offset_mv": [levels["offset_tap0"] * 1e3, levels[f"offset_tap{TAPS - 1}"] * 1e3],
+        figures[f"post_delay_ps_dly{dly}"] = victim["post_delay_ps"][dly]
+    return {"main_mv": stored(victim_main), "post_mv": [stored(wave) for wave in victim["post_waves"]],
+            "alpha_g": gains, "crosstalk_main_mv": crosstalk_main, "crosstalk_post_mv": crosstalk_post,
+            "noise_mv": noise, "offset_mv": [levels["offset_tap0"] * 1e3, levels[f"offset_tap{TAPS - 1}"] * 1e3],
             "common": (levels["common_tap0"] + levels[f"common_tap{TAPS - 1}"]) / 2, "figures": figures}
 
 
@@ -581,6 +636,8 @@ def link_params(path, slicer, clock, corner, temperature_c, vdd):
                    slicer_reach_low_mv=round(float(found[-64]), 3))
     if "aperture_s" in clock:
         figures["clock_aperture_ps"] = round(float(clock["aperture_s"]) * 1e12, 2)
+    if "aperture_common_v" in clock:
+        figures["clock_aperture_common_v"] = round(float(clock["aperture_common_v"]), 4)
     return LinkParams(
         corner=corner, temperature_c=temperature_c, vdd=float(vdd), generated_by="", dt_ps=STORE_STEP * 1e12,
         main_mv=path["main_mv"], post_mv=path["post_mv"], alpha_g=path["alpha_g"],
@@ -600,31 +657,76 @@ def measure(header, netlist, folder, vdd, corner, clock=None):
     text, tstop = path_deck(header, netlist, vdd, corner)
     log, cpu["path"] = run_deck(folder, "path", text)
     path = path_terms(folder, log)
-    _, cpu["slicer"] = run_deck(folder, "slicer", slicer_deck(header, netlist, vdd, corner, round(path["common"], 4)))
+    path["figures"].update(neighbour_tap=CHECK_TAP, neighbour_dly=CHECK_DLY)
+
+    # the slicer and clock runs hold the slicer inputs at the FFE output's common mode
+    common = round(path["common"], 4)
+    _, cpu["slicer"] = run_deck(folder, "slicer", slicer_deck(header, netlist, vdd, corner, common))
     slicer = slicer_terms(folder)
     if clock is None:
-        clock = measure_clock(str(header), str(netlist), str(folder / "clock"), vdd)
+        clock = measure_clock(str(header), str(netlist), str(folder / "clock"), vdd, common)
     params = link_params(path, slicer, clock, corner, temperature(header), vdd)
 
     # the small-signal terms scaled to the lane's swing
     rows = read_table(folder / "large.txt", ["v(ffe_p)", "v(ffe_n)"])
     gain, scale, ratio, residual = large_signal_scale(params, rows[:, 0], rows[:, 1] - rows[:, 2], tstop)
     dt = params.dt_ps * 1e-12
+    delays = [params.figures[f"post_delay_ps_dly{dly}"] for dly in range(DELAYS)]
     for dly in range(DELAYS):
-        shift = -(1 - ratio) * params.figures[f"post_delay_ps_dly{dly}"] * 1e-12
-        params.post_mv[dly] = shifted(params.post_mv[dly], shift, dt)
-        params.crosstalk_post_mv[:, dly] = shifted(params.crosstalk_post_mv[:, dly], shift, dt)
-        params.figures[f"post_delay_ps_dly{dly}"] = round(params.figures[f"post_delay_ps_dly{dly}"] * ratio, 1)
+        params.post_mv[dly] = shifted(params.post_mv[dly], -(1 - ratio) * delays[dly] * 1e-12, dt)
+        params.figures[f"post_delay_ps_dly{dly}"] = round(delays[dly] * ratio, 1)
     params.main_mv = params.main_mv * gain
-    params.crosstalk_main_mv = params.crosstalk_main_mv * gain
     params.post_mv = params.post_mv * gain
-    params.crosstalk_post_mv = params.crosstalk_post_mv * gain
+    params.crosstalk_main_mv, params.crosstalk_post_mv = at_swing(
+        params.crosstalk_main_mv, params.crosstalk_post_mv, delays, gain, ratio, dt)
     params.alpha_g = params.alpha_g * scale / gain
     params.figures.update(large_main_gain=round(gain, 4), large_post_scale=round(scale, 4),
                           large_delay_ratio=round(ratio, 4), large_fit_residual_mv=round(residual * 1e3, 3),
                           alpha_g_top=round(float(params.alpha_g[-1]), 4))
     params.figures["cpu_s"] = {name: round(value, 1) for name, value in cpu.items()}
     return params
+
+
+def at_swing(crosstalk_main, crosstalk_post, delays_ps, gain, ratio, dt):
+    # the crosstalk passes the victim's FFE, so it takes the victim's large-signal gain and post-tap shift
+    post = np.array(crosstalk_post, dtype=float)
+    for dly in range(DELAYS):
+        post[:, dly] = shifted(post[:, dly], -(1 - ratio) * delays_ps[dly] * 1e-12, dt)
+    return np.asarray(crosstalk_main, dtype=float) * gain, post * gain
+
+
+def neighbour_crosstalk(params, header, netlist, folder, vdd, corner, tap, dly):
+    """Parameters whose crosstalk terms come from both neighbours' FFEs at tap and dly.
+
+    folder is the one in which measure() made params; its victim transfers are reused, so only the
+    two crosstalk runs are repeated.
+    """
+    tap, dly = neighbour_codes(tap, dly)
+    figures = dict(params.figures)
+    if (figures.get("neighbour_tap"), figures.get("neighbour_dly")) == (tap, dly):
+        return dataclasses.replace(params, figures=figures)
+    missing = [name for name in ("large_main_gain", "large_delay_ratio") if name not in figures]
+    if missing:
+        raise MeasurementError(f"the parameters carry no {', '.join(missing)}, so they are not measure()'s")
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
+    gain, ratio = figures["large_main_gain"], figures["large_delay_ratio"]
+
+    # the victim's own terms are taken from folder only if they are the ones params holds
+    victim = victim_terms(folder)
+    drift = np.abs(stored(victim["main_wave"]) * gain - params.main_mv).max()
+    if drift > 1e-3 * np.abs(params.main_mv).max():
+        raise MeasurementError(f"the victim transfers in {folder} differ from the parameters' by {drift:.3f} mV")
+
+    run = folder / f"neighbours_tap{tap}_dly{dly}"
+    run.mkdir(exist_ok=True)
+    _, cpu = run_deck(run, "neighbours", neighbour_deck(header, netlist, vdd, corner, tap, dly))
+    crosstalk_main, crosstalk_post = crosstalk_terms(run, victim)
+    figures.update(neighbour_tap=tap, neighbour_dly=dly, crosstalk_peak_mv=crosstalk_peak_mv(crosstalk_main),
+                   cpu_s=dict(figures.get("cpu_s", {}), neighbours=round(cpu, 1)))
+    crosstalk_main, crosstalk_post = at_swing(crosstalk_main, crosstalk_post, victim["post_delay_ps"], gain,
+                                              ratio, params.dt_ps * 1e-12)
+    return dataclasses.replace(params, crosstalk_main_mv=crosstalk_main, crosstalk_post_mv=crosstalk_post,
+                               figures=figures)
 
 
 def composition_check(header, netlist, folder, vdd, corner, params, tap=CHECK_TAP, dly=CHECK_DLY):

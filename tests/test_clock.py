@@ -184,7 +184,7 @@ SLICER = Path(__file__).resolve().parent.parent / "circuits" / "slicer.sp"
 
 
 def test_decks_hold_the_lane_sources_and_loads():
-    text, probes, stop = clock.sweep_deck("header.spice", SLICER, VDD)
+    text, probes, stop = clock.sweep_deck("header.spice", SLICER, VDD, 1.45)
     for line in clock.lane.clock_source("ckq_p", "ckq_p", 90, False).splitlines():
         assert line in text
     assert text.count(" slicer\n") == 4 and "slicer_load" not in text
@@ -195,8 +195,35 @@ def test_decks_hold_the_lane_sources_and_loads():
     levels = clock.code_lines()
     assert levels["pid_quad0"][20] == 1 and levels["pid_quad1"][20] == 0
     assert levels["pie_quad0"][20] == 1 and levels["pie_quad1"][20] == 1
-    aperture = clock.aperture_deck("header.spice", "cells.spice", VDD)
+    aperture = clock.aperture_deck("header.spice", "cells.spice", VDD, 1.45)
     assert aperture.count(" slicer\n") == 2
+
+
+def test_slicer_inputs_sit_at_the_given_common_mode():
+    aperture = clock.aperture_deck("header.spice", "cells.spice", VDD, 1.5056)
+    assert "vpr pr_src 0 pulse(1.4556 1.5556 " in aperture
+    assert "vnr nr_src 0 pulse(1.5556 1.4556 " in aperture
+    assert "vpf pf_src 0 pulse(1.5556 1.4556 " in aperture
+    assert "alter @vpr[pulse] = [ 1.4556 1.5556 $&tr" in aperture
+    assert "alter @vnf[pulse] = [ 1.4556 1.5556 $&tf" in aperture
+    assert "1.4 " not in aperture and "1.5 " not in aperture
+    text, _, _ = clock.sweep_deck("header.spice", SLICER, VDD, 1.3761)
+    assert "vinp inp_src 0 1.4261" in text
+    assert "vinn inn_src 0 1.3261" in text
+
+
+@pytest.mark.parametrize("common", [None, "nope", float("nan"), 0.0, 1505.6, VDD])
+def test_missing_or_implausible_common_mode_fails(common, tmp_path, monkeypatch):
+    with pytest.raises(clock.ClockError):
+        clock.aperture_deck("header.spice", "cells.spice", VDD, common)
+    with pytest.raises(clock.ClockError):
+        clock.sweep_deck("header.spice", SLICER, VDD, common)
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("a deck ran without a common mode")
+    monkeypatch.setattr(clock, "run_deck", no_run)
+    with pytest.raises(clock.ClockError):
+        clock.measure_clock(SLICER, SLICER, tmp_path, VDD, common)
 
 
 def test_aperture_log_with_a_failed_measure_fails():

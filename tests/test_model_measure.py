@@ -209,3 +209,118 @@ def test_slicer_load_without_the_expected_output_stage_fails(tmp_path):
         measure.slicer_load(tmp_path / "none.spice")
     with pytest.raises(MeasurementError):
         measure.slicer_load(tmp_path / "absent.spice")
+
+
+def test_neighbour_deck_runs_the_crosstalk_alone_on_the_given_codes():
+    text = measure.neighbour_deck("header.spice", SLICER, 1.8, "tt", 10, 2)
+    # tap 10 and dly 2, least significant bit first
+    for channel in ["ag1", "ag2"]:
+        assert (f"x{channel}_ffe {channel}_tn {channel}_tp {channel}_op {channel}_on "
+                f"vss vdd_ag vss vdd_ag vss vdd_ag vss {channel}_vbnffe") in text
+        assert f"alter @vemf_{channel}[acmag] = 1" in text
+    assert text.count(f"ac {measure.GRID_AC}") == 2
+    assert "noise " not in text and "tran " not in text and "op\n" not in text
+    assert "vtap0 tap0 vss dc {0*vdd}" in text and "vdly0 dly0 vss dc {1*vdd}" in text
+    path, _ = measure.path_deck("header.spice", SLICER, 1.8, "tt")
+    assert "xag1_ffe ag1_tn ag1_tp ag1_op ag1_on vss vss vdd_ag vdd_ag vdd_ag vdd_ag vss ag1_vbnffe" in path
+
+
+@pytest.mark.parametrize("tap, dly", [(16, 2), (10, 8), (-1, 2), (10.0, 2), (True, 2), ("10", 2), (None, 2)])
+def test_neighbour_codes_out_of_range_fail(tap, dly):
+    with pytest.raises(MeasurementError):
+        measure.neighbour_deck("header.spice", SLICER, 1.8, "tt", tap, dly)
+
+
+GAIN, RATIO, ALPHA = 1.15, 0.8, 0.4
+COUPLED = {"ag1": 0.01, "ag2": -0.02}
+
+
+def post_delay(dly):
+    return 300e-12 + 40e-12 * dly
+
+
+def victim_folder(folder):
+    # the post tap is the main path delayed, so each neighbour's pulse is a scaled copy of the victim's
+    corner = 4.0e6
+    into = 1 / (1 + corner / (1j * FREQ))
+    main = 2.0 * into / (1 + 1j * FREQ / 1e9)
+    write_transfer(folder / f"ac_tap0_dly{measure.SWEEP_DLY}.txt", main, into)
+    for dly in range(8):
+        top = main * (1 - ALPHA * np.exp(-2j * np.pi * FREQ * post_delay(dly)))
+        write_transfer(folder / f"ac_tap15_dly{dly}.txt", top, into)
+    return main, into
+
+
+def victim_params(main):
+    from model.link import synthetic_params
+
+    pulse = measure.stored(measure.response(main, corner=measure.coupling_corner(main)))
+    figures = {"large_main_gain": GAIN, "large_delay_ratio": RATIO, "neighbour_tap": 12, "neighbour_dly": 3,
+               "cpu_s": {"path": 70.0}}
+    points = pulse.size
+    return measure.dataclasses.replace(
+        synthetic_params(), dt_ps=10.0, main_mv=pulse * GAIN, post_mv=np.zeros((8, points)),
+        crosstalk_main_mv=np.zeros((2, points)), crosstalk_post_mv=np.zeros((2, 8, points)), figures=figures)
+
+
+def fake_run(into, decks, channels=("ag1", "ag2")):
+    def run(folder, name, text):
+        decks.append(text)
+        for channel in channels:
+            write_transfer(Path(folder) / f"ac_{channel}.txt", np.zeros(measure.FREQ_POINTS), COUPLED[channel] * into)
+        return "", 1.5
+    return run
+
+
+def neighbours_on(tmp_path, monkeypatch, tap, dly):
+    main, into = victim_folder(tmp_path)
+    params = victim_params(main)
+    decks = []
+    monkeypatch.setattr(measure, "run_deck", fake_run(into, decks))
+    return params, measure.neighbour_crosstalk(params, "header.spice", SLICER, tmp_path, 1.8, "tt", tap, dly), decks
+
+
+def test_neighbour_crosstalk_known_answer(tmp_path, monkeypatch):
+    params, judged, decks = neighbours_on(tmp_path, monkeypatch, 10, 2)
+
+    assert len(decks) == 1 and "vss vdd_ag vss vdd_ag vss vdd_ag vss ag2_vbnffe" in decks[0]
+    assert judged.figures["neighbour_tap"] == 10 and judged.figures["neighbour_dly"] == 2
+    assert judged.figures["cpu_s"] == {"path": 70.0, "neighbours": 1.5}
+    assert params.figures["neighbour_tap"] == 12 and not params.crosstalk_main_mv.any()
+    for index, channel in enumerate(["ag1", "ag2"]):
+        expected = COUPLED[channel] * params.main_mv
+        peak = np.abs(expected).max()
+        assert np.abs(judged.crosstalk_main_mv[index] - expected).max() < 1e-3 * peak
+        # the post tap arrives after the large-signal share of its small-signal delay
+        for dly in (0, 7):
+            expected = COUPLED[channel] * measure.shifted(params.main_mv[None], RATIO * post_delay(dly), 10e-12)[0]
+            assert np.abs(judged.crosstalk_post_mv[index, dly] - expected).max() < 0.01 * peak
+    assert judged.figures["crosstalk_peak_mv"] == pytest.approx(0.02 * np.abs(params.main_mv).max() / GAIN, rel=1e-3)
+
+
+def test_neighbour_crosstalk_on_the_measured_codes_runs_nothing(tmp_path, monkeypatch):
+    params, same, decks = neighbours_on(tmp_path, monkeypatch, 12, 3)
+    assert not decks
+    assert same.figures == params.figures and np.array_equal(same.crosstalk_post_mv, params.crosstalk_post_mv)
+
+
+def test_neighbour_crosstalk_needs_its_own_victim_and_both_neighbours(tmp_path, monkeypatch):
+    main, into = victim_folder(tmp_path)
+    params = victim_params(main)
+    decks = []
+    monkeypatch.setattr(measure, "run_deck", fake_run(into, decks, channels=("ag1",)))
+    with pytest.raises(MeasurementError):
+        measure.neighbour_crosstalk(params, "header.spice", SLICER, tmp_path, 1.8, "tt", 10, 2)
+
+    monkeypatch.setattr(measure, "run_deck", fake_run(into, decks))
+    other = measure.dataclasses.replace(params, main_mv=params.main_mv * 1.1)
+    with pytest.raises(MeasurementError):
+        measure.neighbour_crosstalk(other, "header.spice", SLICER, tmp_path, 1.8, "tt", 10, 2)
+    bare = measure.dataclasses.replace(params, figures={"neighbour_tap": 12, "neighbour_dly": 3})
+    with pytest.raises(MeasurementError):
+        measure.neighbour_crosstalk(bare, "header.spice", SLICER, tmp_path, 1.8, "tt", 10, 2)
+    with pytest.raises(MeasurementError):
+        measure.neighbour_crosstalk(params, "header.spice", SLICER, tmp_path / "empty", 1.8, "tt", 10, 2)
+    with pytest.raises(MeasurementError):
+        measure.neighbour_crosstalk(params, "header.spice", SLICER, tmp_path, 1.8, "tt", 10, 9)
+    assert len(decks) == 1
