@@ -575,6 +575,37 @@ Crossing case held the wrong code
    twin locked four codes away. The case now moves the eye by the start (64 codes a clock period)
    and fails unless the model's eye at the held code is closed.
 
+Integral bound passed at the limit
+   The first version of the settled-loop test bounded only the integral's net change over a trained
+   window. A stand-in link whose words lean early in every tenth cycle (a clean checker, balanced
+   votes and 51 of integral change a window) failed each window until the integral reached its
+   limit, then passed two in a row and locked in round 11, because a saturated integral does not
+   move. In the behavioural copy with data and edge words swapped, the integral reached the limit by
+   the fourth trained window at all 30 starts. A trained window now also fails with the integral at
+   either limit (−512 or +511, about 1,950 ppm), where no healthy link sits.
+
+Lock under sinusoidal jitter
+   The jitter-tolerance scan used to start the jitter with the link and run the lock sequence under
+   it. With the integral bound the model bench at tt read 0.15 UIpp against 0.70 before. Sinusoidal
+   jitter at 2 MHz moves the data's frequency by up to 2πfA, about 940 ppm at 0.3 UIpp, and the
+   trained window of 1.02 µs spans 2.05 jitter periods, so the integral's net change over it reaches
+   about a third of its swing and passes the bound of 40 only below about 0.15 UIpp. The bound is
+   what rejects swapped words, so it stays. Jitter tolerance is now taken as it is usually defined,
+   with the loop locked first and the jitter started at zero phase, and the bench prints the
+   amplitude up to which the lock sequence itself succeeds under the jitter beside it
+   (``jtol_acquire_uipp``).
+
+Swapped-words cases and the logic bench's cost
+   With the cases at 0 and ±300 ppm and five starts each (15 cases sharing one trim, each run to the
+   training's time-out of 64 windows), the logic bench took 127 CPU s against 43 s before on this
+   machine. It runs three times in CI (itself and the two loop faults). The swapped cases at ±300
+   ppm already timed out on the sequencer before the repair, while those at 0 ppm locked in round 1
+   at every start, so every start at 0 ppm is kept, with two starts at each frequency offset
+   (9 cases). Timed as whole processes, three runs each with one BLAS thread, the bench then took
+   55.5 CPU s (median) against 32.1 s before, a ratio of 1.77. Those first figures (127 and 43 s)
+   were taken with BLAS threads free and other work on the machine, and the bench now holds BLAS to
+   one thread itself, as the model bench does.
+
 Aggressor bench
 ---------------
 

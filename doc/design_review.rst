@@ -375,7 +375,10 @@ carry them.
      - low
      - The aperture is run at the corner's FFE output common mode, and the lane's decision instant is
        read from the slicer outputs, or the row is described as clock path only.
-     - Not repaired yet; carried by the work that completes the specification.
+     - Repaired. The aperture deck runs at the FFE output common mode that the same model
+       measurement finds (1.506 V at tt, 1.380 V at ss, 1.618 V at ff), and the row is described as
+       clock path only, because a slicer's outputs show its decision time, not its sampling
+       instant.
    * - L17
      - At codes 15 to 16, 31 to 32, 47 to 48 and 63 to 0 a thermometer line and a quadrant line change
        on the same edge with 180 µA of about 1.9 mA still in the switched pair, so the clock passes
@@ -391,7 +394,10 @@ carry them.
        them on the victim's codes.
      - low
      - The eye is labelled noise-free or the noise is added, and the neighbours take the codes judged.
-     - Not repaired yet; carried by the work that completes the specification.
+     - Repaired. The eye is quoted as noise-free. After training, the model and lane benches run the
+       crosstalk again with the neighbours on the trained codes, and every figure after training
+       takes it. The crosstalk moved by at most 0.0007 mV of its 0.14 to 0.31 mV peak and the model
+       eye by less than 0.01 mV at every corner (model measurement, front end extracted).
 
 The held-back lane cases, each 256 bits, gave 0 errors: the neighbours' light edges at the victim's
 sampling instant at ss (eye 119.3 mV, model 5.0 % apart), the victim's PRBS7 started 37 bits later
@@ -468,7 +474,7 @@ Review of the lock and training repairs
 The landed repairs of L12 to L17 and A1 to A5 were read with short runs of the model, the
 behavioural logic, the C training and the RTL around the model. The earlier review's cases now fail
 as they should. The findings below belong to the loop and training work that follows the drawn front
-end, and none is repaired yet.
+end.
 
 .. list-table::
    :header-rows: 1
@@ -485,21 +491,34 @@ end, and none is repaired yet.
        and the checker counts 26 to 53 errors in each 2,048 bits.
      - medium
      - The trained window also bounds the integral's net change, over two successive windows (A8).
-     - Open. No case with swapped words is in the logic bench yet.
+     - Repaired. A trained window passes only with a net integral change of at most 40 and the
+       integral off its limits, and lock needs two in a row. The logic bench's ``swapped_01`` to
+       ``swapped_09`` (RTL, starts from 0 to 1,500 ps at 0 ppm and two each at ±300 ppm) end in the
+       time-out, and the same cases on the sequencer before the repair lock in round 1 at every
+       start at 0 ppm. The lock cases at ±300 ppm lock in round 3, at 0 ppm in round 2, against a
+       time-out of 21 rounds.
    * - L20
      - With one data bit flipped every 4,001 or 10,007 bits, training returns ``ok`` and the link
        then counts 45 and 16 errors in 160,000 bits.
      - medium
      - Errors that the training counted at zero margin on the picked codes fail it, the final count
        covers at least 32,768 bits, and a margin step that shows errors is counted twice.
-     - Open. The two error-ratio cases are not built.
+     - Repaired. The unit cases on the link model with one bit flipped every 4,001 and every 10,007
+       bits, four seeds each, all end in ``link_failed`` (5 to 8 errors in the final 32,768 bits);
+       before the repair all eight ended in ``ok``. The zero-margin rule and the confirmed margin
+       step are covered by unit cases on a stand-in register map. The clean link at tt and
+       −300 ppm trains to the codes it had before; at +300 ppm the tap moved from 11 to 10 with the
+       longer lock, a listed miss of the exact-code case.
    * - L21
      - ``loop_latency_cycles`` prints a constant plus the demultiplexer's pipeline count, and
        ``slew_steps_per_cycle`` is computed from the reset gain and the integral's limit, so a
        register added to the loop would leave both rows met.
      - medium
      - Both are measured on the RTL around the model.
-     - Open. Both rows still print the computed figures.
+     - Repaired. The logic bench's ``loop_latency`` case reads 6 cycles on the RTL and on the
+       behavioural copy, and the planted ``loop_extra_register`` (one more register between the
+       detector and the loop filter, RTL only) reads 7 and fails the bench. ``loop_slew`` reads
+       0.624 steps a cycle at the gains that training writes.
 
 Second reading of the repairs
 -----------------------------
@@ -523,19 +542,23 @@ plan, the RTL and the behavioural copy.
      - medium
      - Slew measured on the RTL, and a second row for the slew with the integral held (0.096 step a
        cycle, ±300 ppm with 25 % margin).
-     - Open, with L21.
+     - Repaired. The logic bench feeds the RTL words that vote one way at the LOOP_GAIN read back
+       after training: 0.624 steps a cycle with the integral free and 0.124 with it held (rows
+       ``loop_slew`` and ``loop_slew_held``).
    * - A7
      - A latency measured under a fractional loop reads 7 to 38 cycles for the same loop.
      - medium
      - Measure at one step a vote (kp 10, integral off) with half-UI phase steps, the least over 32
        steps against a twin run of the same seed.
-     - Open, with L21.
+     - Repaired as stated. The RTL reads 6 cycles, the count of registers in the loop, and so does
+       the behavioural copy.
    * - A8
      - One trained window's integral bound lets swapped words lock at 20 of 32 start phases.
      - medium
      - Bound the net change and require two successive passing windows; run the swapped case at
        starts spread over 1.5 ns.
-     - Open, with L19.
+     - Repaired with L19. Once the swapped loop's integral sits at its limit it no longer moves, so
+       a trained window at the limit fails as well.
    * - A9
      - A TIA redesign after the front end is drawn would redo the layout, the extraction and every
        figure built on them, and ``tia_supply`` stood at 4.3 mA at tt and 7.1 mA at ff against 6 mA.

@@ -106,16 +106,31 @@ A word's decisions reach the sample register late. Its earliest decision, e[0], 
 8.7 ns before the rising edge that registers the word, and its last, d[7], 4.5 to 4.9 ns before
 (demux bench at tt, ss and ff, −20 and 85 °C, schematic), so they were decided on the codes
 registered three and two cycles before that edge. The sample register, S, P and the interpolator
-register then take four edges, so the loop latency from a code to the code that its decisions move
-is 6 cycles for a word's earliest decision and 5 for its latest. The link model serves every
-decision of a word on the code of its earliest one, two cycles later than the half cycle that the
-sample register alone would allow, which errs on the slow side. The demux bench fails when its
-measured latency gives another count.
+register then take four edges, so a code moves 6 cycles after the code on which a word's earliest
+decision was taken. The link model serves every decision of a word on the code of its earliest one,
+two cycles before the sample register takes it, which errs on the slow side. The demux bench fails
+when its measured latency gives another count.
 
-At ±300 ppm the code must move about 0.077 steps a cycle. The reset gains (kp 7, ki 1) move the code
-an eighth of a step a cycle on the proportional path, and the integral adds up to half a step, so
-the loop slews at up to 0.62 steps a cycle. The model bench prints the latency, the slew and the
-dither at ±300 ppm on the RTL around the link model at every corner.
+Loop latency and slew
+---------------------
+
+The logic bench measures both figures on the RTL around the link model. For the latency the loop
+runs at one step a vote (kp 10) with the integral off, so every vote moves the code by one step. The
+data is then moved by half a UI at a known cycle, and the bench counts the cycles from the code on
+which the first moved words are decided to the first code that differs from a twin run of the same
+seed without the step. A step does not always turn the very next vote, so the figure is the least
+count over 32 steps, taken 7 cycles apart in alternate directions. The same run on the behavioural
+copy must give the same count, so the loop on which the model's dither and tracking are judged is
+the loop as built. Every register between a slicer decision and the interpolator lines adds one
+cycle to the figure.
+
+For the slew the sample register is fed words in which every bit is a transition that votes the same
+way, first early and then late, at the LOOP_GAIN that the training writes (read back after a
+training run). The code's movement is averaged over 1024 cycles after 512 cycles of settling. With
+the integral free it saturates at half a step a cycle and the proportional path adds 2^kp/1024.
+With the integral held by a MARGIN write, as it is through the lock windows and every margin count,
+only the proportional path moves the code: 0.125 step a cycle at kp 7, against the 0.077 that
+±300 ppm needs (``loop_slew_held``, at least 0.096). The slower direction is the figure.
 
 Interpolator decoder
 --------------------
@@ -186,11 +201,13 @@ then return to their trained values for a gap of 16 cycles, which is longer than
 register, slicer, demultiplexer and sample register pipeline (5 cycles), and the gap's words are
 not counted. The integral is held from the start of the raised window to the end of the gap.
 
-The trained window decides the round. It needs at least 512 transitions, early and late votes over
-its bits that differ by at most a quarter of its transitions, and, with check_en set, the checker
-in PRBS sync with no error in any of its cycles. Such a round sets STATUS.locked and ends the
-sequence. With check_en clear the data cannot be confirmed, so a round that passes the transition
-and balance tests sets STATUS.tracking instead and locked is never set. Otherwise the rounds go on
+The trained window decides the round. It passes with at least 512 transitions, early and late votes
+over its bits that differ by at most a quarter of its transitions, an integral that moved by at most
+40 (net, over the window) and does not sit at either limit, and, with check_en set, the checker in
+PRBS sync with no error in any of its cycles. Lock needs the trained windows of two successive rounds
+to pass, so it comes at the end of round 2 at the earliest. Then STATUS.locked is set and the
+sequence ends. With check_en clear the data cannot be confirmed, so two such rounds set
+STATUS.tracking instead and locked is never set. Otherwise the rounds go on
 until TIMEOUT windows have ended (gaps are not counted), which sets STATUS.timeout. The time-out is
 checked at the end of each window against the present TIMEOUT value, and a TIMEOUT of zero times
 out after the first window. The loop keeps running after the sequence ends, until CTRL clears
@@ -198,10 +215,37 @@ loop_en.
 
 The balance test rejects a loop that is still pulling in or slipping, whose votes lean one way. It
 cannot reject a wrong lock point, because at a data crossing early and late votes come with equal
-odds, and only the checker rejects that. LOCK_MARGIN must lie beyond the noise and crosstalk that a
+odds, and only the checker rejects that. The integral bound rejects a loop whose frequency is still
+moving. 40 is about 150 ppm, half the ±300 ppm that the loop must track, and 20 net votes at ki 1.
+In runs of the behavioural copy around the typical link model (tap 8, dly 4, LOCK_MARGIN 6, two
+seeds at starts from 0 to 1,500 ps, 30 links), a link at 0 ppm moved the integral by at most 12 in a
+trained window and locked in round 2. At ±300 ppm the first trained window moved it by 64 to 100
+while the loop pulled in, later ones by at most 28, and every link locked in round 3. With data and
+edge words swapped the loop ran off towards a limit, by 44 to 316 in the first trained window, and
+sat at the limit from about the fourth, where the integral no longer moves and only the limit test
+and the checker reject the window. All 30 swapped links ended in the time-out.
+LOCK_MARGIN must lie beyond the noise and crosstalk that a
 dark input leaves at the slicers, because a dark input toggles the slicers at zero threshold but
 not at ±LOCK_MARGIN. It must also stay below the data eye, so that the moved windows still count
 transitions.
+
+Training outcome
+----------------
+
+The C training (``training/rx_train.c``) trims every slicer, brings the link up at tap 8 and delay 4,
+steps the data thresholds out until the bring-up codes show errors, sweeps every tap and delay code
+at that margin and picks the cell deepest inside the best region. A margin window that shows errors
+is counted once more at the same margin and sign, and the search stops only if the second window
+shows errors too, so a single stray error does not end it early and leave most cells tied. The same
+holds for the bring-up count at zero margin.
+
+After the pick the training counts errors over 4,096 cycles (32,768 bits) at the picked codes and
+zero margin. It ends in ``link_failed`` when that count shows any error, when errors were already
+counted at zero margin on the picked codes (in the sweep when the margin stayed 0, or at bring-up
+when the pick is the bring-up cell), when the checker is out of sync, or when no cell scores better
+than the rest. The failure field names every trigger that fired. With one data bit flipped every
+4,001 or every 10,007 bits the link fails through the final count, with 5 to 8 errors (link model
+at tt, four seeds each, unit tests). A clean link trains in about 117,600 cycles at tt.
 
 Registers
 ---------

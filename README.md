@@ -55,9 +55,10 @@ it runs at.
 | training_match | ≤ 1 step | 0 steps at every corner | model bench, C training on the model and on the RTL |
 | training (project row) | 0 failed trainings | 0 at every corner | model bench, C training on the model and on the RTL |
 | loop_dither (project row) | ≤ 3 steps | 2.8 steps worst (ff), 2.52 at tt, 2.3 at ss | model bench, RTL in Icarus around the model, 10^6 bits at each offset |
-| loop_latency, loop_slew (project rows) | ≤ 6 cycles, ≥ 0.35 steps a cycle | 6 cycles and 0.624 steps a cycle, computed from the pipeline count and the gains, not yet measured on the RTL | model bench |
+| loop_latency (project row) | ≤ 6 cycles | 6 cycles on the RTL and on the behavioural copy, least over 32 half-UI steps at one step a vote | logic bench, RTL in Icarus around the model |
+| loop_slew, loop_slew_held (project rows) | ≥ 0.35 and ≥ 0.096 steps a cycle | 0.624 with the integral free and 0.124 with it held, at the trained gains (kp 7, ki 1) | logic bench |
 | jtol (stretch) | ≥ 0.3 UIpp at 2 MHz | 0.70 UIpp at every corner; 200,000 bits a point, estimate | model, 1.5 ps rms random jitter, 1.0 mV rms slicer noise |
-| logic_bench, logic_cases, reset_unknown | 0 failures, ≥ 12 cases, 0 unknown | 0 failures in 21 cases, 0 unknown outputs after reset | logic (cocotb on Icarus around the model at tt) |
+| logic_bench, logic_cases, reset_unknown | 0 failures, ≥ 12 cases, 0 unknown | 0 failures in 32 cases, 0 unknown outputs after reset; lock in round 2 at 0 ppm and round 3 at ±300 ppm, and the nine cases with data and edge words swapped end in the time-out | logic (cocotb on Icarus around the model at tt) |
 | frontend_bandwidth, front end extracted | ≥ 2 GHz at every corner, −20 and 85 °C | 2.71 GHz worst (ss, 85 °C), up to 4.49 GHz (ff, −20 °C) | frontend deck, `signoff/frontend.toml` |
 | tia_supply (project row), TIA pair | ≤ 6 mA at every corner, −20 and 85 °C | 3.14 to 5.31 mA (5.31 at ff, −20 °C; 4.04 at tt) | frontend deck |
 | tia_input_noise (project row), to 2 GHz | ≤ 1 µA rms | 0.83 µA worst (ss, 85 °C) | frontend deck |
