@@ -144,10 +144,11 @@ The link model takes its own clock table from ``model/clock.py``, which runs the
 with the four real slicers and the demultiplexer's clock inverters as loads, 2 ns a code, and adds
 the slicer's aperture, measured in a second short deck, to every clock crossing. The aperture deck
 holds the slicer inputs at the FFE output common mode that the same measurement finds at the
-corner, because the aperture shrinks as the common mode rises: 25.2 ps at tt (1.506 V), 35.7 ps at
-ss (1.380 V) and 16.5 ps at ff (1.618 V), against 26.5, 33.8 and 18.7 ps at a fixed 1.45 V (model
-measurement at each corner, front end extracted). The lane takes the same aperture for its own
-decision instants, so ``sampling_instant`` compares the clock paths alone.
+corner, because the aperture shrinks as the common mode rises: 25.2 ps at tt (1.506 V), 36.0 ps at
+ss (1.376 V) and 16.5 ps at ff (1.626 V) in the model bench of the clean-clone run of 5039f50, against
+26.5, 33.8 and 18.7 ps at a fixed 1.45 V in model measurements outside sign-off (front end
+extracted in both). The lane takes the same aperture for its own decision instants, so
+``sampling_instant`` compares the clock paths alone.
 
 Results
 -------

@@ -839,6 +839,23 @@ Cost of the drawn front end
    in training and the transient, 1.29 CPU s for each of the 256 compared bits and 1.16 for each of
    the 284 simulated ones, inside the plan's 2 and about 1 on this machine.
 
+Cost of the loop, lock and training work
+   The clean-clone run of 5039f50 on two cores was green in 43.0 minutes with 78.4 CPU minutes,
+   against 64.8 for 0e44193 on the same machine. The machine ran slower in the later run: the
+   aggressor bench, which did not change, took 490.0 CPU s against 342.8, and the lane at tt, on the
+   same codes, 554.5 s against 434.1. The two runs therefore do not price the changes, and the parts
+   are taken from the benches' own figures. The logic bench took 47.1 CPU s. Timed as whole
+   processes on a quiet machine (three runs each, one BLAS thread) it takes 1.77 times the bench
+   before, about 20 s more at the run's speed (about 27 s before). The planted phase-detector
+   fault's rerun took 66.4 s, 40 s more than that clean bench before (its lock cases run to the
+   time-out), the new loop register fault 56.3 s, and the FFE post-tap fault about 89 s of
+   simulator time in its six runs. Training is 4,144 cycles longer, about 0.5 CPU s on the RTL at
+   each of its nine runs in CI and less on the model. The new cases, the longer training and the two
+   new faults so add about 3.5 CPU minutes. Outside that count, the
+   crosstalk run with the neighbours on the trained codes took 5.9 to 8.1 CPU s at each of its six
+   calls (41.5 s), and the jitter scan with the lock under jitter adds three model runs at each
+   corner.
+
 An ideal source stood in for the neighbours' FFEs
    For the clean-clone run the path session replaced each dark neighbour's FFE with a DC source of
    the supply current that a separate crosstalk deck read at its operating point (3.14 mA at tt),

@@ -376,7 +376,7 @@ carry them.
      - The aperture is run at the corner's FFE output common mode, and the lane's decision instant is
        read from the slicer outputs, or the row is described as clock path only.
      - Repaired. The aperture deck runs at the FFE output common mode that the same model
-       measurement finds (1.506 V at tt, 1.380 V at ss, 1.618 V at ff), and the row is described as
+       measurement finds (1.506 V at tt, 1.376 V at ss, 1.626 V at ff), and the row is described as
        clock path only, because a slicer's outputs show its decision time, not its sampling
        instant.
    * - L17
@@ -573,4 +573,6 @@ plan, the RTL and the behavioural copy.
      - Each item states the CPU that its new benches and faults add, from their own printed figures
        in one run.
      - The front-end layout, its checks, its fault and the extraction in every bench add 2.2 CPU
-       minutes, bench by bench in the design notes under "Cost of the drawn front end".
+       minutes, bench by bench in the design notes under "Cost of the drawn front end". The loop,
+       lock and training work adds about 3.5 CPU minutes of new cases, longer training and two new
+       faults, within its 5, under "Cost of the loop, lock and training work".

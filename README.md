@@ -42,22 +42,22 @@ it runs at.
 | row | limit | figure | source |
 |---|---|---|---|
 | prbs_typical: PRBS7 errors, aggressors on | 0 at tt | 0 errors in 256 bits | lane, tt, on the RTL's trained codes (tap 10, delay 2, interpolator 2, offsets −1) |
-| prbs_corners: the same, front end extracted | 0 at every corner | 0 errors in 256 bits at tt, ss and ff, each on its own trained codes (ss: tap 10, delay 2, interpolator 60; ff: 10, 3, 9) | lane |
+| prbs_corners: the same, front end extracted | 0 at every corner | 0 errors in 256 bits at tt, ss and ff, each on its own trained codes (ss: tap 10, delay 2, interpolator 60; ff: 11, 4, 10) | lane |
 | prbs_bits | ≥ 254 at every corner | 256 at every corner | lane |
-| eye_height at the slicer input | ≥ 40 mV at every corner | 88.73 mV worst (ff); 106.79 mV at tt, 120.08 mV at ss | lane |
-| eye_width (stretch), front end extracted | ≥ 0.5 UI | 0.91 UI worst (ss); 0.95 at tt and ff | lane |
+| eye_height at the slicer input | ≥ 40 mV at every corner | 88.68 mV worst (ff); 106.57 mV at tt, 120.36 mV at ss | lane |
+| eye_width (stretch), front end extracted | ≥ 0.5 UI | 0.89 UI worst (ff); 0.95 at tt, 0.92 at ss | lane |
 | energy, clock buffers included | ≤ 50 pJ/bit at tt | 15.29 pJ/bit (30.57 mW) | lane, tt |
-| model_agreement: model eye against the lane's | ≤ 20 % | 6.7 % worst (ff); 5.8 % at tt, 4.5 % at ss | lane and model |
-| sampling_instant (project row) | ±25 ps | −2.5 ps at tt, −1.3 ps at ss, −2.4 ps at ff | lane and model |
+| model_agreement: model eye against the lane's | ≤ 20 % | 7.1 % worst (ff); 5.6 % at tt, 4.5 % at ss | lane and model, neighbours on the trained codes in both |
+| sampling_instant (project row), clock path only | ±25 ps | −2.4 ps at tt, −1.3 ps at ss, 1.3 ps at ff | lane and model; both add the aperture measured at the corner's FFE output common mode (25.24 ps at 1.506 V at tt, 35.99 ps at 1.376 V at ss, 16.46 ps at 1.626 V at ff) |
 | edge_pairing (project row) | 0 | 0 errors in 127 checked edges at every corner | lane |
-| eye_height_model | ≥ 40 mV | 94.69 mV worst (ff), 113.01 mV at tt, 125.43 mV at ss | model, noise-free eye |
+| eye_height_model | ≥ 40 mV | 94.94 mV worst (ff), 112.59 mV at tt, 125.72 mV at ss | model, noise-free eye, neighbours on the trained codes |
 | ppm_tracking, ppm_bits | 0 slips in ≥ 10^6 bits at ±300 ppm | 0 slips in 1,000,064 bits at each offset, every corner | model bench, RTL in Icarus around the model |
 | training_match | ≤ 1 step | 0 steps at every corner | model bench, C training on the model and on the RTL |
 | training (project row) | 0 failed trainings | 0 at every corner | model bench, C training on the model and on the RTL |
-| loop_dither (project row) | ≤ 3 steps | 2.8 steps worst (ff), 2.52 at tt, 2.3 at ss | model bench, RTL in Icarus around the model, 10^6 bits at each offset |
+| loop_dither (project row) | ≤ 3 steps | 2.72 steps worst (tt), 2.31 at ss, 2.64 at ff | model bench, RTL in Icarus around the model, 10^6 bits at each offset |
 | loop_latency (project row) | ≤ 6 cycles | 6 cycles on the RTL and on the behavioural copy, least over 32 half-UI steps at one step a vote | logic bench, RTL in Icarus around the model |
 | loop_slew, loop_slew_held (project rows) | ≥ 0.35 and ≥ 0.096 steps a cycle | 0.624 with the integral free and 0.124 with it held, at the trained gains (kp 7, ki 1) | logic bench |
-| jtol (stretch) | ≥ 0.3 UIpp at 2 MHz | 0.70 UIpp at every corner; 200,000 bits a point, estimate | model, 1.5 ps rms random jitter, 1.0 mV rms slicer noise |
+| jtol (stretch) | ≥ 0.3 UIpp at 2 MHz | 0.65 UIpp at every corner, jitter started once the loop is locked; the lock sequence itself succeeds under jitter up to 0.15 UIpp at tt and 0.10 at ss and ff; 200,000 bits a point, estimate | model, 1.5 ps rms random jitter, 1.0 mV rms slicer noise |
 | logic_bench, logic_cases, reset_unknown | 0 failures, ≥ 12 cases, 0 unknown | 0 failures in 32 cases, 0 unknown outputs after reset; lock in round 2 at 0 ppm and round 3 at ±300 ppm, and the nine cases with data and edge words swapped end in the time-out | logic (cocotb on Icarus around the model at tt) |
 | frontend_bandwidth, front end extracted | ≥ 2 GHz at every corner, −20 and 85 °C | 2.71 GHz worst (ss, 85 °C), up to 4.49 GHz (ff, −20 °C) | frontend deck, `signoff/frontend.toml` |
 | tia_supply (project row), TIA pair | ≤ 6 mA at every corner, −20 and 85 °C | 3.14 to 5.31 mA (5.31 at ff, −20 °C; 4.04 at tt) | frontend deck |
@@ -78,11 +78,14 @@ it runs at.
 | ffe_delay_code (project row) | code 3 or 4 nearest 500 ps | unmet: 2 at ss, 85 °C and 5 at ff, −20 °C | ffe |
 | setup_slack, hold_slack, route_violations | ≥ 0, ≥ 0, 0 | unmet: the flow is not built | none |
 
-The three planted faults are caught: the phase detector's early and late swapped fails
-`logic_bench` (14 of 21 cases fail, every one that must lock), the interpolator's quadrant lines
+The five planted faults are caught: the phase detector's early and late swapped fails `logic_bench`
+(14 of 32 cases fail, every one that must lock, and both slews turn negative), one more register
+between the detector and the loop filter in the RTL alone fails `logic_bench` through
+`loop_latency` (7 cycles against the behavioural copy's 6), the interpolator's quadrant lines
 swapped fail `training`, because the loop then cannot hold the data and the training on the RTL
-ends in the lock time-out at every corner, and the lower row of the TIA's cascode stack drawn
-without its vias to the output plate fails `lvs` in `signoff/frontend.toml`.
+ends in the lock time-out at every corner, the FFE's post-tap pairs wired uncrossed fail
+`ffe_boost` (−7.35 to −7.77 dB), and the lower row of the TIA's cascode stack drawn without its vias
+to the output plate fails `lvs` in `signoff/frontend.toml`.
 
 The front end is drawn and extracted with capacitance only; every other block is simulated from its
 schematic (kit transistors, resistors and capacitors with junction areas and estimated wire loads),
@@ -127,10 +130,12 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the cir
 training library, the front-end layout, the tests, `signoff run` on every configuration in
 `signoff/`, and a print of `signoff/pending`. It prints its wall and CPU time. CI must come to at most 120 CPU minutes and
 100 minutes of wall time on a 2-core machine; the last clean-clone run there (`taskset -c 0,1 bash
-.ci/run`, two benches at a time) was green in 35.8 minutes and took 64.8 CPU minutes. The design
-before the drawn front end (638bc4e) took 62.6 CPU minutes on the same machine, and 8b68372, whose
-benches differ from it only in the logic's sequencer, took 129.7 on the machine of its own recorded
-run, so these figures move by about a factor of two between machines.
+.ci/run` of 5039f50, two benches at a time) was green in 43.0 minutes and took 78.4 CPU minutes.
+The run before it (0e44193) took 64.8 CPU minutes on the same machine, but the aggressor bench,
+which did not change, took 490.0 CPU s in the later run against 342.8, so the machine ran slower;
+the cost of the changes between them is given bench by bench in the design notes. 8b68372 took
+129.7 CPU minutes on the machine of its own recorded run, so these figures move by about a factor
+of two between machines.
 
 | target | what it runs |
 |---|---|
