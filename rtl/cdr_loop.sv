@@ -12,7 +12,8 @@ module cdr_loop (
     input  logic [3:0]  kp,
     input  logic [3:0]  ki,
     output logic [15:0] phase,
-    output logic [15:0] freq
+    output logic [15:0] freq,
+    output logic        freq_limited
 );
 
     logic signed [17:0] freq_wide;
@@ -44,6 +45,7 @@ module cdr_loop (
     endfunction
 
     assign freq_wide = {{2{freq[15]}}, freq};
+    assign freq_limited = (freq == 16'h01ff) || (freq == 16'hfe00);
 
     // every candidate is formed from registers, so the vote only selects among them
     assign step_up = freq_wide + proportional;

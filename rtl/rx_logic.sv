@@ -34,6 +34,7 @@ module rx_logic (
     logic [3:0]  late_count;
     logic [15:0] phase;
     logic [15:0] freq;
+    logic        freq_limited;
     logic [5:0]  data_code;
     logic        prbs_sync;
     logic        check_error;
@@ -111,7 +112,8 @@ module rx_logic (
         .kp(kp),
         .ki(ki),
         .phase(phase),
-        .freq(freq)
+        .freq(freq),
+        .freq_limited(freq_limited)
     );
 
     assign data_code = phase[15:10];
@@ -163,6 +165,7 @@ module rx_logic (
         .prbs_sync(prbs_sync),
         .check_error(check_error),
         .freq(freq),
+        .freq_limited(freq_limited),
         .timeout(timeout),
         .busy(busy),
         .trimming(trimming),

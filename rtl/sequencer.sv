@@ -14,6 +14,7 @@ module sequencer (
     input  logic        prbs_sync,
     input  logic        check_error,
     input  logic [15:0] freq,
+    input  logic        freq_limited,
     input  logic [15:0] timeout,
     output logic        busy,
     output logic        trimming,
@@ -104,7 +105,7 @@ module sequencer (
 
     // net change of the integral since the trained window began
     assign drift = $signed({freq[15], freq}) - $signed({freq_start[15], freq_start});
-    assign settled = (drift <= SETTLED) && (drift >= -SETTLED) && (freq != 16'h01ff) && (freq != 16'hfe00);
+    assign settled = (drift <= SETTLED) && (drift >= -SETTLED) && !freq_limited;
 
     // lock needs two trained windows in a row that pass
     assign trained_pass = loop_pass && settled && (window_clean || !check_en);

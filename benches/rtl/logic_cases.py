@@ -7,7 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import LogicArray
 
-from harness import (BUSY, CHECK_EN, CTRL, FFE, INT_EN, LOCK_MARGIN, LOCKED, LOOP_EN, LOOP_GAIN, MARGIN, OFFSET,
+from harness import (BUSY, CHECK_EN, CTRL, FFE, INT_EN, LOCK_MARGIN, LOCKED, LOOP_EN, LOOP_GAIN, MARGIN,
                      PERIOD_NS, PI_CODE, PI_OVERRIDE, SEQ_LOCK, SLICERS, START, STATUS, TIMED_OUT, TIMEOUT, TRACKING,
                      Harness, LinkView, decode_codes, interpolate_trim, load_options, make_link, save_result)
 from loop_figures import FigureError, loop_latency, slew
@@ -32,7 +32,7 @@ STEP_SPACING = 7
 STEP_WINDOW = 48
 HALF_UI_PS = 250.0
 
-# slew: the integral saturates within 512 cycles at ki 1 and the code is judged over the next 512
+# slew: the integral saturates within 512 cycles at ki 1 and the code is judged over the next 1024
 SLEW_SETTLE = 512
 SLEW_CYCLES = 1024
 

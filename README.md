@@ -33,8 +33,8 @@ logic. The training code runs against either.
 
 ## Results
 
-The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of 0e44193
-(`signoff run` on `signoff/frontend.toml` and `signoff/rx.toml`, green in 35.8 minutes). The
+The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of 5039f50
+(`signoff run` on `signoff/frontend.toml` and `signoff/rx.toml`, green in 43.0 minutes). The
 front end is simulated from its extraction (capacitance only) and every other block from its
 schematic. Where a row gives a corner, the figure is the worst over the corners and temperatures
 it runs at.
