@@ -498,6 +498,12 @@ Clock sweep on the default solver
    printed apertures; both now use KLU. The path deck's operating points and AC runs took 187
    instead of 56 CPU s on KLU (its noise runs need the sparse solver), so it keeps the sparse solver.
 
+Crosstalk test blind to its own errors
+   The first known-answer test of the crosstalk rerun with the neighbours on the trained codes
+   passed with the gain, the sign of the post-tap shift or the post-tap division removed, because
+   its tolerances were scaled to the victim's peak, 50 to 100 times the crosstalk's. They are now
+   scaled to the crosstalk's own peak, and each of those slips fails the test.
+
 Logic and training
 ------------------
 
@@ -583,6 +589,14 @@ Integral bound passed at the limit
    move. In the behavioural copy with data and edge words swapped, the integral reached the limit by
    the fourth trained window at all 30 starts. A trained window now also fails with the integral at
    either limit (−512 or +511, about 1,950 ppm), where no healthy link sits.
+
+Clean-link codes moved by the longer lock
+   With lock needing two trained windows, the training at +300 ppm on the typical link model picked
+   tap 10 where it had picked 11 (seed 7). The choice between taps 10 and 11 follows the noise drawn
+   during the sweep, and one idle cycle before the sweep moved it with the training as it was
+   before. No change of the training logic keeps both, so the exact-code case at +300 ppm stays as
+   a listed miss, and a second case checks the outcome, the margin, the delay and offset codes and a
+   tap within one code.
 
 Lock under sinusoidal jitter
    The jitter-tolerance scan used to start the jitter with the link and run the lock sequence under
@@ -841,7 +855,8 @@ Cost of the drawn front end
 
 Cost of the loop, lock and training work
    The clean-clone run of 5039f50 on two cores was green in 43.0 minutes with 78.4 CPU minutes,
-   against 64.8 for 0e44193 on the same machine. The machine ran slower in the later run: the
+   against 64.8 for 0e44193 on the same machine (8afd6ed, which moves the integral's limit flag
+   into the loop filter, then took 83.3 CPU minutes and 46.3 minutes with the same figures). The machine ran slower in the later run: the
    aggressor bench, which did not change, took 490.0 CPU s against 342.8, and the lane at tt, on the
    same codes, 554.5 s against 434.1. The two runs therefore do not price the changes, and the parts
    are taken from the benches' own figures. The logic bench took 47.1 CPU s. Timed as whole

@@ -33,8 +33,8 @@ logic. The training code runs against either.
 
 ## Results
 
-The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of 5039f50
-(`signoff run` on `signoff/frontend.toml` and `signoff/rx.toml`, green in 43.0 minutes). The
+The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of 8afd6ed
+(`signoff run` on `signoff/frontend.toml` and `signoff/rx.toml`, green in 46.3 minutes). The
 front end is simulated from its extraction (capacitance only) and every other block from its
 schematic. Where a row gives a corner, the figure is the worst over the corners and temperatures
 it runs at.
@@ -130,9 +130,10 @@ CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the cir
 training library, the front-end layout, the tests, `signoff run` on every configuration in
 `signoff/`, and a print of `signoff/pending`. It prints its wall and CPU time. CI must come to at most 120 CPU minutes and
 100 minutes of wall time on a 2-core machine; the last clean-clone run there (`taskset -c 0,1 bash
-.ci/run` of 5039f50, two benches at a time) was green in 43.0 minutes and took 78.4 CPU minutes.
-The run before it (0e44193) took 64.8 CPU minutes on the same machine, but the aggressor bench,
-which did not change, took 490.0 CPU s in the later run against 342.8, so the machine ran slower;
+.ci/run` of 8afd6ed, two benches at a time) was green in 46.3 minutes and took 83.3 CPU minutes,
+with every figure equal to those of the run of 5039f50 an hour earlier (43.0 minutes, 78.4 CPU
+minutes). 0e44193 took 64.8 CPU minutes on the same machine, but the aggressor bench, which did not
+change, took 532.9 and 490.0 CPU s in the two later runs against 342.8, so the machine ran slower;
 the cost of the changes between them is given bench by bench in the design notes. 8b68372 took
 129.7 CPU minutes on the machine of its own recorded run, so these figures move by about a factor
 of two between machines.
