@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS = 1
 # more runs share the machine, so CI's CPU budget is judged on two cores
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv training layout extract check-circuits test lane lane-edges model logic ffe frontend demux slicer pi \
+.PHONY: all venv training layout extract check-circuits test lane lane-edges model logic ffe frontend demux slicer pi flow \
 	link-params signoff pending ci plots clean
 
 all: venv check-circuits training layout
@@ -49,6 +49,11 @@ lane model ffe frontend demux slicer pi: venv
 
 logic: venv
 	signoff sim signoff/rx.toml logic
+
+# rx_logic through the kit's OpenROAD flow into build/flow, and the picture of the routed block
+flow: venv
+	flow/run.sh build/flow
+	$(PYTHON) flow/image.py build/flow doc/img/logic_routed.png
 
 # edge clock a quarter period early and late at tt: e[n] must then follow d[n-1] and d[n]
 lane-edges: venv extract

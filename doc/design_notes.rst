@@ -995,3 +995,32 @@ Clean-clone run with the lock and training rework
    model bench now stop at the training after their block measurements (247 to 302 s each), where
    they used to run the ppm and jitter runs on a slipping loop. The logic bench has 21 cases. The
    total is inside the standing 150 and over the 120 that CI must come to.
+
+Logic timing at 250 MHz
+-----------------------
+
+Setup missed at the slow corner
+   A trial of the stock flow on the RTL as it stood missed setup by 8.62 ns at
+   ``ss_100C_1v60`` after routing. Synthesis maps against the typical Liberty, so adders came out as
+   ripples of majority cells, which take 0.7 ns each at 1.60 V. Pipelining the sequencer, the
+   checker and the register port, and forming the loop's candidates from registers, left -2.80 ns
+   at the clock tree. Parallel-prefix incrementers, one-hot picks, kept modules and a ban on the
+   slowest cells left -0.74 ns. The interpolator stepper's own difference register, with candidates
+   chosen by registers, then its step, then the fraction's carry, left -0.24 ns after routing, in
+   that register. Every other path is within 0.11 ns. The figure stays unmet in ``signoff/pending``.
+
+Repair could not upsize
+   The platform matches cell footprints in repair, so a weak gate could not take a larger size and
+   repair after the clock tree moved nothing. The flow now lets sizing change a footprint and
+   repairs every path within 0.3 ns of failing.
+
+Hold buffers on the register port
+   With a minimum input delay of zero the fast corner's clock tree latency (0.41 ns) gave hold
+   violations at the port registers, and the hold buffers (1.4 ns each at the slow corner) then broke
+   setup. The host is taken to sit on the same clock tree, at least 0.4 ns after the clock pin.
+
+Cost of the flow and the larger logic
+   One flow run took 13.8 CPU minutes of user time at a core utilisation of 45 % and 19.7 at 35 %,
+   most of it in pin access, which global and detailed routing each run, and in detailed routing.
+   The restructured RTL makes the logic bench 4.7 times as slow in Icarus (209.8 against 44.8 CPU s,
+   medians of three runs each, whole process).

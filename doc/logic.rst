@@ -36,11 +36,13 @@ Ports
    * - addr, wdata, we, re
      - in
      - 6, 16, 1, 1
-     - register port, sampled on the rising edge
+     - register port, decoded and registered on the rising edge; a write takes effect on the next
+       rising edge
    * - rdata
      - out
      - 16
-     - read data, registered: valid on the cycle after ``re`` and held until the next read
+     - read data, registered on the rising edge after the one that samples ``re``, and held until the
+       next read
    * - tap, dly
      - out
      - 4, 3
@@ -81,6 +83,11 @@ equal to b means that the clocks sample late (vote −1) and an edge bit equal t
 sample early (vote +1). The cycle's output is the sign of the sum of the eight votes (+1, 0 or −1).
 A larger interpolator code delays the clocks, so +1 raises the code.
 
+The votes of each half word are tallied as the samples arrive, half a cycle after their falling-edge
+launch: for each half the register holds whether at least one, two, three and four of its four
+transitions vote early, and the same for late. The vote compares the two halves' leads in a few
+levels of and-or logic.
+
 Loop
 ----
 
@@ -98,14 +105,16 @@ so the code, P[15:10], moves by at most one step a cycle. F stops at half a step
 1,950 ppm), well inside the step clamp. The integral is held while the data thresholds are moved,
 by MARGIN outside a sequence or by the lock sequence, and over the lock sequence's gap, because a
 moved threshold misreads bits and the detector then votes late on the false transitions.
-With the loop disabled P, S and F hold.
+With the loop disabled P and F hold.
 Under interpolator override, P is loaded with the PI_CODE register's value and a zero fraction. The
-shifts are decoded into registers, so a LOOP_GAIN write takes effect one cycle later.
+shifts are decoded into registers, so a LOOP_GAIN write takes effect one cycle later. A write of
+PI_CODE or of CTRL.loop_en waits a cycle in a register of the next value, and the integral's hold
+is registered, so these also act one cycle later.
 
 A word's decisions reach the sample register late. Its earliest decision, e[0], is taken 8.3 to
 8.7 ns before the rising edge that registers the word, and its last, d[7], 4.5 to 4.9 ns before
 (demux bench at tt, ss and ff, −20 and 85 °C, schematic), so they were decided on the codes
-registered three and two cycles before that edge. The sample register, S, P and the interpolator
+registered three and two cycles before that edge. The tally register, S, P and the interpolator
 register then take four edges, so a code moves 6 cycles after the code on which a word's earliest
 decision was taken. The link model serves every decision of a word on the code of its earliest one,
 two cycles before the sample register takes it, which errs on the slow side. The demux bench fails
@@ -159,13 +168,14 @@ at most one error. Four or more prediction errors in one cycle send the checker 
 After reset the run history holds alternating bits, so no run error is counted before data
 arrives. The checker hunts and predicts whether or not it is enabled, and check_en gates only the
 counters: while it is set, BITS counts every received bit and ERRORS every error, both saturating.
-A write to ERRORS clears both. STATUS.prbs_sync is high while the checker is not hunting.
+The counters run two cycles behind the comparison, so a count read just after check_en clears still
+grows by the last two cycles' bits. A write to ERRORS clears both. STATUS.prbs_sync is high while the checker is not hunting.
 
 Ones counter
 ------------
 
-The counter adds the four bits of the slicer selected by ONES_SEL over a window of 256 cycles (1024
-decisions) and then holds the count in ONES until the next window ends. A write to ONES_SEL restarts
+The counter adds the four bits of the slicer selected by ONES_SEL, a cycle after they arrive, over a
+window of 256 cycles (1024 decisions) and then holds the count in ONES until the next window ends. A write to ONES_SEL restarts
 the window, so a count read at least 512 cycles after that write belongs to the selected slicer.
 
 Thresholds moved by a margin
@@ -173,7 +183,8 @@ Thresholds moved by a margin
 
 The data slicers' codes leave as OFFSET_DE + m and OFFSET_DO + m, saturated to the 7-bit range,
 where m is the MARGIN register, or the lock sequence's own margin while that sequence is busy. The
-edge slicers' codes are never moved.
+move and the sums are each registered, so the codes leave two cycles after the move. The edge
+slicers' codes are never moved.
 
 Offset trim sequence
 --------------------
@@ -194,7 +205,9 @@ Lock sequence
 -------------
 
 Writing CTRL with start set and seq = 2 sets loop_en and int_en and then runs rounds of a raised
-window, a lowered window, a gap and a trained window. The windows are 256 cycles (2048 bits) long.
+window, a lowered window, a gap and a trained window. Each window counts 256 cycles (2048 bits) and
+then takes a cycle that judges its totals and one that acts on the judgement, 258 cycles in all. The
+sequencer sees the detector's tallies, the checker's verdict and F two cycles late.
 The raised and lowered windows count transitions between successive data bits with the data
 thresholds moved by +LOCK_MARGIN and −LOCK_MARGIN codes, and each needs at least 256. The thresholds
 then return to their trained values for a gap of 16 cycles, which is longer than the offset
@@ -203,14 +216,14 @@ not counted. The integral is held from the start of the raised window to the end
 
 The trained window decides the round. It passes with at least 512 transitions, early and late votes
 over its bits that differ by at most a quarter of its transitions, an integral that moved by at most
-40 (net, over the window) and does not sit at either limit, and, with check_en set, the checker in
-PRBS sync with no error in any of its cycles. Lock needs the trained windows of two successive rounds
-to pass, so it comes at the end of round 2 at the earliest. Then STATUS.locked is set and the
-sequence ends. With check_en clear the data cannot be confirmed, so two such rounds set
-STATUS.tracking instead and locked is never set. Otherwise the rounds go on
-until TIMEOUT windows have ended (gaps are not counted), which sets STATUS.timeout. The time-out is
-checked at the end of each window against the present TIMEOUT value, and a TIMEOUT of zero times
-out after the first window. The loop keeps running after the sequence ends, until CTRL clears
+40 (net, over the window) and reached neither limit in any of its cycles, and, with check_en set,
+the checker in PRBS sync with no error in any of its cycles. Lock needs the trained windows of two
+successive rounds to pass, so it comes at the end of round 2 at the earliest. Then STATUS.locked is
+set and the sequence ends. With check_en clear the data cannot be confirmed, so two such rounds set
+STATUS.tracking instead and locked is never set. Otherwise the rounds go on until TIMEOUT windows
+have ended (gaps are not counted), which sets STATUS.timeout. The time-out is
+checked at the end of each window against the TIMEOUT value of two cycles before, and a TIMEOUT of
+zero times out after the first window. The loop keeps running after the sequence ends, until CTRL clears
 loop_en.
 
 The balance test rejects a loop that is still pulling in or slipping, whose votes lean one way. It
@@ -277,7 +290,8 @@ clears the counters.
      - PI_CODE
      - rw
      - 0000
-     - [5:0] reads the loop's data code P[15:10]; the written value is used under pi_override
+     - [5:0] reads the loop's data code P[15:10]; the written value is used under pi_override, from
+       the second edge after the write
    * - 03
      - FFE
      - rw
@@ -297,7 +311,7 @@ clears the counters.
      - TIMEOUT
      - rw
      - 0040
-     - lock time-out in windows of 256 cycles
+     - lock time-out in windows
    * - 0A
      - ERRORS
      - ro, write clears
@@ -333,3 +347,45 @@ clears the counters.
      - rw
      - 000C
      - [5:0] threshold move of the lock test, in offset codes
+
+Timing and layout
+-----------------
+
+The logic is built by the kit's OpenROAD flow on sky130hd from ``flow/config.mk`` and
+``flow/constraint.sdc``, which ``flow/run.sh`` runs into a work folder; the ``flow`` bench runs it
+and reads the slacks and violations from the flow's own reports. ``clk_div4`` has a 4 ns period with
+0.05 ns of uncertainty and a 5 % derate on every cell and wire, early and late. Timing is checked at
+two corners. The slow one is ``sky130_fd_sc_hd__ss_100C_1v60``, the only slow Liberty of the kit at
+85 °C or above; its 1.60 V lies below the slice's 1.71 V, so it bounds the slow end from the slow
+side. The fast one is ``sky130_fd_sc_hd__ff_n40C_1v95``, colder and at a higher supply than the
+slice's fast end (−20 °C, 1.89 V). One nominal extraction serves both corners.
+
+d and e are constrained from the falling edge of ``clk_div4`` with the demultiplexer's measured
+launch times (−2.4 to 76.4 ps over the corners, rounded outward). The host is taken to drive the
+register port from registers on the same clock tree (at least 0.4 ns after the clock pin at the fast
+corner) and to use a quarter of the period. Every output gets a quarter of the period too.
+
+At 1.60 V and 100 °C a gate of the library takes 0.3 to 0.6 ns, so a cycle holds six or seven levels
+of logic after the register. The loop still takes no cycle more than before (``loop_latency`` 6 on
+the RTL and the copy). It is built as follows:
+
+* the phase detector's votes are tallied per half word before the input register, as each half's
+  lead of early over late votes in thermometer form, so the vote is two levels of and-or logic;
+* every candidate of the step and of F (F ± 2^ki with its limit, F ± 2^kp with its clamp, and F) is
+  formed from registers by parallel-prefix incrementers, together with the flags of the code's move,
+  and the vote only picks one of three;
+* P adds S through a parallel-prefix tree, the code takes one of three values formed from registers,
+  chosen by the fraction's carry alone;
+* the interpolator stepper keeps the difference between the loop's code and the applied code as a
+  register of its own, with a zero flag, and updates it from candidates chosen first by registers,
+  then by its own step and last by the fraction's carry, so no subtraction lies in its path;
+* the modules that hold these structures are kept whole through synthesis, which otherwise maps
+  against the typical Liberty and turns the trees into ripple chains;
+* majority, three-input XOR, wide OR and the single-size and-or-invert of three pairs are not used,
+  being the slowest cells at 1.60 V.
+
+Outside the loop the sequencer sees the detector, the checker and F two cycles late and takes two
+cycles to judge a window; its window sums keep a six-bit low part whose carry reaches the high part a
+cycle later; the integral bound is a range fixed when the trained window starts; the checker's
+counters run two cycles behind the comparison, and the bit counter flags a full low part a cycle
+ahead. The register port is decoded and registered at the inputs.

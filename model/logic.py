@@ -12,8 +12,11 @@ IDLE, TRIM_SETTLE, TRIM_COUNT, LOCK_COUNT = range(4)
 TRAINED, RAISED, LOWERED, GAP = range(4)
 GAP_CYCLES = 16
 
+# a window's counted cycles, then a cycle that judges its totals and one that acts on the judgement
+WINDOW_CYCLES = 256 + 2
+
 # largest net change of the integral over a trained window that still passes, about 150 ppm;
-# the integral must also lie inside its limits
+# the integral must also stay inside its limits throughout the window
 SETTLED = 40
 
 # loop gains at reset and the integral's limit
@@ -81,9 +84,11 @@ class RxModel:
 
     def reset(self):
         # register block
-        self.loop_en = self.int_en = self.check_en = self.pi_override = 0
+        self.loop_en = self.loop_en_next = self.int_en = self.int_en_next = self.check_en = self.pi_override = 0
         self.seq_select = 0
         self.pi_code_set = 0
+        self.pi_code_next = 0
+        self.pi_code_ahead = 0
         self.tap = self.dly = 0
         self.offset = [0, 0, 0, 0]
         self.kp, self.ki = KP_RESET, KI_RESET
@@ -93,9 +98,14 @@ class RxModel:
         self.lock_margin = 0x0C
         self.locked = self.tracking = self.timed_out = self.trim_rail = 0
         self.off_out = [0, 0, 0, 0]
+        self.move = 0
+        self.held = 0
+        self.sums = (0, 0, 0, 0)
+        self.ones_source = 0
         self.off_dict = dict(zip(SLICERS, self.off_out))
         self.rdata = 0
         self.bits_high_hold = 0
+        self.port = (None, None)
 
         # samples, loop and decoder
         self.data = self.edges = self.data_last = 0
@@ -115,12 +125,17 @@ class RxModel:
         self.run_length = 1
         self.errors = 0
         self.bits = 0
+        self.pending = 0
+        self.pending_bits = 0
+        self.pending_mask = 0
+        self.pending_enable = 0
 
         # ones counter
         self.ones = 0
         self.ones_total = 0
         self.ones_cycle = 0
         self.ones_done = 0
+        self.ones_count = 0
 
         # sequencer
         self.state = IDLE
@@ -133,20 +148,31 @@ class RxModel:
         self.trim_write = 0
         self.seq_restart = 0
         self.lock_window = 0
-        self.transition_total = 0
-        self.imbalance_total = 0
+        self.total = 0
+        self.low_margin = 0
+        self.high_margin = 0
         self.clean = 1
+        self.limit_seen = 0
+        self.judging = 0
         self.round_pass = 0
         self.windows_done = 0
+        self.expired = 0
+        self.expired_pending = 0
         self.freq_start = 0
+        self.settled = 0
+        self.drift = 0
         self.previous_pass = 0
+        self.seen = (0, 0, 0, 0, 0)
+        self.counted = (0, 0, 0, 0, 0, 0)
         self.set_locked = self.set_tracking = self.set_timeout = self.set_rail = 0
 
-    # register port, timed like the harness's hooks: an idle cycle, then the access edge
+    # register port, timed like the harness's hooks: an idle cycle, then the access edge; the port
+    # is registered, so the access takes effect on the edge after
 
     def read(self, addr):
         self._cycle()
         self._cycle(read=addr)
+        self._cycle()
         return self.rdata
 
     def write(self, addr, value):
@@ -198,13 +224,13 @@ class RxModel:
 
     def _write(self, addr, value, start_lock):
         if addr == CTRL:
-            self.loop_en = int(bool(value & 1) or start_lock)
-            self.int_en = int(bool(value & 2) or start_lock)
+            self.loop_en_next = int(bool(value & 1) or start_lock)
+            self.int_en_next = int(bool(value & 2) or start_lock)
             self.check_en = (value >> 2) & 1
             self.seq_select = (value >> 4) & 3
             self.pi_override = (value >> 6) & 1
         elif addr == PI_CODE:
-            self.pi_code_set = value & 0x3F
+            self.pi_code_ahead = value & 0x3F
         elif addr == FFE:
             self.tap = value & 15
             self.dly = (value >> 4) & 7
@@ -224,7 +250,7 @@ class RxModel:
 
     # sequencer, from the values before the edge
 
-    def _sequence(self, start_trim, start_lock, transitions, imbalance, clean_cycle, freq):
+    def _sequence(self, start_trim, start_lock, counted, settled, expired):
         state = self.state
         self.trim_write = 0
         self.seq_restart = 0
@@ -244,9 +270,10 @@ class RxModel:
                 self.state = LOCK_COUNT
                 self.seq_cycle = 0
                 self.lock_window = RAISED
-                self.transition_total = 0
-                self.imbalance_total = 0
+                self.total = self.low_margin = self.high_margin = 0
                 self.clean = 1
+                self.limit_seen = 0
+                self.judging = 0
                 self.round_pass = 0
                 self.windows_done = 0
                 self.previous_pass = 0
@@ -281,43 +308,53 @@ class RxModel:
         elif state == LOCK_COUNT:
             window = self.lock_window
             cycle = self.seq_cycle
-            self.seq_cycle = (cycle + 1) & 255
             if window == GAP:
+                self.seq_cycle = (cycle + 1) & 255
                 if cycle == GAP_CYCLES - 1:
                     self.seq_cycle = 0
                     self.lock_window = TRAINED
-                    self.freq_start = freq
+                    self.freq_start = counted[4]
                 return
-            total = self.transition_total + transitions
-            imbalance = self.imbalance_total + imbalance
-            clean = self.clean and clean_cycle
-            self.transition_total, self.imbalance_total, self.clean = total, imbalance, int(clean)
-            if cycle == 255:
-                passed = total >= (512 if window == TRAINED else 256)
-                self.transition_total = 0
-                self.imbalance_total = 0
-                self.clean = 1
-                done = self.windows_done
-                self.windows_done = (done + 1) & 0xFFFF
-                round_pass = self.round_pass
-                self.round_pass = passed if window == RAISED else round_pass and passed
-                if window == TRAINED:
-                    trained = (round_pass and passed and 4 * abs(imbalance) <= total
-                               and abs(freq - self.freq_start) <= SETTLED and -FREQ_LIMIT - 1 < freq < FREQ_LIMIT
-                               and (clean or not self.check_en))
-                    if trained and self.previous_pass:
-                        if clean:
-                            self.set_locked = 1
-                        else:
-                            self.set_tracking = 1
-                    self.previous_pass = int(trained)
-                if self.set_locked or self.set_tracking:
-                    self.state = IDLE
-                elif ((done + 1) & 0xFFFF) >= self.timeout:
-                    self.state = IDLE
-                    self.set_timeout = 1
-                else:
-                    self.lock_window = RAISED if window == TRAINED else window + 1
+            if self.judging == 1:
+                self.judging = 2
+                return
+            if not self.judging:
+                total, low, high, clean, _, limited = counted
+                self.seq_cycle = (cycle + 1) & 255
+                self.total += total
+                self.low_margin += low
+                self.high_margin += high
+                self.clean = int(self.clean and clean)
+                self.limit_seen = int(self.limit_seen or limited)
+                if cycle == 255:
+                    self.judging = 1
+                return
+
+            # the cycle that acts on the judgement, a cycle after the window's last count
+            total, clean = self.total, self.clean
+            passed = total >= (512 if window == TRAINED else 256)
+            balanced = self.low_margin >= 0 and self.high_margin >= 0
+            self.judging = 0
+            self.total = self.low_margin = self.high_margin = 0
+            self.clean = 1
+            limit_seen, self.limit_seen = self.limit_seen, 0
+            self.windows_done = (self.windows_done + 1) & 0xFFFF
+            round_pass = self.round_pass
+            self.round_pass = passed if window == RAISED else round_pass and passed
+            if window == TRAINED:
+                trained = (round_pass and passed and balanced and settled and not limit_seen
+                           and (clean or not self.check_en))
+                if trained and self.previous_pass:
+                    self.set_locked = int(bool(clean))
+                    self.set_tracking = int(not self.check_en)
+                self.previous_pass = int(trained)
+            if self.set_locked or self.set_tracking:
+                self.state = IDLE
+            elif expired:
+                self.state = IDLE
+                self.set_timeout = 1
+            else:
+                self.lock_window = RAISED if window == TRAINED else window + 1
 
     # interpolator lines: the applied code follows the loop's code one step a cycle, and at codes 0,
     # 16, 32 and 48, where one pair is empty, its quadrant line changes on an edge of its own
@@ -338,6 +375,7 @@ class RxModel:
     # outputs as the harness takes them on the falling edge
 
     def _cycle(self, read=None, write=None):
+        (read, write), self.port = self.port, (read, write)
         busy = self.state != IDLE
         trimming = self.state == TRIM_SETTLE or self.state == TRIM_COUNT
         locking = self.state == LOCK_COUNT
@@ -357,6 +395,7 @@ class RxModel:
             hold = self.lock_window != TRAINED
         else:
             hold = not trimming and self.margin != 0
+        hold, self.held = self.held, int(hold)
 
         # detector and loop
         data, edges = self.data, self.edges
@@ -395,18 +434,22 @@ class RxModel:
         if clear:
             self.errors = 0
             self.bits = 0
-        elif self.check_en:
-            self.errors = min(self.errors + mask.bit_count(), 0xFFFF)
+        elif self.pending_bits:
+            self.errors = min(self.errors + self.pending, 0xFFFF)
             self.bits = min(self.bits + 8, 0xFFFFFFFF)
+        self.pending, self.pending_bits = self.pending_mask.bit_count(), self.pending_enable
+        self.pending_mask = mask if self.check_en else 0
+        self.pending_enable = self.check_en
 
         # offset outputs with the data threshold move
         if locking:
             move = (0, self.lock_margin, -self.lock_margin, 0)[self.lock_window]
         else:
             move = 0 if trimming else self.margin
+        move, self.move = self.move, move
         offset = self.offset
-        out = [saturate(offset[0] + move, -64, 63), saturate(offset[1] + move, -64, 63),
-               offset[2], offset[3]]
+        sums, self.sums = self.sums, (offset[0] + move, offset[1] + move, offset[2], offset[3])
+        out = [saturate(sums[0], -64, 63), saturate(sums[1], -64, 63), sums[2], sums[3]]
         if out != self.off_out:
             self.off_out = out
             self.off_dict = dict(zip(SLICERS, out))
@@ -414,11 +457,24 @@ class RxModel:
         # sequencer, then the ones counter and the register block as they stood before it
         restart = ones_restart or self.seq_restart
         trim_write, trim_slicer, trim_code = self.trim_write, self.trim_slicer, self.trim_code
-        source, ones_mask = ONES_MASKS[trim_slicer if trimming else self.ones_select]
-        clean = self.check_en and in_sync and not mask
-        self._sequence(start_trim, start_lock, transitions, early - late, clean, freq)
+        source, ones_mask = ONES_MASKS[self.ones_source]
+        self.ones_source = trim_slicer if trimming else self.ones_select
+        # the sequencer sees the detector two registers late, and its settled and expired flags
+        # are registered a cycle ahead of the judgement
+        clean = int(bool(self.check_en and in_sync and not mask))
+        limited = int(not -FREQ_LIMIT - 1 < freq < FREQ_LIMIT)
+        counted = self.counted
+        seen_early, seen_late, seen_clean, seen_freq, seen_limited = self.seen
+        self.counted = (seen_early + seen_late, 5 * seen_late - 3 * seen_early, 5 * seen_early - 3 * seen_late,
+                        seen_clean, seen_freq, seen_limited)
+        self.seen = (early, late, clean, freq, limited)
+        settled, self.settled, self.drift = (self.settled, int(abs(self.drift) <= SETTLED),
+                                             counted[4] - self.freq_start)
+        expired, self.expired, self.expired_pending = (self.expired, self.expired_pending,
+                                                       int(((self.windows_done + 1) & 0xFFFF) >= self.timeout))
+        self._sequence(start_trim, start_lock, counted, settled, expired)
 
-        count = ((edges if source else data) & ones_mask).bit_count()
+        count, self.ones_count = self.ones_count, ((edges if source else data) & ones_mask).bit_count()
         if restart:
             self.ones_total = 0
             self.ones_cycle = 0
@@ -432,6 +488,8 @@ class RxModel:
                 self.ones_total += count
             self.ones_cycle = (self.ones_cycle + 1) & 255
 
+        self.pi_code_set, self.pi_code_next = self.pi_code_next, self.pi_code_ahead
+        self.loop_en, self.int_en = self.loop_en_next, self.int_en_next
         if write is not None:
             self._write(write[0], write[1], start_lock)
         if trim_write:

@@ -13,6 +13,7 @@ module ones_counter (
 
     logic [3:0]  chosen;
     logic [2:0]  count;
+    logic [2:0]  counted;
     logic [10:0] total;
     logic [7:0]  cycle;
 
@@ -23,24 +24,29 @@ module ones_counter (
                   : {edges[7], edges[5], edges[3], edges[1]};
     assign count = $countones(chosen);
 
+    // the count is registered before it is added, so the window takes the samples a cycle earlier
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             total <= '0;
             cycle <= '0;
             ones <= '0;
             done <= 1'b0;
+            counted <= '0;
         end else if (restart) begin
+            counted <= count;
             total <= '0;
             cycle <= '0;
             done <= 1'b0;
         end else begin
+            counted <= count;
             cycle <= cycle + 8'd1;
             done <= cycle == 8'd255;
             if (cycle == 8'd255) begin
-                ones <= total + {8'b0, count};
+                ones <= total + {8'b0, counted};
                 total <= '0;
             end else begin
-                total <= total + {8'b0, count};
+                total <= total + {8'b0, counted};
             end
         end
     end

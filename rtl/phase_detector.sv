@@ -4,16 +4,12 @@ module phase_detector (
     input  logic [7:0] data,
     input  logic [7:0] edges,
     input  logic       data_last,
-    output logic       up,
-    output logic       down,
-    output logic [3:0] early_count,
-    output logic [3:0] late_count
+    output logic [7:0] early,
+    output logic [7:0] late
 );
 
     logic [7:0] previous;
     logic [7:0] change;
-    logic [7:0] early;
-    logic [7:0] late;
 
     assign previous = {data[6:0], data_last};
 
@@ -21,10 +17,5 @@ module phase_detector (
     assign change = previous ^ data;
     assign early = change & ~(edges ^ previous);
     assign late = change & ~(edges ^ data);
-    assign early_count = $countones(early);
-    assign late_count = $countones(late);
-
-    assign up = early_count > late_count;
-    assign down = late_count > early_count;
 
 endmodule

@@ -3,9 +3,9 @@
 module registers (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [5:0]  addr,
+    input  logic [17:0] write_strobe,
+    input  logic [17:0] read_strobe,
     input  logic [15:0] wdata,
-    input  logic        we,
     input  logic        re,
     output logic [15:0] rdata,
 
@@ -28,11 +28,15 @@ module registers (
     input  logic [10:0] ones,
 
     output logic        loop_en,
+    output logic        loop_en_next,
+    output logic        int_en_next,
+    output logic        pi_override_next,
     output logic        int_en,
     output logic        int_hold,
     output logic        check_en,
     output logic        pi_override,
     output logic [5:0]  pi_code_set,
+    output logic [5:0]  pi_code_ahead,
     output logic        start_trim,
     output logic        start_lock,
     output logic        checker_clear,
@@ -69,36 +73,53 @@ module registers (
     localparam logic [5:0] LOCK_MARGIN = 6'h11;
 
     logic [1:0]  sequence_select;
+    logic [5:0]  pi_code_next;
     logic        locked;
     logic        tracking;
     logic        timed_out;
     logic        trim_rail;
     logic [6:0]  offset [4];
     logic [6:0]  margin;
+    logic        margin_set;
     logic [5:0]  lock_margin;
     logic [15:0] bits_high_hold;
     logic        ctrl_write;
     logic        start;
     logic [7:0]  move;
+    logic [7:0]  moved;
     logic [7:0]  do_sum;
     logic [7:0]  de_sum;
+    logic [7:0]  de_held;
+    logic [7:0]  do_held;
+    logic [6:0]  ee_held;
+    logic [6:0]  eo_held;
 
-    assign ctrl_write = we && (addr == CTRL);
+    assign ctrl_write = write_strobe[CTRL];
     assign start = ctrl_write && wdata[3] && !busy;
     assign start_trim = start && (wdata[5:4] == 2'd1);
     assign start_lock = start && (wdata[5:4] == 2'd2);
-    assign checker_clear = we && (addr == ERRORS);
-    assign ones_restart = we && (addr == ONES_SEL);
+    assign checker_clear = write_strobe[ERRORS];
+    assign pi_override_next = write_strobe[CTRL] ? wdata[6] : pi_override;
+    // the loop and integral enables wait a cycle in loop_en_next and int_en_next, so that the loop
+    // sees them a cycle ahead
+    // a written code waits two cycles, in pi_code_ahead and pi_code_next, so that the interpolator
+    // stepper sees it ahead of the loop
+
+    assign ones_restart = write_strobe[ONES_SEL];
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             loop_en <= 1'b0;
+            loop_en_next <= 1'b0;
             int_en <= 1'b0;
+            int_en_next <= 1'b0;
             check_en <= 1'b0;
             sequence_select <= '0;
             pi_override <= 1'b0;
             pi_code_set <= '0;
+            pi_code_next <= '0;
+            pi_code_ahead <= '0;
             tap <= '0;
             dly <= '0;
             for (int slicer = 0; slicer < 4; slicer++)
@@ -108,37 +129,44 @@ module registers (
             timeout <= 16'h0040;
             ones_select <= '0;
             margin <= '0;
+            margin_set <= 1'b0;
             lock_margin <= 6'h0c;
         end else begin
-            if (we) begin
-                case (addr)
-                    CTRL: begin
-                        loop_en <= wdata[0] || start_lock;
-                        int_en <= wdata[1] || start_lock;
-                        check_en <= wdata[2];
-                        sequence_select <= wdata[5:4];
-                        pi_override <= wdata[6];
-                    end
-                    PI_CODE: pi_code_set <= wdata[5:0];
-                    FFE: begin
-                        tap <= wdata[3:0];
-                        dly <= wdata[6:4];
-                    end
-                    OFFSET_DE: offset[0] <= wdata[6:0];
-                    OFFSET_DO: offset[1] <= wdata[6:0];
-                    OFFSET_EE: offset[2] <= wdata[6:0];
-                    OFFSET_EO: offset[3] <= wdata[6:0];
-                    LOOP_GAIN: begin
-                        kp <= wdata[3:0];
-                        ki <= wdata[7:4];
-                    end
-                    TIMEOUT: timeout <= wdata;
-                    ONES_SEL: ones_select <= wdata[1:0];
-                    MARGIN: margin <= wdata[6:0];
-                    LOCK_MARGIN: lock_margin <= wdata[5:0];
-                    default: ;
-                endcase
+            loop_en <= loop_en_next;
+            int_en <= int_en_next;
+            if (write_strobe[CTRL]) begin
+                loop_en_next <= wdata[0] || start_lock;
+                int_en_next <= wdata[1] || start_lock;
+                check_en <= wdata[2];
+                sequence_select <= wdata[5:4];
+                pi_override <= wdata[6];
             end
+            pi_code_set <= pi_code_next;
+            pi_code_next <= pi_code_ahead;
+            if (write_strobe[PI_CODE])
+                pi_code_ahead <= wdata[5:0];
+            if (write_strobe[FFE]) begin
+                tap <= wdata[3:0];
+                dly <= wdata[6:4];
+            end
+            for (int slicer = 0; slicer < 4; slicer++)
+                if (write_strobe[OFFSET_DE + slicer])
+                    offset[slicer] <= wdata[6:0];
+            if (write_strobe[LOOP_GAIN]) begin
+                kp <= wdata[3:0];
+                ki <= wdata[7:4];
+            end
+            if (write_strobe[TIMEOUT])
+                timeout <= wdata;
+            if (write_strobe[ONES_SEL])
+                ones_select <= wdata[1:0];
+            // a set margin is flagged with the write, out of the integral's hold path
+            if (write_strobe[MARGIN]) begin
+                margin <= wdata[6:0];
+                margin_set <= wdata[6:0] != 7'd0;
+            end
+            if (write_strobe[LOCK_MARGIN])
+                lock_margin <= wdata[5:0];
 
             // the trim search owns its offset register while it runs
             if (trim_write)
@@ -174,10 +202,11 @@ module registers (
                 : {margin[6], margin};
 
     // the integral holds while the data thresholds are moved and over the gap that follows
-    assign int_hold = locking ? (lock_window != 2'd0) : (!trimming && (margin != 7'd0));
+    assign int_hold = locking ? (lock_window != 2'd0) : (!trimming && margin_set);
 
-    assign de_sum = {offset[0][6], offset[0]} + move;
-    assign do_sum = {offset[1][6], offset[1]} + move;
+    // the move and the sums are each registered, so the thresholds follow the sequence two cycles late
+    assign de_sum = {offset[0][6], offset[0]} + moved;
+    assign do_sum = {offset[1][6], offset[1]} + moved;
 
     function automatic logic [6:0] saturate(input logic [7:0] value);
         if (value[7] != value[6])
@@ -187,15 +216,25 @@ module registers (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            moved <= '0;
+            de_held <= '0;
+            do_held <= '0;
+            ee_held <= '0;
+            eo_held <= '0;
             off_de <= '0;
             off_do <= '0;
             off_ee <= '0;
             off_eo <= '0;
         end else begin
-            off_de <= saturate(de_sum);
-            off_do <= saturate(do_sum);
-            off_ee <= offset[2];
-            off_eo <= offset[3];
+            moved <= move;
+            de_held <= de_sum;
+            do_held <= do_sum;
+            ee_held <= offset[2];
+            eo_held <= offset[3];
+            off_de <= saturate(de_held);
+            off_do <= saturate(do_held);
+            off_ee <= ee_held;
+            off_eo <= eo_held;
         end
     end
 
@@ -205,30 +244,26 @@ module registers (
             rdata <= '0;
             bits_high_hold <= '0;
         end else if (re) begin
-            case (addr)
-                CTRL: rdata <= {9'b0, pi_override, sequence_select, 1'b0, check_en, int_en, loop_en};
-                STATUS: rdata <= {10'b0, tracking, trim_rail, busy, prbs_sync, timed_out, locked};
-                PI_CODE: rdata <= {10'b0, pi_code};
-                FFE: rdata <= {9'b0, dly, tap};
-                OFFSET_DE: rdata <= {{9{offset[0][6]}}, offset[0]};
-                OFFSET_DO: rdata <= {{9{offset[1][6]}}, offset[1]};
-                OFFSET_EE: rdata <= {{9{offset[2][6]}}, offset[2]};
-                OFFSET_EO: rdata <= {{9{offset[3][6]}}, offset[3]};
-                LOOP_GAIN: rdata <= {8'b0, ki, kp};
-                TIMEOUT: rdata <= timeout;
-                ERRORS: rdata <= errors;
-                BITS_LO: begin
-                    rdata <= bits[15:0];
-                    bits_high_hold <= bits[31:16];
-                end
-                BITS_HI: rdata <= bits_high_hold;
-                ONES: rdata <= {5'b0, ones};
-                ONES_SEL: rdata <= {14'b0, ones_select};
-                FREQ: rdata <= freq;
-                MARGIN: rdata <= {{9{margin[6]}}, margin};
-                LOCK_MARGIN: rdata <= {10'b0, lock_margin};
-                default: rdata <= '0;
-            endcase
+            rdata <= ({16{read_strobe[CTRL]}} & {9'b0, pi_override, sequence_select, 1'b0, check_en, int_en, loop_en})
+                   | ({16{read_strobe[STATUS]}} & {10'b0, tracking, trim_rail, busy, prbs_sync, timed_out, locked})
+                   | ({16{read_strobe[PI_CODE]}} & {10'b0, pi_code})
+                   | ({16{read_strobe[FFE]}} & {9'b0, dly, tap})
+                   | ({16{read_strobe[OFFSET_DE]}} & {{9{offset[0][6]}}, offset[0]})
+                   | ({16{read_strobe[OFFSET_DO]}} & {{9{offset[1][6]}}, offset[1]})
+                   | ({16{read_strobe[OFFSET_EE]}} & {{9{offset[2][6]}}, offset[2]})
+                   | ({16{read_strobe[OFFSET_EO]}} & {{9{offset[3][6]}}, offset[3]})
+                   | ({16{read_strobe[LOOP_GAIN]}} & {8'b0, ki, kp})
+                   | ({16{read_strobe[TIMEOUT]}} & timeout)
+                   | ({16{read_strobe[ERRORS]}} & errors)
+                   | ({16{read_strobe[BITS_LO]}} & bits[15:0])
+                   | ({16{read_strobe[BITS_HI]}} & bits_high_hold)
+                   | ({16{read_strobe[ONES]}} & {5'b0, ones})
+                   | ({16{read_strobe[ONES_SEL]}} & {14'b0, ones_select})
+                   | ({16{read_strobe[FREQ]}} & freq)
+                   | ({16{read_strobe[MARGIN]}} & {{9{margin[6]}}, margin})
+                   | ({16{read_strobe[LOCK_MARGIN]}} & {10'b0, lock_margin});
+            if (read_strobe[BITS_LO])
+                bits_high_hold <= bits[31:16];
         end
     end
 

@@ -103,7 +103,7 @@ def test_checker_clean_stream():
     rx.wait(300)
     assert rx.read(ERRORS) == 0
     low = rx.read(BITS_LO)
-    assert low | rx.read(BITS_HI) << 16 == 8 * 303
+    assert low | rx.read(BITS_HI) << 16 == 8 * 304
 
 
 def test_checker_one_flipped_bit():
@@ -146,6 +146,8 @@ def test_constant_input_counts_each_bit_once(word):
     # and a run error, and it still counts once
     rx = RxModel(ScriptedLink((word, 0)))
     rx.write(CTRL, CHECK_EN)
+    # the write, the error mask and its count each pass a register first
+    rx.wait(3)
     cycles, errors = rx.cycles, rx.errors
     rx.wait(100)
     assert rx.errors - errors == 8 * (rx.cycles - cycles)
@@ -175,10 +177,11 @@ def test_margin_moves_data_thresholds_only():
     for index, code in enumerate((60, -60, 5, -5)):
         rx.write(OFFSET_DE + index, code & 0x7F)
     rx.write(MARGIN, 10)
-    rx.wait(2)
+    # the port, the move and the outputs are each registered
+    rx.wait(4)
     assert rx.link.calls[-1][4] == {"de": 63, "do": -50, "ee": 5, "eo": -5}
     rx.write(MARGIN, -10 & 0x7F)
-    rx.wait(2)
+    rx.wait(4)
     assert rx.link.calls[-1][4] == {"de": 50, "do": -64, "ee": 5, "eo": -5}
     assert rx.read(MARGIN) == 0xFFF6
 

@@ -15,8 +15,10 @@ OUTCOMES = {0: "ok", 1: "trim_rail", 2: "lock_timeout", 3: "sequence_stuck", 4: 
             5: "bad_argument", 6: "link_failed"}
 FAILURE_ERRORS, FAILURE_NO_SYNC, FAILURE_FLAT, FAILURE_PICKED_ERRORS = 0x01, 0x02, 0x04, 0x08
 
-# a register access takes an idle cycle and the access edge, on the model and the harness alike
-ACCESS_CYCLES = 2
+# a write takes an idle cycle and the access edge, and a read one more edge for the registered port,
+# on the model and the harness alike
+WRITE_CYCLES = 2
+READ_CYCLES = 3
 
 READ = ctypes.CFUNCTYPE(ctypes.c_uint16, ctypes.c_void_p, ctypes.c_uint8)
 WRITE = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint8, ctypes.c_uint16)
@@ -178,12 +180,12 @@ def train_target(read, write, wait, set_light, library=None):
 
     def counted_read(addr):
         nonlocal cycles
-        cycles += ACCESS_CYCLES
+        cycles += READ_CYCLES
         return read(addr)
 
     def counted_write(addr, value):
         nonlocal cycles
-        cycles += ACCESS_CYCLES
+        cycles += WRITE_CYCLES
         write(addr, value)
 
     def counted_wait(count):

@@ -159,6 +159,7 @@ class Harness:
         self.dut.re.value = 1
         await self.wait(1)
         self.dut.re.value = 0
+        await self.wait(1)
         return self.dut.rdata.value.to_unsigned()
 
     async def read_bits(self):

@@ -22,7 +22,7 @@ SETTLE_CYCLES = 64
 WALK_CYCLES = 64
 
 # one lock round: raised, lowered and trained windows and the gap
-ROUND_CYCLES = 3 * 256 + copy.GAP_CYCLES
+ROUND_CYCLES = 3 * copy.WINDOW_CYCLES + copy.GAP_CYCLES
 
 # latency: phase steps of half a UI at one step a vote, the integral off, each against a twin run
 ONE_STEP_A_VOTE = 10
@@ -401,6 +401,7 @@ async def read_register(dut, address):
     dut.re.value = 1
     await FallingEdge(dut.clk_div4)
     dut.re.value = 0
+    await FallingEdge(dut.clk_div4)
     return dut.rdata.value.to_unsigned()
 
 

@@ -57,8 +57,10 @@ async def checker_run(harness, words, clear_after):
     sync_seen = 0
     while source.index < len(words) - 16:
         sync_seen |= await harness.read(STATUS) & PRBS_SYNC
-    # counting stops while the words still run, so the held last word is never counted
+    # counting stops while the words still run, so the held last word is never counted, and the last
+    # counts leave the checker's pipeline before the read
     await harness.write(CTRL, 0)
+    await harness.wait(4)
     errors = await harness.read(ERRORS)
     return {"errors": errors, "bits": await harness.read_bits(), "sync_seen": bool(sync_seen)}
 
@@ -78,8 +80,13 @@ async def checker_cases(harness):
     await harness.write(CTRL, CHECK_EN)
     harness.link = Words([(0x00, 0)])
     await harness.wait(20)
-    harness.dut.dut.prbs_check.errors.value = 0xFFF0
-    harness.dut.dut.prbs_check.bits.value = 0xFFFFFFE0
+    checker = harness.dut.dut.prbs_check
+    checker.errors.value = 0xFFF0
+    # 0xFFFFFFE0 bits, as words with the high part full
+    checker.words_high.value = 0xFFFF
+    checker.words_low.value = 0x1FFC
+    checker.low_full.value = 0
+    checker.high_full.value = 1
     await harness.wait(40)
     results["saturated"] = {"errors": await harness.read(ERRORS), "bits": await harness.read_bits()}
     return results
@@ -166,7 +173,8 @@ async def decoder(dut):
     found = []
     for code in range(64):
         await harness.write(PI_CODE, code)
-        await harness.wait(4)
+        # the port, the written code, the phase and the stepper each take an edge, a quadrant line one more
+        await harness.wait(6)
         vector = harness.dut.codes.value.to_unsigned()
         found.append({"code": code, "pid_th": vector & 0xFFFF, "pid_quad": (vector >> 16) & 3,
                       "pie_th": (vector >> 18) & 0xFFFF, "pie_quad": (vector >> 34) & 3})
