@@ -15,7 +15,7 @@ export ADDER_MAP_FILE :=
 # the phase fraction's prefix tree, the vote and the choices made by its carry keep the structure
 # they are written with
 export SYNTH_KEEP_MODULES = fraction_adder$$rx_logic.loop.fraction_sum vote$$rx_logic.loop_vote \
-    fraction_carry$$rx_logic.loop.code_carry fraction_carry$$rx_logic.interpolators.move_carry \
+    fraction_adder$$rx_logic.loop.code_carry fraction_adder$$rx_logic.interpolators.move_carry \
     late_select$$rx_logic.loop.code_pick late_select$$rx_logic.interpolators.difference_pick \
     vote_pick$$rx_logic.loop.step_pick vote_pick$$rx_logic.loop.level_pick \
     power_adder$$rx_logic.loop.step_candidates power_adder$$rx_logic.loop.level_candidates \

@@ -98,12 +98,15 @@ module cdr_loop (
     fraction_adder fraction_sum (
         .a(phase[9:0]),
         .b(step[9:0]),
-        .sum(fraction)
+        .sum(fraction),
+        .carry(),
+        .carry_n()
     );
 
-    fraction_carry code_carry (
+    fraction_adder code_carry (
         .a(phase[9:0]),
         .b(step[9:0]),
+        .sum(),
         .carry(fraction_carry),
         .carry_n(fraction_carry_n)
     );

@@ -1,10 +1,14 @@
 `timescale 1ns / 1ps
 
-// the phase fraction's sum as a parallel-prefix tree, kept whole through synthesis
+// the phase fraction's sum and its carry into the code, with the carry's complement, as a
+// parallel-prefix tree kept whole through synthesis; the loop's code and the interpolator stepper
+// each take the carry from an instance of their own, so that neither waits on the other's load
 module fraction_adder (
     input  logic [9:0] a,
     input  logic [9:0] b,
-    output logic [9:0] sum
+    output logic [9:0] sum,
+    output logic       carry,
+    output logic       carry_n
 );
 
     logic [9:0] generate_bits [5];
@@ -28,5 +32,7 @@ module fraction_adder (
     end
 
     assign sum = propagate_bits[0] ^ {generate_bits[4][8:0], 1'b0};
+    assign carry = generate_bits[4][9];
+    assign carry_n = !generate_bits[4][9];
 
 endmodule

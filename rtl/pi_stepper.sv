@@ -169,9 +169,10 @@ module pi_stepper (
         .result(difference_uncarried)
     );
 
-    fraction_carry move_carry (
+    fraction_adder move_carry (
         .a(fraction_phase),
         .b(fraction_step),
+        .sum(),
         .carry(code_carry),
         .carry_n(code_carry_n)
     );
