@@ -1007,7 +1007,32 @@ Setup missed at the slow corner
    at the clock tree. Parallel-prefix incrementers, one-hot picks, kept modules and a ban on the
    slowest cells left -0.74 ns. The interpolator stepper's own difference register, with candidates
    chosen by registers, then its step, then the fraction's carry, left -0.24 ns after routing, in
-   that register. Every other path is within 0.11 ns. The figure stays unmet in ``signoff/pending``.
+   that register. Every other path was within 0.11 ns.
+
+Setup met at the slow corner
+   Four changes closed the last paths without a loop cycle more. The stepper's choice by registers
+   and its choice by its own step became one one-hot level each way, with selects formed from the
+   loop's choice and the step while the candidates are summed; the carry still picks last. Flags on
+   the step's path that reset to one used a flip-flop with a set input, 1.09 ns from the clock to a
+   rising output into 4.4 fF at the slow corner against 0.66 ns for one with a reset (the kit's
+   Liberty), and now reset to zero. The step's clamps and enables, which gated the sums (0.29 ns),
+   join the vote in its selects instead. The port decodes the start commands as it registers a
+   write. At the clock tree the worst path went from -0.264 to -0.054 ns; after routing it was
+   -0.034 ns at 45 % utilisation and -0.124 ns at 55 %, in the fraction's carry into the code and
+   the stepper and in the checker's error count. The step and the phase then lost their resets (a
+   flip-flop with one takes 0.76 ns from the clock to a falling output against 0.59 ns without, into
+   4.4 fF), which gave +0.071 ns of setup and +0.090 ns of hold after routing in a scratch run on
+   one thread, worst in the checker's sync flag.
+
+   Placement moves the routed slack by about 0.1 ns either way with any change to the netlist. An
+   error count whose high part is an increment chosen by a four-bit sum's carry, and a sync test
+   from each half word's tally in thermometer form, each shorter in levels, ended at -0.057 and
+   -0.034 ns after routing (-0.036 ns with both), so neither was kept. A repair after global
+   routing (``SKIP_INCREMENTAL_REPAIR = 0``) ended at -0.047 ns on the RTL before the reset change
+   and cost 3.7 CPU minutes more, so it stays off. The stepper's eight-way choice and the step's
+   six-way choice are the same and-or form at two sizes; one module with two parameters in their
+   place changed the synthesised netlist and ended at -0.078 ns after routing, so they stay two
+   modules.
 
 Repair could not upsize
    The platform matches cell footprints in repair, so a weak gate could not take a larger size and
@@ -1020,7 +1045,12 @@ Hold buffers on the register port
    setup. The host is taken to sit on the same clock tree, at least 0.4 ns after the clock pin.
 
 Cost of the flow and the larger logic
-   One flow run took 13.8 CPU minutes of user time at a core utilisation of 45 % and 19.7 at 35 %,
-   most of it in pin access, which global and detailed routing each run, and in detailed routing.
+   A flow run on two threads was once timed at 13.8 CPU minutes of user time at a core utilisation
+   of 45 % and 19.7 at 35 %. In sign-off the flow gets one thread, and the first CI run with the flow
+   bench failed when the flow had not finished after the bench's 30 minutes. Scratch runs on one
+   thread, timed by the stage logs, took 27.4 to 35.3 CPU minutes: pin access about 5 minutes in
+   each of global and detailed routing, detailed routing 11 to 17 minutes, and where the antenna
+   check after detailed routing adds a diode, pin access and routing once more. That is about twice
+   the 15 CPU minutes planned for the flow; the bench now has 75 minutes.
    The restructured RTL makes the logic bench 4.7 times as slow in Icarus (209.8 against 44.8 CPU s,
    medians of three runs each, whole process).

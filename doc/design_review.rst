@@ -427,8 +427,11 @@ Each case was checked against the RTL, the harness and the training code.
      - The loop latency is fixed first, on the chip's loop, with the gains set for it. Timing closes
        without a loop cycle more: the saturated frequency register's sums fit in 11 or 12 bits, and
        the candidates are formed a cycle ahead so that the vote only selects.
-     - The latency is fixed at the chip's (L15) and the gains set for it; the timing closure is
-       still to come, without a loop cycle more.
+     - Repaired. The loop's latency stays at 6 cycles on the RTL and on the behavioural copy
+       (``loop_latency``, logic bench), the dither at ±300 ppm stays within 3 steps
+       (``loop_dither``, model bench), and the routed block meets setup and hold at the slow and
+       fast corners with a 5 % derate (``setup_slack``, ``hold_slack``, flow bench); the README names
+       the run of each figure, and ``doc/logic.rst`` gives the restructured loop.
    * - A2
      - The complement of PRBS7 does not satisfy x^7 + x^6 + 1, so on an inverted link the checker
        never syncs, the new lock criterion fails every round, and bring-up returns its lock time-out

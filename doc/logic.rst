@@ -372,13 +372,22 @@ the RTL and the copy). It is built as follows:
 * the phase detector's votes are tallied per half word before the input register, as each half's
   lead of early over late votes in thermometer form, so the vote is two levels of and-or logic;
 * every candidate of the step and of F (F ± 2^ki with its limit, F ± 2^kp with its clamp, and F) is
-  formed from registers by parallel-prefix incrementers, together with the flags of the code's move,
-  and the vote only picks one of three;
+  formed from registers by parallel-prefix incrementers, together with the flags of the code's move;
+  the clamps and enables are registers too, so they join the vote in its selects and the vote picks
+  one of six cases (the free sum or the clamped value each way, F held, or no step) in one and-or
+  level;
 * P adds S through a parallel-prefix tree, the code takes one of three values formed from registers,
   chosen by the fraction's carry alone;
 * the interpolator stepper keeps the difference between the loop's code and the applied code as a
-  register of its own, with a zero flag, and updates it from candidates chosen first by registers,
-  then by its own step and last by the fraction's carry, so no subtraction lies in its path;
+  register of its own, with a flag of a difference other than zero, and updates it from eight
+  candidates summed from registers; the carried and the uncarried choice each pick one in a single
+  one-hot level, by selects formed from the loop's choice and the stepper's own step, and the
+  fraction's carry picks between them last, so no subtraction lies in its path;
+* the flags on these paths are kept in the sense that reset clears them, since a flip-flop with a set
+  input takes about 0.4 ns longer from its clock at the slow corner, and the step and the phase have
+  no reset at all (a flip-flop with one takes about 0.17 ns longer to fall): in reset the loop
+  neither steps nor integrates, so the step takes its reset value at the first clock edge, and the
+  phase is held at the override code, zero, while reset lasts and for one cycle after;
 * the modules that hold these structures are kept whole through synthesis, which otherwise maps
   against the typical Liberty and turns the trees into ripple chains;
 * majority, three-input XOR, wide OR and the single-size and-or-invert of three pairs are not used,
@@ -388,4 +397,6 @@ Outside the loop the sequencer sees the detector, the checker and F two cycles l
 cycles to judge a window; its window sums keep a six-bit low part whose carry reaches the high part a
 cycle later; the integral bound is a range fixed when the trained window starts; the checker's
 counters run two cycles behind the comparison, and the bit counter flags a full low part a cycle
-ahead. The register port is decoded and registered at the inputs.
+ahead.
+The register port is decoded and registered at the inputs, a start command with it, so that
+only the sequencer's busy flag meets the start after the register.

@@ -17,10 +17,10 @@ export ADDER_MAP_FILE :=
 export SYNTH_KEEP_MODULES = fraction_adder$$rx_logic.loop.fraction_sum vote$$rx_logic.loop_vote \
     fraction_adder$$rx_logic.loop.code_carry fraction_adder$$rx_logic.interpolators.move_carry \
     late_select$$rx_logic.loop.code_pick late_select$$rx_logic.interpolators.difference_pick \
-    vote_pick$$rx_logic.loop.step_pick vote_pick$$rx_logic.loop.level_pick \
+    clamp_pick$$rx_logic.loop.step_pick vote_pick$$rx_logic.loop.level_pick \
     power_adder$$rx_logic.loop.step_candidates power_adder$$rx_logic.loop.level_candidates \
-    integral_limit$$rx_logic.loop.level_limit step_select$$rx_logic.interpolators.carried_pick \
-    step_select$$rx_logic.interpolators.uncarried_pick
+    integral_limit$$rx_logic.loop.level_limit candidate_select$$rx_logic.interpolators.carried_pick \
+    candidate_select$$rx_logic.interpolators.uncarried_pick
 
 export LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

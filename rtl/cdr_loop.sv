@@ -41,12 +41,13 @@ module cdr_loop (
     logic [11:0] step_lowered;
     logic [21:0] step_next;
     logic [21:0] level_next;
-    logic [21:0] step_up_picked;
-    logic [21:0] step_down_picked;
-    logic [21:0] step_kept_picked;
-    logic [13:0] step_up_held;
-    logic [13:0] step_down_held;
-    logic [13:0] step_kept_held;
+    logic [21:0] up_free;
+    logic [21:0] down_free;
+    logic [21:0] up_clamped;
+    logic [21:0] down_clamped;
+    logic [21:0] step_kept;
+    logic [21:0] step_none;
+    logic [5:0]  step_cases;
     logic        stepping;
     logic [9:0]  level_up;
     logic [9:0]  level_down;
@@ -55,6 +56,8 @@ module cdr_loop (
     logic        fraction_carry;
     logic        fraction_carry_n;
     logic [9:0]  fraction;
+    logic        resetting;
+    logic        overridden;
     logic [5:0]  code_up;
     logic [5:0]  code_down;
     logic [5:0]  code_carried;
@@ -117,8 +120,9 @@ module cdr_loop (
 
     assign code_up = phase[15:10] + 6'd1;
     assign code_down = phase[15:10] - 6'd1;
-    assign code_carried = override ? override_code : (loop_en && step_fall) ? phase[15:10] : code_up;
-    assign code_uncarried = override ? override_code : !loop_en ? phase[15:10]
+    assign overridden = override || resetting;
+    assign code_carried = overridden ? override_code : (loop_en && step_fall) ? phase[15:10] : code_up;
+    assign code_uncarried = overridden ? override_code : !loop_en ? phase[15:10]
                           : step_rise ? code_up : step_fall ? code_down : phase[15:10];
 
     late_select code_pick (
@@ -133,27 +137,26 @@ module cdr_loop (
     // carries its own flags of a whole step up and of a negative step, and a step that the next edge's
     // hold or override would not add is zero, so the flags alone tell the code's move; each also
     // carries the interpolator stepper's choice of candidates, with and without the fraction's carry,
-    // one of the override, a code up, a code down or none
+    // one of the override, a code up, a code down or none. The step takes one of six cases: the free
+    // sum or the clamped value each way, the level held, or no step when the loop does not step. The
+    // clamps and the enables are registers, so they join the vote in its selects and never meet the
+    // sums
     assign stepping = loop_en_next && !override_next;
-    assign step_up_held = {stepping && (up_clamp || (step_raised[11:10] == 2'b01)),
-                           stepping && !up_clamp && step_raised[11],
-                           ({12{stepping && !up_clamp}} & step_raised) | {1'b0, stepping && up_clamp, 10'b0}};
-    assign step_down_held = {stepping && !down_clamp && (step_lowered[11:10] == 2'b01),
-                             stepping && (down_clamp || step_lowered[11]),
-                             ({12{stepping && !down_clamp}} & step_lowered) | {{2{stepping && down_clamp}}, 10'b0}};
-    assign step_kept_held = {1'b0, stepping && level[9], {12{stepping}} & level_wide};
+    assign up_free = {choices(1'b0, step_raised[11:10] == 2'b01, step_raised[11]),
+                      step_raised[11:10] == 2'b01, step_raised[11], step_raised};
+    assign down_free = {choices(1'b0, step_lowered[11:10] == 2'b01, step_lowered[11]),
+                        step_lowered[11:10] == 2'b01, step_lowered[11], step_lowered};
+    assign up_clamped = {choices(1'b0, 1'b1, 1'b0), 2'b10, 12'h400};
+    assign down_clamped = {choices(1'b0, 1'b0, 1'b1), 2'b01, 12'hc00};
+    assign step_kept = {choices(1'b0, 1'b0, level[9]), 1'b0, level[9], level_wide};
+    assign step_none = {choices(override_next, 1'b0, 1'b0), 14'h0000};
+    assign step_cases = {stepping && up && !up_clamp, stepping && up && up_clamp,
+                         stepping && down && !down_clamp, stepping && down && down_clamp,
+                         stepping && hold, !stepping};
 
-    assign step_up_picked = {choices(override_next, step_up_held[13], step_up_held[12]), step_up_held};
-    assign step_down_picked = {choices(override_next, step_down_held[13], step_down_held[12]), step_down_held};
-    assign step_kept_picked = {choices(override_next, step_kept_held[13], step_kept_held[12]), step_kept_held};
-
-    vote_pick step_pick (
-        .up(up),
-        .down(down),
-        .hold(hold),
-        .raised(step_up_picked),
-        .lowered(step_down_picked),
-        .kept(step_kept_picked),
+    clamp_pick step_pick (
+        .select(step_cases),
+        .cases({up_free, up_clamped, down_free, down_clamped, step_kept, step_none}),
         .result(step_next)
     );
 
@@ -185,14 +188,10 @@ module cdr_loop (
             p_ten <= 1'b0;
             level_from <= '0;
             level_wide_gain <= 1'b0;
-            step <= '0;
-            step_rise <= 1'b0;
-            step_fall <= 1'b0;
-            carried_choice <= 4'b0100;
-            uncarried_choice <= 4'b0001;
-            phase <= '0;
             level <= '0;
+            resetting <= 1'b1;
         end else begin
+            resetting <= 1'b0;
             // the gains are decoded a cycle ahead, out of the loop path
             for (int i = 0; i < 12; i++)
                 p_from[i] <= i >= kp;
@@ -204,15 +203,21 @@ module cdr_loop (
             level_from[11:10] <= {2{integrating_next}};
             level_wide_gain <= integrating_next && (ki >= 4'd10);
 
-            step <= step_next[11:0];
-            step_rise <= step_next[13];
-            step_fall <= step_next[12];
-            carried_choice <= step_next[21:18];
-            uncarried_choice <= step_next[17:14];
-            phase <= {code_next[5:0], fraction & {10{!override}}};
-
             level <= level_next[9:0];
         end
+    end
+
+    // the step and the phase have no reset of their own, since a flip-flop with one takes longer
+    // from its clock: in reset the loop neither steps nor integrates, so the step takes its reset
+    // value at the first clock edge, and the phase, held at the override code while reset lasts and
+    // one cycle after, takes zero
+    always_ff @(posedge clk) begin
+        step <= step_next[11:0];
+        step_rise <= step_next[13];
+        step_fall <= step_next[12];
+        carried_choice <= step_next[21:18];
+        uncarried_choice <= step_next[17:14];
+        phase <= {code_next[5:0], fraction & {10{!overridden}}};
     end
 
 endmodule

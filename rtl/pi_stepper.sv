@@ -19,12 +19,10 @@ module pi_stepper (
     logic [5:0] difference;
     logic [6:0] jump_down;
     logic [6:0] jump_up;
-    logic [6:0] carried_rise;
-    logic [6:0] carried_fall;
-    logic [6:0] carried_hold;
-    logic [6:0] uncarried_rise;
-    logic [6:0] uncarried_fall;
-    logic [6:0] uncarried_hold;
+    logic [55:0] candidates;
+    logic [6:0] difference_carried;
+    logic [6:0] difference_uncarried;
+    logic       still;
     logic [5:0] jump_ahead;
     logic [1:0] stepped;
     logic [6:0] jump_minus_three;
@@ -44,20 +42,18 @@ module pi_stepper (
     logic [6:0] difference_up_two;
     logic [6:0] difference_down;
     logic [6:0] difference_down_two;
-    logic [6:0] difference_carried;
-    logic [6:0] difference_uncarried;
     logic [6:0] difference_next;
     logic       code_carry;
     logic       code_carry_n;
-    logic       level_difference;
+    logic       moving;
     logic [6:0] jump_minus_two;
     logic [6:0] jump_minus_one;
     logic [6:0] jump_plus_one;
     logic [6:0] jump_plus_two;
     logic       up;
     logic       down;
-    logic       boundary;
-    logic       settled;
+    logic       interior;
+    logic       unsettled;
     logic [5:0] applied_up;
     logic [5:0] applied_down;
     logic [5:0] applied_next;
@@ -78,11 +74,11 @@ module pi_stepper (
     // the applied code follows the loop's code one step a cycle, the short way round; the difference
     // between them is a register that follows both moves, so no subtraction lies in the step's path
     assign down = difference[5];
-    assign up = !down && !level_difference;
+    assign up = !down && moving;
 
     // at codes 0, 16, 32 and 48 one pair is empty, and only then may its quadrant line change,
     // on an edge of its own, so that no unit ever flows through a pair whose polarity switches
-    assign flip = boundary && (down ? settled : !settled);
+    assign flip = !interior && (down ^ unsettled);
 
     assign quarter_next = !flip ? quarter : down ? applied[5:4] - 2'd1 : applied[5:4];
     assign applied_up = applied + 6'd1;
@@ -93,26 +89,19 @@ module pi_stepper (
     // fill on even quadrants and empty on odd ones, judged by the quadrant that the step leaves from
     // when it rises and by the one it enters when it falls
     assign data_grows_rise = !applied[4];
-    assign data_grows_fall = applied[4] ^ boundary;
+    assign data_grows_fall = applied[4] ^ !interior;
     assign edge_grows_rise = applied[4];
-    assign edge_grows_fall = !applied[4] ^ boundary;
+    assign edge_grows_fall = applied[4] ^ interior;
 
     assign rise = !flip && up;
     assign fall = !flip && down;
 
     // the loop's code moves by one at most, or jumps to the override code, which is compared with
     // the applied code ahead of the step
-    // each candidate carries a flag of a zero difference, found by comparing its register with a
-    // constant rather than after the sum, so that the next step's decision is registered
+    // each candidate carries a flag of a difference other than zero, found by comparing its register
+    // with a constant rather than after the sum, so that the next step's decision is registered
     function automatic logic [6:0] offset_by(input logic [5:0] value, input logic [5:0] amount);
-        return {value == -amount, value + amount};
-    endfunction
-
-    function automatic logic [6:0] choose(input logic [3:0] select, input logic [6:0] first,
-                                          input logic [6:0] second, input logic [6:0] third,
-                                          input logic [6:0] fourth);
-        return ({7{select[0]}} & first) | ({7{select[1]}} & second) | ({7{select[2]}} & third)
-             | ({7{select[3]}} & fourth);
+        return {value != -amount, value + amount};
     endfunction
 
     assign difference_up = offset_by(difference, 6'd1);
@@ -140,32 +129,36 @@ module pi_stepper (
     assign jump_down_next = rise ? stepped_down_two : fall ? stepped_held : stepped_down;
     assign jump_up_next = rise ? stepped_held : fall ? stepped_up_two : stepped_up;
 
-    // every choice from registers comes first, as one of four, the applied code's own step next,
-    // the carry last
-    assign carried_rise = choose(carried_choice, difference_down, difference_down_two, difference_held, jump_down);
-    assign carried_fall = choose(carried_choice, difference_up, difference_held, difference_up_two, jump_up);
-    assign carried_hold = choose(carried_choice, difference_held, difference_down, difference_up, jump_offset);
-    assign uncarried_rise = choose(uncarried_choice, difference_down, difference_down_two, difference_held,
-                                   jump_down);
-    assign uncarried_fall = choose(uncarried_choice, difference_up, difference_held, difference_up_two, jump_up);
-    assign uncarried_hold = choose(uncarried_choice, difference_held, difference_down, difference_up,
-                                   jump_offset);
+    // the next difference is one of eight candidates formed from registers. Which one the carried and
+    // the uncarried choice take is decided from the loop's choices and the applied code's own step
+    // while the candidates are summed, each choice meets the candidates in a single one-hot level,
+    // and the carry, which comes last, picks between the two
+    assign still = !(rise || fall);
 
-    step_select carried_pick (
-        .rise(rise),
-        .fall(fall),
-        .risen(carried_rise),
-        .fallen(carried_fall),
-        .held(carried_hold),
+    // the candidates in order: less two, less one, held, one more, two more, and the jump code less
+    // the applied code after a rise, after no step and after a fall
+    function automatic logic [7:0] takes(input logic [3:0] choice, input logic rise_now,
+                                         input logic fall_now, input logic still_now);
+        return {choice[3] && fall_now, choice[3] && still_now, choice[3] && rise_now,
+                choice[2] && fall_now,
+                (choice[0] && fall_now) || (choice[2] && still_now),
+                (choice[0] && still_now) || (choice[1] && fall_now) || (choice[2] && rise_now),
+                (choice[0] && rise_now) || (choice[1] && still_now),
+                choice[1] && rise_now};
+    endfunction
+
+    assign candidates = {jump_up, jump_offset, jump_down, difference_up_two, difference_up, difference_held,
+                         difference_down, difference_down_two};
+
+    candidate_select carried_pick (
+        .select(takes(carried_choice, rise, fall, still)),
+        .candidates(candidates),
         .result(difference_carried)
     );
 
-    step_select uncarried_pick (
-        .rise(rise),
-        .fall(fall),
-        .risen(uncarried_rise),
-        .fallen(uncarried_fall),
-        .held(uncarried_hold),
+    candidate_select uncarried_pick (
+        .select(takes(uncarried_choice, rise, fall, still)),
+        .candidates(candidates),
         .result(difference_uncarried)
     );
 
@@ -184,6 +177,7 @@ module pi_stepper (
         .otherwise(difference_uncarried),
         .result(difference_next)
     );
+
     assign data_next = !(rise || fall) ? data_thermometer
                      : (rise ? data_grows_rise : data_grows_fall) ? {data_thermometer[14:0], 1'b1}
                      : {1'b0, data_thermometer[15:1]};
@@ -196,19 +190,20 @@ module pi_stepper (
     assign data_quadrant_next = quarter_next ^ {1'b0, quarter_next[1]};
     assign edge_quadrant_next = edge_quarter ^ {1'b0, edge_quarter[1]};
 
-    // reset values decode codes 0 and 16
+    // reset values decode codes 0 and 16; the flags on the step's path are kept in the sense that
+    // resets them to zero, since a flip-flop with a set input is the slower at the slow corner
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             applied <= '0;
-            boundary <= 1'b1;
-            settled <= 1'b1;
+            interior <= 1'b0;
+            unsettled <= 1'b0;
             difference <= '0;
-            level_difference <= 1'b1;
+            moving <= 1'b0;
             jump_ahead <= '0;
             stepped <= '0;
-            jump_offset <= 7'h40;
-            jump_down <= 7'h3f;
-            jump_up <= 7'h01;
+            jump_offset <= 7'h00;
+            jump_down <= 7'h7f;
+            jump_up <= 7'h41;
             quarter <= '0;
             data_thermometer <= '0;
             data_quadrant <= '0;
@@ -216,12 +211,12 @@ module pi_stepper (
             edge_quadrant <= 2'b01;
         end else begin
             applied <= applied_next;
-            // whether the applied code sits on a quadrant boundary, and whether the quadrant line has
-            // followed it there, are registered with it
-            boundary <= applied_next[3:0] == 4'd0;
-            settled <= quarter_next == applied_next[5:4];
+            // whether the applied code lies inside a quadrant rather than on its boundary, and whether
+            // the quadrant line has yet to follow it, are registered with it
+            interior <= applied_next[3:0] != 4'd0;
+            unsettled <= quarter_next != applied_next[5:4];
             difference <= difference_next[5:0];
-            level_difference <= difference_next[6];
+            moving <= difference_next[6];
             jump_ahead <= jump_code_ahead - applied;
             stepped <= {rise, fall};
             jump_offset <= jump_offset_next;

@@ -4,6 +4,7 @@ module registers (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [17:0] write_strobe,
+    input  logic [2:0]  start_write,
     input  logic [17:0] read_strobe,
     input  logic [15:0] wdata,
     input  logic        re,
@@ -83,7 +84,6 @@ module registers (
     logic        margin_set;
     logic [5:0]  lock_margin;
     logic [15:0] bits_high_hold;
-    logic        ctrl_write;
     logic        start;
     logic [7:0]  move;
     logic [7:0]  moved;
@@ -94,10 +94,10 @@ module registers (
     logic [6:0]  ee_held;
     logic [6:0]  eo_held;
 
-    assign ctrl_write = write_strobe[CTRL];
-    assign start = ctrl_write && wdata[3] && !busy;
-    assign start_trim = start && (wdata[5:4] == 2'd1);
-    assign start_lock = start && (wdata[5:4] == 2'd2);
+    // the port decodes a start, a trim start and a lock start as it registers the write
+    assign start = start_write[0] && !busy;
+    assign start_trim = start_write[1] && !busy;
+    assign start_lock = start_write[2] && !busy;
     assign checker_clear = write_strobe[ERRORS];
     assign pi_override_next = write_strobe[CTRL] ? wdata[6] : pi_override;
     // the loop and integral enables wait a cycle in loop_en_next and int_en_next, so that the loop

@@ -42,6 +42,7 @@ module rx_logic (
     logic [17:0] host_read;
     logic [15:0] host_wdata;
     logic        host_re;
+    logic [2:0]  host_start;
     logic [15:0] phase;
     logic [15:0] freq;
     logic        freq_limited;
@@ -103,6 +104,7 @@ module rx_logic (
             host_read <= '0;
             host_wdata <= '0;
             host_re <= 1'b0;
+            host_start <= '0;
         end else begin
             for (int index = 0; index < 18; index++) begin
                 host_write[index] <= we && (addr == index);
@@ -110,6 +112,11 @@ module rx_logic (
             end
             host_wdata <= wdata;
             host_re <= re;
+            // a start written to the control register, as any start, a trim and a lock, decoded here
+            // so that only the sequencer's busy flag meets it after the register
+            host_start[0] <= we && (addr == 6'h00) && wdata[3];
+            host_start[1] <= we && (addr == 6'h00) && wdata[3] && (wdata[5:4] == 2'd1);
+            host_start[2] <= we && (addr == 6'h00) && wdata[3] && (wdata[5:4] == 2'd2);
         end
     end
 
@@ -279,6 +286,7 @@ module rx_logic (
         .clk(clk_div4),
         .rst_n(rst_sync_n),
         .write_strobe(host_write),
+        .start_write(host_start),
         .read_strobe(host_read),
         .wdata(host_wdata),
         .re(host_re),
