@@ -1034,6 +1034,19 @@ Setup met at the slow corner
    place changed the synthesised netlist and ended at -0.078 ns after routing, so they stay two
    modules.
 
+Clean-clone run with the flow over the CPU budget
+   The clean-clone run of 091150b on two cores was green, with setup +0.071 ns, hold +0.090 ns and
+   no routing or antenna violation, but took 99.8 minutes of wall time and 181.8 CPU minutes, over
+   the standing 150 and the planned 120. By the runs' own ``cpu_s``: the lane 45.8 CPU minutes
+   (951.4, 906.4 and 890.0 s at tt, ss and ff), the flow 28.7 (1,720.6 s on one thread), the model
+   bench 25.0 (502.3, 497.3 and 497.3 s, against 330.9, 306.4 and 399.8 before the restructured
+   logic), the logic bench 5.8 (349.0 s), and the three faults that rerun the logic and model
+   benches 33.6 (568.8 s for the swapped detector, 415.8 s for the extra loop register, 1,034.4 s for
+   the swapped quadrant lines); the faults took 1,242 s of wall time against 316 s in the run of
+   8afd6ed. Sign-off started the flow only after the corner benches, at about 50 minutes into the run.
+   The restructured RTL makes Icarus 4.7 times as slow on the logic bench (below); which of its
+   constructs cost the time was not profiled. The budget is not met and stays open.
+
 Repair could not upsize
    The platform matches cell footprints in repair, so a weak gate could not take a larger size and
    repair after the clock tree moved nothing. The flow now lets sizing change a footprint and
@@ -1047,10 +1060,11 @@ Hold buffers on the register port
 Cost of the flow and the larger logic
    A flow run on two threads was once timed at 13.8 CPU minutes of user time at a core utilisation
    of 45 % and 19.7 at 35 %. In sign-off the flow gets one thread, and the first CI run with the flow
-   bench failed when the flow had not finished after the bench's 30 minutes. Scratch runs on one
-   thread, timed by the stage logs, took 27.4 to 35.3 CPU minutes: pin access about 5 minutes in
-   each of global and detailed routing, detailed routing 11 to 17 minutes, and where the antenna
-   check after detailed routing adds a diode, pin access and routing once more. That is about twice
-   the 15 CPU minutes planned for the flow; the bench now has 75 minutes.
+   bench failed when the flow had not finished after the bench's 30 minutes. Ten scratch runs on one
+   thread took 24.1 to 35.1 CPU minutes: pin access about 5 minutes in each of global and detailed
+   routing, detailed routing 11 to 17 minutes, and where the antenna check after detailed routing
+   adds a diode, pin access and routing once more. The flow bench of the clean-clone run printed
+   1,720.6 CPU s. That is about twice the 15 CPU minutes planned for the flow, which stays unmet; the
+   bench now has 75 minutes.
    The restructured RTL makes the logic bench 4.7 times as slow in Icarus (209.8 against 44.8 CPU s,
    medians of three runs each, whole process).

@@ -33,8 +33,8 @@ logic. The training code runs against either.
 
 ## Results
 
-The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of 8afd6ed
-(`signoff run` on `signoff/frontend.toml` and `signoff/rx.toml`, green in 46.3 minutes). The
+The figures below come from one `taskset -c 0,1 bash .ci/run` on a clean clone of 091150b
+(`signoff run` on `signoff/frontend.toml` and `signoff/rx.toml`, green in 99.8 minutes). The
 front end is simulated from its extraction (capacitance only) and every other block from its
 schematic. Where a row gives a corner, the figure is the worst over the corners and temperatures
 it runs at.
@@ -42,22 +42,22 @@ it runs at.
 | row | limit | figure | source |
 |---|---|---|---|
 | prbs_typical: PRBS7 errors, aggressors on | 0 at tt | 0 errors in 256 bits | lane, tt, on the RTL's trained codes (tap 10, delay 2, interpolator 2, offsets −1) |
-| prbs_corners: the same, front end extracted | 0 at every corner | 0 errors in 256 bits at tt, ss and ff, each on its own trained codes (ss: tap 10, delay 2, interpolator 60; ff: 11, 4, 10) | lane |
+| prbs_corners: the same, front end extracted | 0 at every corner | 0 errors in 256 bits at tt, ss and ff, each on its own trained codes (ss: tap 10, delay 2, interpolator 60; ff: 10, 4, 10) | lane |
 | prbs_bits | ≥ 254 at every corner | 256 at every corner | lane |
-| eye_height at the slicer input | ≥ 40 mV at every corner | 88.68 mV worst (ff); 106.57 mV at tt, 120.36 mV at ss | lane |
-| eye_width (stretch), front end extracted | ≥ 0.5 UI | 0.89 UI worst (ff); 0.95 at tt, 0.92 at ss | lane |
+| eye_height at the slicer input | ≥ 40 mV at every corner | 88.24 mV worst (ff); 106.57 mV at tt, 120.36 mV at ss | lane |
+| eye_width (stretch), front end extracted | ≥ 0.5 UI | 0.92 UI worst (ss and ff); 0.95 at tt | lane |
 | energy, clock buffers included | ≤ 50 pJ/bit at tt | 15.29 pJ/bit (30.57 mW) | lane, tt |
 | model_agreement: model eye against the lane's | ≤ 20 % | 7.1 % worst (ff); 5.6 % at tt, 4.5 % at ss | lane and model, neighbours on the trained codes in both |
 | sampling_instant (project row), clock path only | ±25 ps | −2.4 ps at tt, −1.3 ps at ss, 1.3 ps at ff | lane and model; both add the aperture measured at the corner's FFE output common mode (25.24 ps at 1.506 V at tt, 35.99 ps at 1.376 V at ss, 16.46 ps at 1.626 V at ff) |
 | edge_pairing (project row) | 0 | 0 errors in 127 checked edges at every corner | lane |
-| eye_height_model | ≥ 40 mV | 94.94 mV worst (ff), 112.59 mV at tt, 125.72 mV at ss | model, noise-free eye, neighbours on the trained codes |
+| eye_height_model | ≥ 40 mV | 94.46 mV worst (ff), 112.59 mV at tt, 125.72 mV at ss | model, noise-free eye, neighbours on the trained codes |
 | ppm_tracking, ppm_bits | 0 slips in ≥ 10^6 bits at ±300 ppm | 0 slips in 1,000,064 bits at each offset, every corner | model bench, RTL in Icarus around the model |
 | training_match | ≤ 1 step | 0 steps at every corner | model bench, C training on the model and on the RTL |
 | training (project row) | 0 failed trainings | 0 at every corner | model bench, C training on the model and on the RTL |
-| loop_dither (project row) | ≤ 3 steps | 2.72 steps worst (tt), 2.31 at ss, 2.64 at ff | model bench, RTL in Icarus around the model, 10^6 bits at each offset |
+| loop_dither (project row) | ≤ 3 steps | 2.80 steps worst (ff), 2.72 at tt, 2.31 at ss | model bench, RTL in Icarus around the model, 10^6 bits at each offset |
 | loop_latency (project row) | ≤ 6 cycles | 6 cycles on the RTL and on the behavioural copy, least over 32 half-UI steps at one step a vote | logic bench, RTL in Icarus around the model |
 | loop_slew, loop_slew_held (project rows) | ≥ 0.35 and ≥ 0.096 steps a cycle | 0.624 with the integral free and 0.124 with it held, at the trained gains (kp 7, ki 1) | logic bench |
-| jtol (stretch) | ≥ 0.3 UIpp at 2 MHz | 0.65 UIpp at every corner, jitter started once the loop is locked; the lock sequence itself succeeds under jitter up to 0.15 UIpp at tt and 0.10 at ss and ff; 200,000 bits a point, estimate | model, 1.5 ps rms random jitter, 1.0 mV rms slicer noise |
+| jtol (stretch) | ≥ 0.3 UIpp at 2 MHz | 0.60 UIpp at tt, 0.65 at ss and ff, jitter started once the loop is locked; the lock sequence itself succeeds under jitter up to 0.15 UIpp at tt and ss and 0.10 at ff; 200,000 bits a point, estimate | model, 1.5 ps rms random jitter, 1.0 mV rms slicer noise |
 | logic_bench, logic_cases, reset_unknown | 0 failures, ≥ 12 cases, 0 unknown | 0 failures in 32 cases, 0 unknown outputs after reset; lock in round 2 at 0 ppm and round 3 at ±300 ppm, and the nine cases with data and edge words swapped end in the time-out | logic (cocotb on Icarus around the model at tt) |
 | frontend_bandwidth, front end extracted | ≥ 2 GHz at every corner, −20 and 85 °C | 2.71 GHz worst (ss, 85 °C), up to 4.49 GHz (ff, −20 °C) | frontend deck, `signoff/frontend.toml` |
 | tia_supply (project row), TIA pair | ≤ 6 mA at every corner, −20 and 85 °C | 3.14 to 5.31 mA (5.31 at ff, −20 °C; 4.04 at tt) | frontend deck |
@@ -76,7 +76,8 @@ it runs at.
 | demux_setup, demux_hold (project rows) | ≥ 100 ps | setup 162.4 ps, hold 290.8 ps, both worst at ss, −20 °C | demux, real slicers deciding 5 mV |
 | ffe_chain_gain, ffe_alpha_g_top, with mismatch (project rows) | G 0.8 to 1.25, α·G ≥ 0.48 | G 0.986 to 1.035 over corners, 0.889 to 1.101 over 30 samples; α·G ≥ 0.551 | ffe, ffe_mismatch |
 | ffe_delay_code (project row) | code 3 or 4 nearest 500 ps | unmet: 2 at ss, 85 °C and 5 at ff, −20 °C | ffe |
-| setup_slack, hold_slack, route_violations | ≥ 0, ≥ 0, 0 | unmet: the flow is not built | none |
+| setup_slack, hold_slack: `rx_logic` routed, worst over `ss_100C_1v60` and `ff_n40C_1v95`, 5 % derate | ≥ 0 ns | setup +0.071 ns (at the slow corner, in the checker's sync flag), hold +0.090 ns, after routing; the flow took 28.7 CPU minutes on one thread | flow, one nominal extraction of the routed block |
+| route_violations: detailed route and antenna | 0 | 0 after detailed routing, 0 antenna nets and pins | flow |
 
 The five planted faults are caught: the phase detector's early and late swapped fails `logic_bench`
 (14 of 32 cases fail, every one that must lock, and both slews turn negative), one more register
@@ -93,6 +94,12 @@ which signoff labels "met on the schematic" for every row whose bench holds one.
 come from ngspice, whose devices are silent in transient, so a run without errors proves no error
 rate. Rates and tolerances from the model are estimates at the noise and jitter named beside them.
 Rows that are not met stand in `signoff/pending`, which CI prints.
+
+`rx_logic` goes through the kit's stock OpenROAD flow on sky130hd (`flow/`), on one thread in
+sign-off. Its timing rows come from the flow's own reports at the slow and fast Liberty, with one
+nominal extraction of the routed block for both; the routed netlist is not simulated, the flow's
+LVS does not run as installed, and no DRC runs beyond the detailed router's own check and the
+antenna check. `doc/logic.rst` gives the constraints and how the loop keeps its latency at 250 MHz.
 
 The lane starts from the operating point at 300 µA mean photocurrent and compares 256 bits of PRBS7
 (two pattern periods) with both neighbours running their own PRBS7 through identical front ends and
@@ -111,10 +118,13 @@ delay cell scores better than the rest, and the benches then stop with it.
 
 ![Channel loss](doc/img/channel_loss.png)
 
+![rx_logic as routed by the kit's OpenROAD flow on sky130hd, from the clean-clone run above](doc/img/logic_routed.png)
+
 ## Running it
 
 The project needs ngspice 45, the SKY130A PDK under `$PDK_ROOT`, Icarus Verilog 13, gcc, Python 3.11
-with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the
+with the packages in `requirements.txt`, OpenROAD-flow-scripts under `$FLOW_HOME` with its sky130hd
+platform, and `signoff`, the sign-off command installed on the
 machine. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list.
 
@@ -128,21 +138,21 @@ and the project's own tests with
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the circuit check, the
 training library, the front-end layout, the tests, `signoff run` on every configuration in
-`signoff/`, and a print of `signoff/pending`. It prints its wall and CPU time. CI must come to at most 120 CPU minutes and
-100 minutes of wall time on a 2-core machine; the last clean-clone run there (`taskset -c 0,1 bash
-.ci/run` of 8afd6ed, two benches at a time) was green in 46.3 minutes and took 83.3 CPU minutes,
-with every figure equal to those of the run of 5039f50 an hour earlier (43.0 minutes, 78.4 CPU
-minutes). 0e44193 took 64.8 CPU minutes on the same machine, but the aggressor bench, which did not
-change, took 532.9 and 490.0 CPU s in the two later runs against 342.8, so the machine ran slower;
-the cost of the changes between them is given bench by bench in the design notes. 8b68372 took
-129.7 CPU minutes on the machine of its own recorded run, so these figures move by about a factor
-of two between machines.
+`signoff/`, and a print of `signoff/pending`. It prints its wall and CPU time. CI must come to at most 120 CPU minutes (the
+plan's aim, under the standing 150) and 100 minutes of wall time on a 2-core machine. The last clean-clone run there (`taskset -c 0,1 bash
+.ci/run` of 091150b, two benches at a time) was green but took 99.8 minutes and 181.8 CPU minutes,
+over the budget: the flow added 28.7 CPU minutes on one thread and started only after the corner
+benches, and the restructured logic is several times as slow in Icarus, which the logic bench, the
+model bench's runs of the RTL and the faults that rerun them all pay (the design notes give the run
+bench by bench). The run of 8afd6ed before the flow and the restructuring was green in 46.3 minutes
+with 83.3 CPU minutes. Figures move by about a factor of two between machines.
 
 | target | what it runs |
 |---|---|
 | `make lane` | the lane bench at tt: block measurement, model, training on the model and on the RTL, and the transistor lane on the RTL's codes |
 | `make model` | the model bench at tt: the same measurement and training, ±300 ppm over 10^6 bits each on the RTL, jitter tolerance |
 | `make logic` | the cocotb bench of `rx_logic` around the model, and the Icarus reset test |
+| `make flow` | `rx_logic` through the kit's OpenROAD flow into `build/flow` (`flow/run.sh`), and the picture of the routed block |
 | `make ffe`, `make frontend`, `make demux`, `make slicer`, `make pi` | the block benches at tt |
 | `signoff run signoff/frontend.toml` | DRC, LVS and extraction of the drawn front end, its layout fault, and the frontend deck on the extraction at every corner, −20 and 85 °C |
 | `make lane-edges` | the lane at tt with the edge clock 12 codes early and late, outside sign-off on the extracted front end |
@@ -161,6 +171,7 @@ of two between machines.
 |---|---|
 | `circuits/` | one subcircuit a file: the leaf cells, and the parents `frontend`, `ffe`, `clocking`, `demux` and `rx_slice`, which only instantiate leaves |
 | `rtl/` | `rx_logic` and its modules, one a file |
+| `flow/` | `run.sh`, which takes `rx_logic` through the kit's OpenROAD flow, its `config.mk` and `constraint.sdc`, and `image.py`, which draws the routed block |
 | `model/` | the link model: block measurement, pulse composition, clock phases, eye, jitter tolerance, and the behavioural copy of the logic |
 | `training/` | the C training code and its hooks to the model and to the RTL |
 | `benches/` | the lane and model bench (`link.py`), the front-end and demultiplexer benches (`aggressor.py`, `demux.py`) and the decks they run, the other block decks and their post scripts, and `benches/rtl/` with the cocotb benches |
