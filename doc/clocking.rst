@@ -32,10 +32,16 @@ data, ``xpie`` for edges) share its outputs, and each interpolator drives its ow
 Input buffer
 ------------
 
-Each pin pair is terminated by a 100 ohm res_high_po, which leaves about 300 mV per pin from the
-bench's 50 ohm sources. A 16 µm pair on a 0.8 mA tail switches fully and drives 500 ohm loads, so
-the interpolator pairs see a 400 mV step. The outputs are left fast on purpose, because the
-interpolator pairs switch completely and any rounding before the sum is lost.
+Each pin pair is terminated by a 100 ohm res_high_po. The termination sets no common mode, so the
+source must hold the pins at a DC level. The benches drive each pin from 50 ohm between 1.1 and
+1.7 V (a 1.4 V common mode) with 50 ps edges, which leaves about 300 mV of swing per pin. Every
+figure in this document is taken with that drive, except the aperture, whose deck drives the
+converter directly. A source referred to ground, or AC coupled with no bias, leaves the input pairs
+off and the slicers without a clock.
+
+A 16 µm pair on a 0.8 mA tail switches fully and drives 500 ohm loads, so the interpolator pairs see
+a 400 mV step. The outputs are left fast on purpose, because the interpolator pairs switch
+completely and any rounding before the sum is lost.
 
 Interpolator
 ------------
@@ -109,12 +115,13 @@ picoseconds.
 Bench
 -----
 
-The ``pi`` bench drives the clocking parent from the bench sources with the slicer, demultiplexer
-and wire loads (50 fF on ``ckd`` and ``ckdb``, 35 fF on ``cke`` and ``ckeb``). One transient steps
-``pid`` through all 64 codes, 3 ns a code after 10 ns of start-up, with ``pie`` 16 codes ahead, at
-a maximum time step of 10 ps. ``benches/pi_post.py`` reads the last two rising edges before each
-code change, for both interpolators, and prints the figures below. It also writes ``pi_phase.csv``
-(phase, rising-edge time, duty cycle and data-to-edge spacing for each code).
+The ``pi`` bench drives the clocking parent from the 50 ohm sources given under Input buffer (1.1 to
+1.7 V on each pin, 50 ps edges), with the slicer, demultiplexer and wire loads (50 fF on ``ckd`` and
+``ckdb``, 35 fF on ``cke`` and ``ckeb``). One transient steps ``pid`` through all 64 codes, 3 ns a
+code after 10 ns of start-up, with ``pie`` 16 codes ahead, at a maximum time step of 10 ps.
+``benches/pi_post.py`` reads the last two rising edges before each code change, for both
+interpolators, and prints the figures below. It also writes ``pi_phase.csv`` (phase, rising-edge
+time, duty cycle and data-to-edge spacing for each code).
 
 .. list-table::
    :header-rows: 1

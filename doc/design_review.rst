@@ -579,3 +579,9 @@ plan, the RTL and the behavioural copy.
        minutes, bench by bench in the design notes under "Cost of the drawn front end". The loop,
        lock and training work adds about 3.5 CPU minutes of new cases, longer training and two new
        faults, within its 5, under "Cost of the loop, lock and training work".
+   * - A11
+     - The clock termination sets no common mode, and no document gave the pin drive. A source
+       referred to ground leaves the slicers without a clock.
+     - low
+     - The drive is stated.
+     - Clocking, sections Input buffer and Bench.
