@@ -115,13 +115,12 @@ picoseconds.
 Bench
 -----
 
-The ``pi`` bench drives the clocking parent from the 50 ohm sources given under Input buffer (1.1 to
-1.7 V on each pin, 50 ps edges), with the slicer, demultiplexer and wire loads (50 fF on ``ckd`` and
-``ckdb``, 35 fF on ``cke`` and ``ckeb``). One transient steps ``pid`` through all 64 codes, 3 ns a
-code after 10 ns of start-up, with ``pie`` 16 codes ahead, at a maximum time step of 10 ps.
-``benches/pi_post.py`` reads the last two rising edges before each code change, for both
-interpolators, and prints the figures below. It also writes ``pi_phase.csv`` (phase, rising-edge
-time, duty cycle and data-to-edge spacing for each code).
+The ``pi`` bench drives the clocking parent from the pin drive given under Input buffer, with the
+slicer, demultiplexer and wire loads (50 fF on ``ckd`` and ``ckdb``, 35 fF on ``cke`` and ``ckeb``).
+One transient steps ``pid`` through all 64 codes, 3 ns a code after 10 ns of start-up, with ``pie``
+16 codes ahead, at a maximum time step of 10 ps. ``benches/pi_post.py`` reads the last two rising
+edges before each code change, for both interpolators, and prints the figures below. It also writes
+``pi_phase.csv`` (phase, rising-edge time, duty cycle and data-to-edge spacing for each code).
 
 .. list-table::
    :header-rows: 1

@@ -141,7 +141,8 @@ The landed lane was reviewed by reading its netlists, benches, logs and waveform
 block simulations and a clean-clone CI run. Each case below names its repair and the run or row
 that now covers it. Crossed corners (C1 to C4) are the combinations that the specification's ranges
 allow beyond the locked corners; each block's shortest bench ran once at each of them, outside CI.
-D1 to D3 were met while the lane was built and are kept here with their repairs.
+D1 to D3 were met while the lane was built and D4 after it, and all are kept here with their
+repairs.
 Figures given for rows come from the clean-clone CI run of the present design.
 
 .. list-table::
@@ -269,6 +270,12 @@ Figures given for rows come from the clean-clone CI run of the present design.
      - The integral saturates at half a step a cycle, and training holds it during margin windows.
      - ``tests/test_logic_model.py`` and the cycle-by-cycle comparison of the model's logic with the
        RTL.
+   * - D4
+     - The clock termination sets no common mode, and no document gave the pin drive. A source
+       referred to ground leaves the slicers without a clock.
+     - low
+     - The drive is stated.
+     - Clocking, sections Input buffer and Bench.
    * - C1
      - ss process at −20 °C (1.71 V and 1.89 V).
      - medium
@@ -579,9 +586,3 @@ plan, the RTL and the behavioural copy.
        minutes, bench by bench in the design notes under "Cost of the drawn front end". The loop,
        lock and training work adds about 3.5 CPU minutes of new cases, longer training and two new
        faults, within its 5, under "Cost of the loop, lock and training work".
-   * - A11
-     - The clock termination sets no common mode, and no document gave the pin drive. A source
-       referred to ground leaves the slicers without a clock.
-     - low
-     - The drive is stated.
-     - Clocking, sections Input buffer and Bench.
