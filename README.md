@@ -138,14 +138,16 @@ and the project's own tests with
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make ci`: the circuit check, the
 training library, the front-end layout, the tests, `signoff run` on every configuration in
-`signoff/`, and a print of `signoff/pending`. It prints its wall and CPU time. CI must come to at most 120 CPU minutes (the
-plan's aim, under the standing 150) and 100 minutes of wall time on a 2-core machine. The last clean-clone run there (`taskset -c 0,1 bash
-.ci/run` of 091150b, two benches at a time) was green but took 99.8 minutes and 181.8 CPU minutes,
-over the budget: the flow added 28.7 CPU minutes on one thread and started only after the corner
-benches, and the restructured logic is several times as slow in Icarus, which the logic bench, the
-model bench's runs of the RTL and the faults that rerun them all pay (the design notes give the run
-bench by bench). The run of 8afd6ed before the flow and the restructuring was green in 46.3 minutes
-with 83.3 CPU minutes. Figures move by about a factor of two between machines.
+`signoff/`, and a print of `signoff/pending`. It prints its wall and CPU time. CI must come to at
+most 130 CPU minutes and 75 minutes of wall time on a 2-core machine, and 30 minutes of wall time on
+eight cores. The clean-clone run of 10543cc on two cores (`taskset -c 0,1 bash .ci/run`, shared/
+beside it) was green in 57.0 minutes with 103.2 CPU minutes. The run of ea69e55 on eight cores was
+green in 31.5 minutes with 128.9 CPU minutes, over its aim, and the two-core run of 091150b in an
+earlier session took 99.8 minutes and 181.8 CPU minutes. There the flow added 28.7 CPU minutes on
+one thread and started only after the corner benches, and the restructured logic is several times as
+slow in Icarus, which the logic bench, the model bench's runs of the RTL and the faults that rerun
+them all pay (the design notes give that run bench by bench). The run of 8afd6ed before the flow and
+the restructuring was green in 46.3 minutes with 83.3 CPU minutes.
 
 | target | what it runs |
 |---|---|
